@@ -1,0 +1,23 @@
+* VOLCAS macro with its bench sources and output loads
+* The includer sets tstop and the input sources vinp_src and vinn_src.
+
+.include $ROOT/benches/include/sources.sp
+.include $ROOT/spice/volcas_core.spice
+.include $ROOT/spice/volcas.spice
+
+xdut vinp vinn vref ibias clk pd rst_n code7 code6 code5 code4 code3 code2 code1 code0 valid vdda vddd vss volcas
+
+* inputs through 1 kOhm
+rinp vinp_src vinp 1k
+rinn vinn_src vinn 1k
+
+* output pins into a register of the chip
+cl_code7 code7 0 5f
+cl_code6 code6 0 5f
+cl_code5 code5 0 5f
+cl_code4 code4 0 5f
+cl_code3 code3 0 5f
+cl_code2 code2 0 5f
+cl_code1 code1 0 5f
+cl_code0 code0 0 5f
+cl_valid valid 0 5f
