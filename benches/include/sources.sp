@@ -1,6 +1,4 @@
-* VOLCAS bench sources
-* Supplies and the macro's analog inputs as the chip drives them. The includer
-* sets the params vinp_dc, vinn_dc and may override the input sources.
+* VOLCAS bench sources: supplies, reference, bias current and clock
 
 .param vref_v = 1.5
 .param ibias_a = 10u
@@ -10,13 +8,16 @@ vvdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
 vvss vss 0 0
 
-* reference: 10 Ohm into 100 nF at the pin
+* reference: 10 Ohm into 100 nF at the pin, with an ammeter into the macro
 vvref vref_src 0 {vref_v}
-rvref vref_src vref 10
-cvref vref 0 100n
+rvref vref_src vref_board 10
+cvref vref_board 0 100n
+vamm_vref vref_board vref 0
 
-* bias current from a source that loses compliance as the pin nears vdda
-bibias vdda ibias i = {ibias_a} * min(1, max(0, (v(vdda) - v(ibias)) / 0.1))
+* Bias current from its own copy of vdda, so the pin's power is read apart.
+* The source loses compliance as the pin nears vdda.
+vvbias vbias_sup 0 {vdd}
+bibias vbias_sup ibias i = {ibias_a} * min(1, max(0, (v(vbias_sup) - v(ibias)) / 0.1))
 
 * 24 MHz clock, 1 ns edges, 50 Ohm
 vclk clk_src 0 pulse(0 {vddd} 0 1n 1n {tclk/2 - 1n} {tclk})
