@@ -55,6 +55,7 @@ test-rtl: build/rtl/volcas_ctrl_tb
 
 test-scripts:
 	$(PYTHON) -m pytest -q tests/scripts
+	PYTHON=$(PYTHON) bash tests/schematics/check_generated.sh
 
 signoff: all
 	signoff run signoff/volcas.toml

@@ -10,6 +10,8 @@ ribias ibias vdda 1meg
 * input 1.5 V for frame 1, 0 V for frame 2, through 1 kOhm
 vin_src vin_src 0 pwl(0 1.5 300n 1.5 301n 0)
 rin vin_src vin 1k
+vinn_src vinn_src 0 pwl(0 0 300n 0 301n 1.5)
+rinn vinn_src vinn 1k
 
 * top-plate common mode as volcas_bias would give it
 vtcm_src vtcm_src 0 {vtcm_v}
@@ -25,18 +27,26 @@ xboot vin gate smp_in pd_a vdda_boot vss volcas_bootstrap
 xdac vin gate top vtcm smp_top smp_in up7 up6 up5 up4 up3 up2 up1 up0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + pd_a vref_dac vdda_dac vss volcas_cdac
 
-* integrator and comparator stand-ins on the top plate
+* the opposite side runs the mirror image, so vtcm carries only common-mode charge
+xbootn vinn gaten smp_in pd_a vdda vss volcas_bootstrap
+xdacn vinn gaten topn vtcm smp_top smp_in dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 up7 up6 up5 up4 up3 up2 up1 up0
++ pd_a vref vdda vss volcas_cdac
+
+* integrator and comparator stand-ins on the top plates
 cint top 0 20f
 ccmp top 0 10f
+cintn topn 0 20f
+ccmpn topn 0 10f
 
-* frame control, 100 ps edges
-vsmp_top smp_top 0 pwl(0 0 {1*th} 0 {1*th+100p} {vddd} {3*th} {vddd} {3*th+100p} 0
+* frame control, 100 ps edges. smp_top starts high so the top plates begin at vtcm as in steady state.
+vsmp_top smp_top 0 pwl(0 {vddd} {3*th} {vddd} {3*th+100p} 0
 + {500n+1*th} 0 {500n+1*th+100p} {vddd} {500n+3*th} {vddd} {500n+3*th+100p} 0)
 vsmp_in smp_in 0 pwl(0 0 {1*th} 0 {1*th+100p} {vddd} {4*th} {vddd} {4*th+100p} 0
 + {500n+1*th} 0 {500n+1*th+100p} {vddd} {500n+4*th} {vddd} {500n+4*th+100p} 0)
 vpd pd_a 0 pwl(0 0 1000n 0 {1000n+100p} {vddd})
 
-* frame 1 raises every vss half in turn, frame 2 drops every vref half in turn
+* frame 1 raises every vss half in turn, frame 2 drops every vref half in turn (this side).
+* In power-down every up rises and every dn falls at tsw, and pd_a must still hold all plates at vss.
 .param tsw = 1010n
 .param a7 = {6*th}  a6 = {8*th}  a5 = {10*th} a4 = {12*th}
 .param a3 = {14*th} a2 = {16*th} a1 = {18*th} a0 = {20*th}
@@ -58,80 +68,123 @@ vdn2 dn2 0 pwl(0 {vddd} {th} {vddd} {th+100p} 0 {500n+a2} 0 {500n+a2+100p} {vddd
 vdn1 dn1 0 pwl(0 {vddd} {th} {vddd} {th+100p} 0 {500n+a1} 0 {500n+a1+100p} {vddd} {tsw} {vddd} {tsw+100p} 0)
 vdn0 dn0 0 pwl(0 {vddd} {th} {vddd} {th+100p} 0 {500n+a0} 0 {500n+a0+100p} {vddd} {tsw} {vddd} {tsw+100p} 0)
 
-.save v(top) v(vin_src) v(gate) v(vref_dac) v(vtcm) v(smp_in)
-+ v(xdac.br7) v(xdac.bs7) v(xdac.br1) v(xdac.bs0) v(xdac.rail_ref) v(xdac.rail_ss) v(xdac.en_b) v(xdac.foot_g)
-+ i(vam_dac) i(vam_boot) i(vam_ref)
+.save v(top) v(vin_src) v(gate) v(vref_dac) v(xdac.br7) v(xdac.bs7) v(xdac.br1) v(xdac.bs0)
++ v(xdac.foot_g) v(xdac.en_b) i(vam_dac) i(vam_boot) i(vam_ref)
 
 .control
-tran 20p 1200n
-linearize
-let dt = 20p
+tran 0.1n 1200n 0 1n
+let q_ref = integ(i(vam_ref))
+let q_dac = integ(i(vam_dac))
+let q_boot = integ(i(vam_boot))
+linearize v(top) v(vin_src) v(gate) v(vref_dac) v(xdac.br7) v(xdac.bs7) v(xdac.br1) v(xdac.bs0) v(xdac.foot_g) v(xdac.en_b) q_ref q_dac q_boot
+let dt = 0.1n
 let th = 1/48e6
-let vref_pin = mean(v(vref_dac)[round(100n/dt),round(400n/dt)])
+let vref_pin = mean(v(vref_dac)[floor(100n/dt),floor(400n/dt)])
 
-* top plate at the end of a half cycle, frame start f
-define topat(f, n) v(top)[round((f + (n + 1) * th - 0.2n) / dt)]
-define at(vec, t) vec[round(t / dt)]
+* top plate at the end of halves 5, 7, 17, 19 and 21 of each frame
+let e5 = floor((6*th - 0.2n)/dt)
+let e7 = floor((8*th - 0.2n)/dt)
+let e17 = floor((18*th - 0.2n)/dt)
+let e19 = floor((20*th - 0.2n)/dt)
+let e21 = floor((22*th - 0.2n)/dt)
+let f2 = floor(500n/dt)
 
 * frame 1 steps up, frame 2 steps down
-let msb_up = topat(0, 7) - topat(0, 5)
-let msb = topat(500n, 5) - topat(500n, 7)
-let lsb = topat(500n, 17) - topat(500n, 19)
-let half = topat(500n, 19) - topat(500n, 21)
+let msb_up = v(top)[e7] - v(top)[e5]
+let msb = v(top)[f2+e5] - v(top)[f2+e7]
+let lsb = v(top)[f2+e17] - v(top)[f2+e19]
+let half = v(top)[f2+e19] - v(top)[f2+e21]
 let k = 4 * msb / vref_pin
 let k_up = 4 * msb_up / vref_pin
 let msb_step_mv = 1000 * msb
 let lsb_step_mv = 1000 * lsb
 let half_step_mv = 1000 * half
 
-* tracking at the sampling instant, worst plate of both frames
-let ts1 = 3 * th
-let ts2 = 500n + 3 * th
-let e1 = vector(4)
-let e1[0] = at(v(xdac.br7), ts1) - at(v(vin_src), ts1)
-let e1[1] = at(v(xdac.bs7), ts1) - at(v(vin_src), ts1)
-let e1[2] = at(v(xdac.br1), ts1) - at(v(vin_src), ts1)
-let e1[3] = at(v(xdac.bs0), ts1) - at(v(vin_src), ts1)
-let e2 = vector(4)
-let e2[0] = at(v(xdac.br7), ts2) - at(v(vin_src), ts2)
-let e2[1] = at(v(xdac.bs7), ts2) - at(v(vin_src), ts2)
-let e2[2] = at(v(xdac.br1), ts2) - at(v(vin_src), ts2)
-let e2[3] = at(v(xdac.bs0), ts2) - at(v(vin_src), ts2)
-let track_high_mv = 1000 * e1[0]
-let track_low_mv = 1000 * e2[0]
-let track_error_mv = 1000 * max(abs(e1), abs(e2))
-let top_sample_mv = 1000 * (at(v(top), ts2 + 1n) - vtcm_v)
+* settling seen by the comparator: how far the top plate still moves across each evaluation half
+let settle = vector(16)
+let j = 0
+while j < 8
+  let hs = floor((2*j + 5)*th/dt + 0.5)
+  let he = floor((2*j + 6)*th/dt - 0.5)
+  let settle[j] = v(top)[he] - v(top)[hs]
+  let settle[j + 8] = v(top)[f2 + he] - v(top)[f2 + hs]
+  let j = j + 1
+end
+let settle_mv = 1000 * vecmax(abs(settle))
+
+* tracking at the sampling instant, four plates in each frame
+let s1 = floor(3*th/dt + 0.5)
+let s2 = f2 + s1
+let err = vector(8)
+let err[0] = v(xdac.br7)[s1] - v(vin_src)[s1]
+let err[1] = v(xdac.bs7)[s1] - v(vin_src)[s1]
+let err[2] = v(xdac.br1)[s1] - v(vin_src)[s1]
+let err[3] = v(xdac.bs0)[s1] - v(vin_src)[s1]
+let err[4] = v(xdac.br7)[s2] - v(vin_src)[s2]
+let err[5] = v(xdac.bs7)[s2] - v(vin_src)[s2]
+let err[6] = v(xdac.br1)[s2] - v(vin_src)[s2]
+let err[7] = v(xdac.bs0)[s2] - v(vin_src)[s2]
+let track_high_mv = 1000 * err[0]
+let track_low_mv = 1000 * err[4]
+let track_error_mv = 1000 * vecmax(abs(err))
+let top_sample_mv = 1000 * (v(top)[s2 + 10] - 0.4)
+
+* break before make in frame 2, where vin = 0 makes the input switches easiest to turn on
+* a crossing time is dt times the count of samples before it in a 10 ns window
+let w = 101
+let a = f2 + floor(4*th/dt + 0.5)
+let t_gate_off = dt * w * mean(v(gate)[a,a+100] gt 0.3)
+let t_foot_on = dt * w * mean(v(xdac.foot_g)[a,a+100] lt 0.3)
+let t_head_on = dt * w * mean(v(xdac.en_b)[a,a+100] gt 1.0)
+let bbm_hold_ns = 1e9 * (0.5 * (t_foot_on + t_head_on - abs(t_foot_on - t_head_on)) - t_gate_off)
+let a = f2 + floor(th/dt + 0.5)
+let t_gate_on = dt * w * mean(v(gate)[a,a+100] lt 0.3)
+let t_foot_off = dt * w * mean(v(xdac.foot_g)[a,a+100] gt 0.3)
+let t_head_off = dt * w * mean(v(xdac.en_b)[a,a+100] lt 1.2)
+let boot_on_ns = 1e9 * dt * w * mean(v(gate)[a,a+100] lt 1.2)
+let boot_off_ns = 1e9 * t_gate_off
+let boot_vgs_high_v = v(gate)[s1] - v(vin_src)[s1]
+let boot_vgs_low_v = v(gate)[s2] - v(vin_src)[s2]
+let bbm_track_ns = 1e9 * (t_gate_on - 0.5 * (t_foot_off + t_head_off + abs(t_foot_off - t_head_off)))
 
 * average supply currents over both frames, then in power-down
-let n0 = 0
-let n1 = round(1000n / dt)
-let ivref_ua = 1e6 * mean(i(vam_ref)[n0,n1])
-let ivdda_dac_ua = 1e6 * mean(i(vam_dac)[n0,n1])
-let ivdda_boot_ua = 1e6 * mean(i(vam_boot)[n0,n1])
-let p0 = round(1100n / dt)
-let p1 = round(1200n / dt)
-let pd_ivref_na = 1e9 * mean(i(vam_ref)[p0,p1])
-let pd_ivdda_na = 1e9 * mean(i(vam_dac)[p0,p1] + i(vam_boot)[p0,p1])
-let pd_top_mv = 1000 * at(v(top), 1190n)
-let pd_plate_mv = 1000 * max(abs(at(v(xdac.br7), 1190n)), abs(at(v(xdac.bs7), 1190n)))
-let pd_gate_mv = 1000 * at(v(gate), 1190n)
+let n1 = floor(1000n/dt)
+let ivref_ua = 1e6 * q_ref[n1] / 1000n
+let ivdda_dac_ua = 1e6 * q_dac[n1] / 1000n
+let ivdda_boot_ua = 1e6 * q_boot[n1] / 1000n
+let p0 = floor(1100n/dt)
+let p1 = floor(1190n/dt)
+let pd_ivref_na = 1e9 * (q_ref[p1] - q_ref[p0]) / 90n
+let pd_ivdda_na = 1e9 * (q_dac[p1] - q_dac[p0] + q_boot[p1] - q_boot[p0]) / 90n
+let pd_top_mv = 1000 * v(top)[p1]
+let pd_bs7_mv = 1000 * v(xdac.bs7)[p1]
+let pd_br7_mv = 1000 * v(xdac.br7)[p1]
+let pd_gate_mv = 1000 * v(gate)[p1]
 
 echo "k = $&k"
 echo "k_up = $&k_up"
 echo "msb_step_mv = $&msb_step_mv"
 echo "lsb_step_mv = $&lsb_step_mv"
 echo "half_step_mv = $&half_step_mv"
+echo "settle_mv = $&settle_mv"
 echo "track_error_mv = $&track_error_mv"
 echo "track_high_mv = $&track_high_mv"
 echo "track_low_mv = $&track_low_mv"
 echo "top_sample_mv = $&top_sample_mv"
+echo "bbm_track_ns = $&bbm_track_ns"
+echo "bbm_hold_ns = $&bbm_hold_ns"
+echo "boot_on_ns = $&boot_on_ns"
+echo "boot_off_ns = $&boot_off_ns"
+echo "boot_vgs_high_v = $&boot_vgs_high_v"
+echo "boot_vgs_low_v = $&boot_vgs_low_v"
 echo "ivref_ua = $&ivref_ua"
 echo "ivdda_dac_ua = $&ivdda_dac_ua"
 echo "ivdda_boot_ua = $&ivdda_boot_ua"
 echo "pd_ivref_na = $&pd_ivref_na"
 echo "pd_ivdda_na = $&pd_ivdda_na"
 echo "pd_top_mv = $&pd_top_mv"
-echo "pd_plate_mv = $&pd_plate_mv"
+echo "pd_br7_mv = $&pd_br7_mv"
+echo "pd_bs7_mv = $&pd_bs7_mv"
 echo "pd_gate_mv = $&pd_gate_mv"
 .endc
 .end

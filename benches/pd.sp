@@ -13,7 +13,7 @@ vpd pd 0 pwl(0 {vddd} {t_pd} {vddd} {t_pd + 1n} 0 {t_off} 0 {t_off + 1n} {vddd})
 vrst rst_n 0 pwl(0 0 20n 0 21n {vddd})
 
 .control
-tran 0.5n 4u 3u
+tran 2n 4u 3u
 meas tran vdda_a avg i(vvdda) from=3u to=4u
 meas tran ibias_a avg i(vvbias) from=3u to=4u
 meas tran vref_a avg i(vamm_vref) from=3u to=4u

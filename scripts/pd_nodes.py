@@ -1,8 +1,14 @@
 #!/usr/bin/env python3
-"""Count the macro's nodes that sit away from every driven level in power-down."""
+"""Count the macro's state-holding nodes that sit away from every driven level in power-down.
+
+A node holds state when it reaches a MOSFET gate or a capacitor plate. The
+inner node of a series stack in a static gate touches only diffusions, so it
+may drift between the rails in power-down without changing anything.
+"""
 
 import argparse
 import os
+import re
 import sys
 
 # levels a power-down node may be tied to: the rails and the driven pins
@@ -42,13 +48,75 @@ def last_point(path):
     return dict(zip((name.lower() for name in names), values))
 
 
+def read_netlist(paths):
+    """Subcircuits and top-level instance lines, continuation lines joined."""
+    lines = []
+    for path in paths:
+        try:
+            with open(path) as handle:
+                for line in handle:
+                    line = line.rstrip("\n")
+                    if line.startswith("+") and lines:
+                        lines[-1] += " " + line[1:]
+                    else:
+                        lines.append(line)
+        except OSError as error:
+            raise RawError(f"cannot read {path}: {error.strerror}")
+    subckts, top, current = {}, [], None
+    for line in lines:
+        fields = re.sub(r"'[^']*'|\{[^}]*\}", "0", line).split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            current = fields[1].lower()
+            subckts[current] = ([f.lower() for f in fields[2:] if "=" not in f], [])
+        elif keyword == ".ends":
+            current = None
+        elif not keyword.startswith("."):
+            (subckts[current][1] if current else top).append([f.lower() for f in fields])
+    return subckts, top
+
+
+def state_nodes(subckts, top):
+    """Flat names of every node that reaches a MOSFET gate or a capacitor."""
+    found = set()
+
+    def walk(lines, prefix, mapping):
+        def net(name):
+            if name in mapping:
+                return mapping[name]
+            return name if name in ("0", "gnd") else prefix + name
+        for fields in lines:
+            kind = fields[0][0]
+            if kind == "c":
+                found.update(net(name) for name in fields[1:3])
+            elif kind == "x":
+                nodes = [f for f in fields[1:] if "=" not in f]
+                model = nodes.pop()
+                if model in subckts:
+                    ports, body = subckts[model]
+                    if len(ports) != len(nodes):
+                        raise RawError(f"{fields[0]} has {len(nodes)} nodes for the {len(ports)} ports of {model}")
+                    walk(body, f"{prefix}{fields[0]}.", dict(zip(ports, map(net, nodes))))
+                elif re.search(r"fet", model):
+                    found.add(net(nodes[1]))
+                elif re.search(r"cap", model):
+                    found.update(net(name) for name in nodes[:2])
+                elif not re.search(r"res", model):
+                    raise RawError(f"{fields[0]} is an instance of {model}, which is not in the netlist")
+
+    walk(top, "", {})
+    return found
+
+
 def node_name(name):
     if name.startswith("v(") and name.endswith(")"):
         return name[2:-1]
     return name
 
 
-def floating(point, instance, tolerance):
+def floating(point, instance, tolerance, holding=None):
     nodes = {node_name(name): value for name, value in point.items() if not name.startswith("i(")}
     missing = [name for name in DRIVEN if name not in nodes]
     if missing:
@@ -57,6 +125,10 @@ def floating(point, instance, tolerance):
     inside = {name: value for name, value in nodes.items() if name.startswith(instance + ".")}
     if not inside:
         raise RawError(f"the raw file has no node inside {instance}")
+    if holding is not None:
+        inside = {name: value for name, value in inside.items() if name in holding}
+        if not inside:
+            raise RawError(f"no node of the raw file reaches a gate or a capacitor inside {instance}")
     away = {name: value for name, value in inside.items()
             if min(abs(value - level) for level in levels) > tolerance}
     return inside, away
@@ -67,16 +139,21 @@ def main(argv=None):
     parser.add_argument("--raw", default=None, help="ASCII raw file (default: pd_nodes.raw in $SIGNOFF_DIR)")
     parser.add_argument("--instance", default="xdut")
     parser.add_argument("--tolerance", type=float, default=0.02, help="volts from a driven level")
+    parser.add_argument("--netlist", nargs="+", default=None,
+                        help="deck and cell netlists (default: run.sp and cells.spice in $SIGNOFF_DIR)")
     args = parser.parse_args(argv)
-    path = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "pd_nodes.raw")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = args.raw or os.path.join(folder, "pd_nodes.raw")
+    netlist = args.netlist or [os.path.join(folder, "cells.spice"), os.path.join(folder, "run.sp")]
     try:
-        inside, away = floating(last_point(path), args.instance, args.tolerance)
+        holding = state_nodes(*read_netlist(netlist))
+        inside, away = floating(last_point(path), args.instance, args.tolerance, holding)
     except RawError as error:
         print(f"pd_nodes.py: {error}", file=sys.stderr)
         return 1
     for name, value in sorted(away.items()):
         print(f"away from every rail: {name} at {value:.4f} V")
-    print(f"checked {len(inside)} nodes of {args.instance}")
+    print(f"checked {len(inside)} gate and capacitor nodes of {args.instance}")
     print(f"floating_nodes = {len(away)}")
     return 0
 

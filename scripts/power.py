@@ -50,7 +50,7 @@ vrst rst_n 0 pwl(0 0 20n 0 21n {{vddd}})
 .control
 set num_threads=1
 save i(vvdda) i(vvbias) i(vamm_vref) v(valid)
-tran 0.5n {WINDOW[1]}
+tran 2n {WINDOW[1]}
 meas tran valid_at when v(valid)={{vddd / 2}} rise=1
 meas tran vdda_a avg i(vvdda) from={WINDOW[0]} to={WINDOW[1]}
 meas tran ibias_a avg i(vvbias) from={WINDOW[0]} to={WINDOW[1]}
@@ -64,6 +64,7 @@ def logic_deck(header, cells, library):
     loads = "\n".join(f"cl_{net} {net} 0 20f" for net in CONTROLS.split())
     loads += "\n" + "\n".join(f"cl_{net} {net} 0 5f" for net in (CODE + " valid").split())
     return f"""VOLCAS active power, controller as kit cells
+.option klu
 .include {header}
 .include {library}
 .include {cells}
@@ -87,7 +88,7 @@ xctrl clk rst_n pd cmp {CONTROLS} {CODE} valid vddd vss volcas_ctrl_cells
 .control
 set num_threads=1
 save i(vvddd) v(valid)
-tran 0.5n {WINDOW[1]}
+tran 2n {WINDOW[1]}
 meas tran valid_at when v(valid)={{vddd / 2}} rise=1
 meas tran vddd_a avg i(vvddd) from={WINDOW[0]} to={WINDOW[1]}
 .endc

@@ -1,17 +1,19 @@
-// Flat-vector wrapper of the controller for ngspice's d_cosim, most significant bit first
+// Flat-vector wrapper of the controller for ngspice's d_cosim, most significant bit first.
+// Icarus through d_cosim passes no port wider than 32 bits, so the outputs are split in two.
 `timescale 1ns/1ps
 
 module volcas_ctrl_cosim (
     input  logic [3:0]  in,
-    output logic [48:0] out
+    output logic [24:0] out_high,
+    output logic [23:0] out_low
 );
 
     volcas_ctrl ctrl (
         .clk(in[3]), .rst_n(in[2]), .pd(in[1]), .cmp(in[0]),
-        .pd_a(out[48]), .smp_top(out[47]), .smp_in(out[46]),
-        .up_p(out[45:38]), .up_n(out[37:30]), .dn_p(out[29:22]), .dn_n(out[21:14]),
-        .clkc(out[13]), .bias_en(out[12]), .int_en(out[11]), .int_ph(out[10]), .int_rst(out[9]),
-        .code(out[8:1]), .valid(out[0])
+        .pd_a(out_high[24]), .smp_top(out_high[23]), .smp_in(out_high[22]),
+        .up_p(out_high[21:14]), .up_n(out_high[13:6]), .dn_p({out_high[5:0], out_low[23:22]}),
+        .dn_n(out_low[21:14]), .clkc(out_low[13]), .bias_en(out_low[12]), .int_en(out_low[11]),
+        .int_ph(out_low[10]), .int_rst(out_low[9]), .code(out_low[8:1]), .valid(out_low[0])
     );
 
 endmodule

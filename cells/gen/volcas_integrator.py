@@ -1,0 +1,128 @@
+#!/usr/bin/env python3
+"""Writes cells/volcas_integrator.sch."""
+
+import os
+
+from sheet import Sheet
+
+N, P, PL, PH = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"
+
+# follower and write switch sizes, overridable for sizing sweeps
+FOLLOWER_W = float(os.environ.get("FOLLOWER_W", 160))
+FOLLOWER_L = float(os.environ.get("FOLLOWER_L", 0.5))
+FOLLOWER_NF = int(os.environ.get("FOLLOWER_NF", 16))
+WRITE_NEAR_W = float(os.environ.get("WRITE_NEAR_W", 32))
+WRITE_FAR_W = float(os.environ.get("WRITE_FAR_W", 16))
+BIAS_SWITCH_W = float(os.environ.get("BIAS_SWITCH_W", 8))
+VTCM_CAP_W = float(os.environ.get("VTCM_CAP_W", 44))
+
+s = Sheet("volcas_integrator", "CSB integrator, chopped PMOS followers and ping-pong capacitors", columns=8)
+for kind, net in (("iopin", "tp"), ("iopin", "tn"), ("iopin", "fp"), ("iopin", "fn"), ("ipin", "vbp"),
+                  ("ipin", "vtcm"), ("ipin", "bias_en"), ("ipin", "int_en"), ("ipin", "int_ph"),
+                  ("ipin", "int_rst"), ("ipin", "pd_a"), ("iopin", "vdda"), ("iopin", "vss")):
+    s.port(kind, net)
+
+s.group("input buffers")
+for port, inverted, buffered in (("int_en", "en_b", "en"), ("bias_en", "bias_b", "bias"), ("int_ph", "ph_b", "ph"),
+                                 ("int_rst", "rst_b", "rst"), ("pd_a", "pd_b", "pd")):
+    s.inv(inverted, port, inverted)
+    s.inv(buffered, inverted, buffered)
+
+s.group("break-before-make delays",
+        "Each stage is a long-channel inverter into a MIM, then a squaring inverter. "
+        "d1 moves the follower inputs and d2 the bias, each about 2 ns after the write enable at tt.")
+for stage, source, delayed in (("dl1", "en", "d1"), ("dl2", "d1", "d2"), ("dl3", "ph", "phd")):
+    s.inv(f"{stage}_x", source, f"{stage}_x", "slow stage, at least 1 ns at ff_hot", wn=0.42, wp=1.26, ln=1, lp=1)
+    s.mim(None, f"{stage}_x", "vss", 5, 5, "delay load, 54 fF MIM, linear over the swing")
+    s.inv(stage, f"{stage}_x", delayed, "squares up the slow edge")
+s.inv("phd_b", "phd", "phd_b")
+
+s.group("write, input, park and bias enables")
+s.nor("run", ["rst", "pd"], "run")
+s.inv("hold", "run", "hold")
+s.nand("wr_b", ["en", "d2", "run"], "wr_b")
+s.inv("wr", "wr_b", "wr")
+s.nand("wre_b", ["wr", "ph_b"], "wre_b", "long pull-ups, so the PMOS write switches turn off over about 1 ns",
+       wp=0.42, lp=0.5)
+s.nand("wro_b", ["wr", "ph"], "wro_b", "long pull-ups, so the PMOS write switches turn off over about 1 ns",
+       wp=0.42, lp=0.5)
+s.nand("ino_b", ["d1", "ph_b", "run"], "ino_b")
+s.inv("ino", "ino_b", "ino")
+s.nand("ine_b", ["d1", "ph", "run"], "ine_b")
+s.inv("ine", "ine_b", "ine")
+s.nor("park", ["en", "d2"], "park")
+s.nor("bon_n", ["bias", "d2"], "bon_n")
+s.nor("bon", ["bon_n", "pd"], "bon")
+s.nor("bias_off", ["bon", "pd"], "bias_off")
+
+s.group("stack and reset enables", "The stack switches change only after phd agrees with ph, so they break before make.")
+s.nor("sto_n", ["ph", "phd", "hold"], "sto_n")
+s.inv("sto_b", "sto_n", "sto_b")
+s.inv("sto", "sto_b", "sto")
+s.nor("ste_n", ["ph_b", "phd_b", "hold"], "ste_n")
+s.inv("ste_b", "ste_n", "ste_b")
+s.inv("ste", "ste_b", "ste")
+s.nor("rstv", ["rst_b", "pd"], "rstv")
+
+# The current-source gates stay on vbp at every time. Switching them to vdda dumped about 0.5 pC onto vbp at h19,
+# which the bias diode could not restore before h21.
+s.group("followers", "Four vbp units feed each follower through a switch in the drain path.")
+for follower in ("a1", "b1", "a2", "b2"):
+    out, gate, source = f"out_{follower}", f"g_{follower}", f"cs_{follower}"
+    s.mos(None, P, source, "vbp", "vdda", "vdda", 2, 1, "four vbp units, 20 uA", mult=4)
+    s.mos(None, PL, out, "bias_off", source, source, BIAS_SWITCH_W, 0.35,
+          "bias switch, lvt with its well on the current-source side so it conducts with the output near 0.6 V; "
+          "on in power-down to tie the source node to the clamped output",
+          nf=2)
+    s.mos(None, PL, "vss", gate, out, out, FOLLOWER_W, FOLLOWER_L,
+          "lvt follower, bulk on source; near weak inversion for gm about 330 uS at 20 uA. "
+          "A larger gate pulls more charge from vtcm at h19 and slowed the write",
+          nf=FOLLOWER_NF)
+    s.mos(None, N, gate, "park", "vtcm", "vss", 0.42, 0.15, "parks the follower gate on vtcm")
+    s.mos(None, N, gate, "pd", "vss", "vss", 0.42, 0.15, "power-down clamp")
+    s.mos(None, N, out, "pd", "vss", "vss", 0.42, 0.15, "power-down clamp")
+    s.cap(None, out, "vss", "40f", "estimate: follower well to substrate, which also holds the write switches")
+    s.cap(None, source, "vss", "5f", "estimate: wire and bias switch well")
+
+# follower a reads the floating far plate of the stack, follower b the other side
+s.group("input chopper")
+for follower, odd, even in (("a1", "fp", "fn"), ("b1", "tn", "tp"), ("a2", "fp", "fn"), ("b2", "fn", "fp")):
+    s.mos(None, N, f"g_{follower}", "ino", odd, "vss", 0.42, 0.15, "input switch, odd frames, minimum size for low injection")
+    s.mos(None, N, f"g_{follower}", "ine", even, "vss", 0.42, 0.15, "input switch, even frames")
+
+s.group("integration capacitors",
+        "Each capacitor is stacked between a top plate and a comparator input, "
+        "or written between two follower outputs, or reset to vtcm.")
+for cap, near, far, stack, near_writer, far_writer, write in (
+        ("co1", "tp", "fp", "sto", "out_a1", "out_b1", "wro"),
+        ("ce1", "tn", "fn", "ste", "out_a1", "out_b1", "wre"),
+        ("co2", "tn", "fn", "sto", "out_b2", "out_a2", "wro"),
+        ("ce2", "tp", "fp", "ste", "out_b2", "out_a2", "wre")):
+    near_plate, far_plate = f"{cap}_n", f"{cap}_f"
+    s.mim(None, far_plate, near_plate, 22.2, 22.2,
+          "1 pF; the capm plate is the far plate because its parasitic is the small one")
+    s.cap(None, near_plate, "vss", "100f", "estimate: metal3 plate to substrate, 0.1 of the MIM")
+    s.cap(None, far_plate, "vss", "5f", "estimate: far plate wire")
+    s.mos(None, N, near_plate, stack, near, "vss", 2, 0.15, "stack switch near vtcm, NMOS is enough")
+    s.mos(None, N, far_plate, stack, far, "vss", 1, 0.15, "stack switch on the floating side, small for a low far-plate parasitic")
+    s.mos(None, PL, near_plate, f"{write}_b", near_writer, near_writer, WRITE_NEAR_W, 0.35,
+          "write switch, lvt in the follower well, so no body effect", nf=2)
+    s.mos(None, PL, far_plate, f"{write}_b", far_writer, far_writer, WRITE_FAR_W, 0.35,
+          "far write switch, half the near one to keep the far-plate parasitic low", nf=2)
+    for plate in (near_plate, far_plate):
+        s.mos(None, N, plate, "rstv", "vtcm", "vss", 0.42, 0.15, "reset to vtcm")
+        s.mos(None, N, plate, "pd", "vss", "vss", 0.42, 0.15, "power-down clamp")
+
+# The followers draw their gate charge from vtcm when the bias turns on at h19, and the vtcm follower in
+# volcas_bias can only source current. This local reservoir holds the kick down.
+s.group("vtcm reservoir")
+if VTCM_CAP_W:
+    s.mim(None, "vtcm", "vss", VTCM_CAP_W, VTCM_CAP_W, "about 4 pF, keeps the park level within a few tens of mV at h21")
+
+s.group("stacked nodes")
+for node in ("fp", "fn"):
+    s.mos(None, N, node, "pd", "vss", "vss", 0.42, 0.15, "power-down clamp")
+for node in ("fp", "fn", "tp", "tn"):
+    s.cap(None, node, "vss", "10f", "estimate: wire load")
+
+s.save()
