@@ -10,6 +10,7 @@ VOLCAS integrator buffer gain through the write path
 .param hc = {h}
 .csparam framec = {frame}
 .csparam t0c = {t0}
+.csparam half = {vddd/2}
 
 * residue drive steps per frame, applied after sampling
 .param d1 = 38m
@@ -71,10 +72,26 @@ xdut tp tn fp fn vbp vtcm bias_en int_en int_ph int_rst pd_a vdda vss volcas_int
 
 .options reltol=1e-5
 .control
+save v(xdut.wfo_b) v(xdut.wno_b) v(xdut.ine) v(xdut.bias_off)
 save v(vbp) v(xdut.out_a1) v(xdut.out_b1) v(xdut.out_a2) v(xdut.out_b2)
 save v(tp) v(tn) v(fp) v(fn) v(xdut.co1_f) v(xdut.co1_n) v(xdut.ce1_f) v(xdut.ce1_n) v(xdut.co2_f) v(xdut.co2_n) v(xdut.ce2_f) v(xdut.ce2_n)
 let tstop = t0c + 5*framec + 15n
 tran 0.1n $&tstop 0 1n
+
+* break before make at the end of the second frame, controls at half swing
+let ts = t0c + 2*framec - 1n
+meas tran t_far when v(xdut.wfo_b)=$&half rise=1 td=$&ts > /dev/null
+meas tran t_near when v(xdut.wno_b)=$&half rise=1 td=$&ts > /dev/null
+meas tran t_inputs when v(xdut.ine)=$&half fall=1 td=$&ts > /dev/null
+meas tran t_bias when v(xdut.bias_off)=$&half rise=1 td=$&ts > /dev/null
+let gap_near = 1e9 * (t_near - t_far)
+let gap_inputs = 1e9 * (t_inputs - t_near)
+let gap_bias = 1e9 * (t_bias - t_inputs)
+let gap_min = min(gap_near, min(gap_inputs, gap_bias))
+echo "far_to_near_ns = $&gap_near"
+echo "near_to_inputs_ns = $&gap_inputs"
+echo "inputs_to_bias_ns = $&gap_bias"
+echo "break_before_make_ns = $&gap_min"
 
 * vbp and the follower outputs while the bias turns on in the second frame
 let t19 = t0c + 1*framec + 19*h

@@ -14,7 +14,7 @@ vrst rst_n 0 pwl(0 0 20n 0 21n {vddd})
 
 .control
 save v(pd) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vinp_src) v(vinn_src) v(vddd)
-tran 2n 9.9u
+tran 2n 9.75u
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(pd) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vinp_src) v(vinn_src) v(vddd)

@@ -14,8 +14,10 @@ CONTROLS = ("pd_a smp_top smp_in "
             + " ".join(f"{name}{bit}" for name in ("up_p", "up_n", "dn_p", "dn_n") for bit in range(7, -1, -1))
             + " clkc bias_en int_en int_ph int_rst")
 
-# measurement window: four frames, well after the first valid code
-WINDOW = (2.5e-6, 4.5e-6)
+# measurement windows of two frames: after the first valid code for the
+# analog pins, and in the running frames for the controller alone
+WINDOW = (2.25e-6, 3.25e-6)
+LOGIC_WINDOW = (1.0e-6, 2.0e-6)
 
 
 class PowerError(Exception):
@@ -36,7 +38,7 @@ def resolve(path, root=ROOT):
     return "\n".join(lines)
 
 
-def analog_deck(header, netlist):
+def analog_deck(header, netlist, vddd):
     return f"""VOLCAS active power, analog pins
 .include {header}
 .include {netlist}
@@ -51,7 +53,7 @@ vrst rst_n 0 pwl(0 0 20n 0 21n {{vddd}})
 set num_threads=1
 save i(vvdda) i(vvbias) i(vamm_vref) v(valid)
 tran 2n {WINDOW[1]}
-meas tran valid_at when v(valid)={{vddd / 2}} rise=1
+meas tran valid_at when v(valid)={vddd / 2} rise=1
 meas tran vdda_a avg i(vvdda) from={WINDOW[0]} to={WINDOW[1]}
 meas tran ibias_a avg i(vvbias) from={WINDOW[0]} to={WINDOW[1]}
 meas tran vref_a avg i(vamm_vref) from={WINDOW[0]} to={WINDOW[1]}
@@ -60,7 +62,7 @@ meas tran vref_a avg i(vamm_vref) from={WINDOW[0]} to={WINDOW[1]}
 """
 
 
-def logic_deck(header, cells, library):
+def logic_deck(header, cells, library, vddd):
     loads = "\n".join(f"cl_{net} {net} 0 20f" for net in CONTROLS.split())
     loads += "\n" + "\n".join(f"cl_{net} {net} 0 5f" for net in (CODE + " valid").split())
     return f"""VOLCAS active power, controller as kit cells
@@ -87,16 +89,16 @@ xctrl clk rst_n pd cmp {CONTROLS} {CODE} valid vddd vss volcas_ctrl_cells
 
 .control
 set num_threads=1
-save i(vvddd) v(valid)
-tran 2n {WINDOW[1]}
-meas tran valid_at when v(valid)={{vddd / 2}} rise=1
-meas tran vddd_a avg i(vvddd) from={WINDOW[0]} to={WINDOW[1]}
+save i(vvddd) v(int_en)
+tran 2n {LOGIC_WINDOW[1]}
+meas tran running_at when v(int_en)={vddd / 2} rise=1
+meas tran vddd_a avg i(vvddd) from={LOGIC_WINDOW[0]} to={LOGIC_WINDOW[1]}
 .endc
 .end
 """
 
 
-def measures(log, names):
+def measures(log, names, start=WINDOW[0]):
     found = {}
     for name in names:
         match = re.search(rf"^{name}\s*=\s*(\S+)", log, re.MULTILINE)
@@ -106,8 +108,9 @@ def measures(log, names):
             found[name] = float(match.group(1))
         except ValueError:
             raise PowerError(f"measure {name} reads {match.group(1)!r}")
-    if "valid_at" in found and not found["valid_at"] < WINDOW[0]:
-        raise PowerError("valid rose after the start of the measurement window")
+    for event in ("valid_at", "running_at"):
+        if event in found and not found[event] < start:
+            raise PowerError(f"{event} is after the start of the measurement window")
     return found
 
 
@@ -143,10 +146,10 @@ def main(argv=None):
         for path in (args.cells, args.library):
             if not os.path.exists(path):
                 raise PowerError(f"{path} does not exist")
-        analog = measures(simulate(analog_deck(header, netlist), "analog", workdir),
+        analog = measures(simulate(analog_deck(header, netlist, vddd), "analog", workdir),
                           ["valid_at", "vdda_a", "ibias_a", "vref_a"])
-        logic = measures(simulate(logic_deck(header, args.cells, args.library), "logic", workdir),
-                         ["valid_at", "vddd_a"])
+        logic = measures(simulate(logic_deck(header, args.cells, args.library, vddd), "logic", workdir),
+                         ["running_at", "vddd_a"], LOGIC_WINDOW[0])
     except (OSError, PowerError) as error:
         print(f"power.py: {error}", file=sys.stderr)
         return 1

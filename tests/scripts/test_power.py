@@ -30,8 +30,10 @@ def test_failed_measure():
 
 
 def test_valid_too_late():
-    with pytest.raises(power.PowerError, match="after the start of the measurement window"):
+    with pytest.raises(power.PowerError, match="valid_at is after the start of the measurement window"):
         power.measures("valid_at = 3e-06\n", ["valid_at"])
+    with pytest.raises(power.PowerError, match="running_at is after the start"):
+        power.measures("running_at = 1.5e-06\n", ["running_at"], power.LOGIC_WINDOW[0])
 
 
 def test_environment_missing(monkeypatch, capsys):
