@@ -58,11 +58,14 @@ test-scripts:
 	PYTHON=$(PYTHON) bash tests/schematics/check_generated.sh
 
 signoff: all
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 	signoff run signoff/volcas.toml
 
 # main job: the whole converter on a -1 dBFS sine at tt
 sine: all
-	signoff sim signoff/volcas.toml sine --corner tt
+	signoff sim signoff/volcas.toml sine --corner tt --out build/sine
+	@grep -h '^codes:' build/sine/spec/sine/tt/post.log
 
 clean:
 	rm -rf build

@@ -78,7 +78,7 @@ save v(fp_nom) v(fn_nom) v(xdut_nom.co1_f) v(xdut_nom.co1_n) v(xdut_nom.co2_f) v
 save v(fp_early) v(fn_early) v(xdut_early.co1_f) v(xdut_early.co1_n) v(xdut_early.co2_f) v(xdut_early.co2_n) v(xdut_early.ce1_f) v(xdut_early.ce1_n) v(xdut_early.ce2_f) v(xdut_early.ce2_n)
 save v(fp_late) v(fn_late) v(xdut_late.co1_f) v(xdut_late.co1_n) v(xdut_late.co2_f) v(xdut_late.co2_n) v(xdut_late.ce1_f) v(xdut_late.ce1_n) v(xdut_late.ce2_f) v(xdut_late.ce2_n)
 let tstop = t0c + 16*framec + 5*h + 2n
-tran 0.1n $&tstop 0 1n
+tran 0.2n $&tstop 0 2n
 
 * The error of frame k is fp - fn at the first decision of frame k + 1 minus what the two
 * capacitors written in frame k held just before their write switches opened.

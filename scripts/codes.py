@@ -112,7 +112,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["wake", "sine"])
     parser.add_argument("--record", default=None, help="wrdata file (default: codes.txt in $SIGNOFF_DIR)")
-    parser.add_argument("--codes", type=int, default=None, help="valid codes to read (wake 16, sine 24)")
+    parser.add_argument("--codes", type=int, default=None, help="valid codes to read (16)")
     parser.add_argument("--frame-ns", type=float, default=500.0)
     parser.add_argument("--settle-ns", type=float, default=250.0, help="read delay after the code loads")
     parser.add_argument("--lead-ns", type=float, default=19 * 500.0 / 24,
@@ -122,7 +122,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     path = args.record or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "codes.txt")
-    count = args.codes or (16 if args.mode == "wake" else 24)
+    count = args.codes or 16
     lsb = 2 * args.vref / 256
     # code c stands for inputs around c - 127.5 LSB, because the dummy step centres the residue
     vcm_code = 127.5

@@ -1,20 +1,15 @@
 #!/usr/bin/env python3
 """Writes cells/volcas_integrator.sch."""
 
-import os
-
 from sheet import Sheet
 
 N, P, PL, PH = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"
 
-# follower and write switch sizes, overridable for sizing sweeps
-FOLLOWER_W = float(os.environ.get("FOLLOWER_W", 160))
-FOLLOWER_L = float(os.environ.get("FOLLOWER_L", 0.5))
-FOLLOWER_NF = int(os.environ.get("FOLLOWER_NF", 16))
-WRITE_NEAR_W = float(os.environ.get("WRITE_NEAR_W", 32))
-WRITE_FAR_W = float(os.environ.get("WRITE_FAR_W", 16))
-BIAS_SWITCH_W = float(os.environ.get("BIAS_SWITCH_W", 8))
-VTCM_CAP_W = float(os.environ.get("VTCM_CAP_W", 44))
+FOLLOWER_W, FOLLOWER_L, FOLLOWER_NF = 90, 0.45, 10
+WRITE_NEAR_W, WRITE_FAR_W = 48, 24
+BIAS_SWITCH_W = 8
+SOURCE_UNITS = 4
+VTCM_CAP_W = 44
 
 s = Sheet("volcas_integrator", "CSB integrator, chopped PMOS followers and ping-pong capacitors", columns=8)
 for kind, net in (("iopin", "tp"), ("iopin", "tn"), ("iopin", "fp"), ("iopin", "fn"), ("ipin", "vbp"),
@@ -29,29 +24,37 @@ for port, inverted, buffered in (("int_en", "en_b", "en"), ("bias_en", "bias_b",
     s.inv(buffered, inverted, buffered)
 
 s.group("break-before-make delays",
-        "Each stage is a long-channel inverter into a MIM, then a squaring inverter. "
-        "d1 moves the follower inputs and d2 the bias, each about 2 ns after the write enable at tt.")
-for stage, source, delayed in (("dl1", "en", "d1"), ("dl2", "d1", "d2"), ("dl3", "ph", "phd")):
-    s.inv(f"{stage}_x", source, f"{stage}_x", "slow stage, at least 1 ns at ff_hot", wn=0.42, wp=1.26, ln=1, lp=1)
+        "Each stage is a long-channel inverter into a MIM, then a squaring inverter, "
+        "about 2 to 3 ns at tt and at least 1 ns at ff_hot.")
+for stage, source, delayed in (("dl1", "en", "d1"), ("dl2", "d1", "d2"), ("dl3", "d2", "d3"), ("dl4", "d3", "d4"),
+                                ("dl5", "ph", "phd")):
+    s.inv(f"{stage}_x", source, f"{stage}_x", "slow stage", wn=0.42, wp=1.26, ln=1, lp=1)
     s.mim(None, f"{stage}_x", "vss", 5, 5, "delay load, 54 fF MIM, linear over the swing")
     s.inv(stage, f"{stage}_x", delayed, "squares up the slow edge")
 s.inv("phd_b", "phd", "phd_b")
 
+# At the frame start the far write switches open with en, the near ones with d2, the inputs with d3 and the
+# bias with d4. With the far plate already floating, the near switch charge lands mostly on the near-plate
+# parasitic and moves the written voltage about 20 times less. Inputs and writes both connect at d3.
 s.group("write, input, park and bias enables")
 s.nor("run", ["rst", "pd"], "run")
 s.inv("hold", "run", "hold")
-s.nand("wr_b", ["en", "d2", "run"], "wr_b")
-s.inv("wr", "wr_b", "wr")
-s.nand("wre_b", ["wr", "ph_b"], "wre_b", "long pull-ups, so the PMOS write switches turn off over about 1 ns",
-       wp=0.42, lp=0.5)
-s.nand("wro_b", ["wr", "ph"], "wro_b", "long pull-ups, so the PMOS write switches turn off over about 1 ns",
-       wp=0.42, lp=0.5)
-s.nand("ino_b", ["d1", "ph_b", "run"], "ino_b")
+s.nand("wf_b", ["en", "d3", "run"], "wf_b")
+s.inv("wf", "wf_b", "wf")
+s.nand("wn_b", ["d2", "d3", "run"], "wn_b")
+s.inv("wn", "wn_b", "wn")
+for phase, select in (("e", "ph_b"), ("o", "ph")):
+    s.nand(f"wf{phase}_b", ["wf", select], f"wf{phase}_b",
+           "long pull-ups, so the far write switches turn off over about 1 ns and most of their charge "
+           "returns to the follower", wp=0.84, lp=0.5)
+    s.nand(f"wn{phase}_b", ["wn", select], f"wn{phase}_b",
+           "fast pull-ups, so the near switches are fully off well before the inputs open", wp=2, lp=0.15)
+s.nand("ino_b", ["d3", "ph_b", "run"], "ino_b")
 s.inv("ino", "ino_b", "ino")
-s.nand("ine_b", ["d1", "ph", "run"], "ine_b")
+s.nand("ine_b", ["d3", "ph", "run"], "ine_b")
 s.inv("ine", "ine_b", "ine")
-s.nor("park", ["en", "d2"], "park")
-s.nor("bon_n", ["bias", "d2"], "bon_n")
+s.nor("park", ["en", "d4"], "park")
+s.nor("bon_n", ["bias", "d4"], "bon_n")
 s.nor("bon", ["bon_n", "pd"], "bon")
 s.nor("bias_off", ["bon", "pd"], "bias_off")
 
@@ -64,19 +67,19 @@ s.inv("ste_b", "ste_n", "ste_b")
 s.inv("ste", "ste_b", "ste")
 s.nor("rstv", ["rst_b", "pd"], "rstv")
 
-# The current-source gates stay on vbp at every time. Switching them to vdda dumped about 0.5 pC onto vbp at h19,
-# which the bias diode could not restore before h21.
+# Keep the current-source gates on vbp at all times. Switching them to vdda kicked vbp by hundreds of mV at h19,
+# and the bias diode could not restore it before h21.
 s.group("followers", "Four vbp units feed each follower through a switch in the drain path.")
 for follower in ("a1", "b1", "a2", "b2"):
     out, gate, source = f"out_{follower}", f"g_{follower}", f"cs_{follower}"
-    s.mos(None, P, source, "vbp", "vdda", "vdda", 2, 1, "four vbp units, 20 uA", mult=4)
+    s.mos(None, P, source, "vbp", "vdda", "vdda", 2, 1, "four vbp units, 20 uA", mult=SOURCE_UNITS)
     s.mos(None, PL, out, "bias_off", source, source, BIAS_SWITCH_W, 0.35,
           "bias switch, lvt with its well on the current-source side so it conducts with the output near 0.6 V; "
           "on in power-down to tie the source node to the clamped output",
           nf=2)
     s.mos(None, PL, "vss", gate, out, out, FOLLOWER_W, FOLLOWER_L,
-          "lvt follower, bulk on source; near weak inversion for gm about 330 uS at 20 uA. "
-          "A larger gate pulls more charge from vtcm at h19 and slowed the write",
+          "lvt follower, bulk on source, close to weak inversion at 20 uA; L = 0.45 trades gain against write "
+          "speed, and a larger gate slowed the write and pulled more charge from vtcm",
           nf=FOLLOWER_NF)
     s.mos(None, N, gate, "park", "vtcm", "vss", 0.42, 0.15, "parks the follower gate on vtcm")
     s.mos(None, N, gate, "pd", "vss", "vss", 0.42, 0.15, "power-down clamp")
@@ -94,10 +97,10 @@ s.group("integration capacitors",
         "Each capacitor is stacked between a top plate and a comparator input, "
         "or written between two follower outputs, or reset to vtcm.")
 for cap, near, far, stack, near_writer, far_writer, write in (
-        ("co1", "tp", "fp", "sto", "out_a1", "out_b1", "wro"),
-        ("ce1", "tn", "fn", "ste", "out_a1", "out_b1", "wre"),
-        ("co2", "tn", "fn", "sto", "out_b2", "out_a2", "wro"),
-        ("ce2", "tp", "fp", "ste", "out_b2", "out_a2", "wre")):
+        ("co1", "tp", "fp", "sto", "out_a1", "out_b1", "o"),
+        ("ce1", "tn", "fn", "ste", "out_a1", "out_b1", "e"),
+        ("co2", "tn", "fn", "sto", "out_b2", "out_a2", "o"),
+        ("ce2", "tp", "fp", "ste", "out_b2", "out_a2", "e")):
     near_plate, far_plate = f"{cap}_n", f"{cap}_f"
     s.mim(None, far_plate, near_plate, 22.2, 22.2,
           "1 pF; the capm plate is the far plate because its parasitic is the small one")
@@ -105,10 +108,11 @@ for cap, near, far, stack, near_writer, far_writer, write in (
     s.cap(None, far_plate, "vss", "5f", "estimate: far plate wire")
     s.mos(None, N, near_plate, stack, near, "vss", 2, 0.15, "stack switch near vtcm, NMOS is enough")
     s.mos(None, N, far_plate, stack, far, "vss", 1, 0.15, "stack switch on the floating side, small for a low far-plate parasitic")
-    s.mos(None, PL, near_plate, f"{write}_b", near_writer, near_writer, WRITE_NEAR_W, 0.35,
-          "write switch, lvt in the follower well, so no body effect", nf=2)
-    s.mos(None, PL, far_plate, f"{write}_b", far_writer, far_writer, WRITE_FAR_W, 0.35,
-          "far write switch, half the near one to keep the far-plate parasitic low", nf=2)
+    s.mos(None, PL, near_plate, f"wn{write}_b", near_writer, near_writer, WRITE_NEAR_W, 0.35,
+          "near write switch, lvt in the follower well, so no body effect; it opens last, so it can be wide", nf=4)
+    s.mos(None, PL, far_plate, f"wf{write}_b", far_writer, far_writer, WRITE_FAR_W, 0.35,
+          "far write switch; its charge stays on the capacitor, and its junctions add to the far-plate parasitic",
+          nf=2)
     for plate in (near_plate, far_plate):
         s.mos(None, N, plate, "rstv", "vtcm", "vss", 0.42, 0.15, "reset to vtcm")
         s.mos(None, N, plate, "pd", "vss", "vss", 0.42, 0.15, "power-down clamp")
@@ -116,8 +120,7 @@ for cap, near, far, stack, near_writer, far_writer, write in (
 # The followers draw their gate charge from vtcm when the bias turns on at h19, and the vtcm follower in
 # volcas_bias can only source current. This local reservoir holds the kick down.
 s.group("vtcm reservoir")
-if VTCM_CAP_W:
-    s.mim(None, "vtcm", "vss", VTCM_CAP_W, VTCM_CAP_W, "about 4 pF, keeps the park level within a few tens of mV at h21")
+s.mim(None, "vtcm", "vss", VTCM_CAP_W, VTCM_CAP_W, "about 4 pF, about twice the vtcm MIM of volcas_bias")
 
 s.group("stacked nodes")
 for node in ("fp", "fn"):

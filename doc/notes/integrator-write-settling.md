@@ -2,6 +2,10 @@
 
 Each idle capacitor floats between two followers while it is written, so the differential time constant is C (2/gm + Rnear + Rfar) rather than C/gm. With the first follower (W = 20 um, L = 0.8 um) and quarter-size far switches, the tt schematic settle run gave a time constant of about 17 ns and 573 uV of error 40 ns after a one-LSB step, against 100 uV.
 
-The follower current is fixed at four vbp units (20 uA), so gm can only grow by pushing the lvt device towards weak inversion. We measured gm/Id of 12 at W/L = 40/0.8 and 17 at 160/0.5 (schematic operating point, tt). Shorter L costs gain because gds rises (0.968 intrinsic at L = 0.8, 0.952 at L = 0.5), and a longer L at the same width slowed the write again (181 uV at W/L = 160/0.8).
+The follower current is fixed at four vbp units (20 uA), so gm can only grow by pushing the lvt device towards weak inversion. In a DC sweep of the follower alone (schematic, tt) gm stayed between 328 and 345 uS from W/L = 160/0.5 to 480/0.8, so width buys little once the device is near weak inversion.
 
-The cell now uses W/L = 160/0.5 (nf = 16) and write switches of 32 um and 16 um, which gave about 9.4 ns and 93 uV at tt in the schematic settle run. That leaves little margin at ff_hot, where gm/Id drops with temperature.
+A wide follower also slows the write. The follower that reads a floating stacked node (fp or fn) drags that node along through its gate capacitance while its output settles, and BF2 reads two such nodes. At ff_hot the settle run gave 130 uV at W/L = 240/0.5, 101 uV at 160/0.5 and 87 uV at 80/0.5. Shorter L is faster but costs gain through gds (65 uV but a gain of 0.92 at 80/0.35).
+
+The cell now uses W/L = 90/0.45 (nf = 10), near and far write switches of 48 um and 24 um, and opens the far switch first (see the write injection note). The settle runs gave 70.7, 53.0 and 76.4 uV at tt, ss_cold and ff_hot (schematic).
+
+Five current-source units instead of four (25 uA) would give 38.7 uV at ff_hot with an 80/0.5 follower (settle run, schematic), for about 7 uW more at 2 MS/s.

@@ -5,3 +5,5 @@ The followers put their outputs near 1.0 V at tt (0.83 V at ff_hot, 1.2 V at ss_
 The write switches are now pfet_01v8_lvt devices placed in the follower well, so their bulk is the follower output and they have no body effect. The near-plate switch is 32 um and the far-plate switch 16 um (both L = 0.35 um, nf = 2). The far switch is kept smaller because its junction and overlap capacitance add to the far-plate parasitic, which sets the swap error.
 
 Note that this well floats near 0.5 to 1.0 V while the bias is off, so the write switch drains (the capacitor plates, near vtcm when stacked) stay reverse biased against it.
+
+With the present follower (90/0.45) the outputs sit at 0.78 V at tt, 1.03 V at ss_cold and 0.55 V at ff_hot (buffer bench, schematic), which is where the write switches have the least drive.
