@@ -22,7 +22,7 @@ Before any circuit was drawn, the plan was read against the specification by rev
    * - Every integrator switch moved on the first edge of the frame with no order. A stack switch closing 50 ps before the write switch opens puts about 7 fC on fp, and a follower bias turned off before the swap leaves its gate charge on the new capacitor. Either is about 2 LSB, with a sign that moves with corner.
      - serious
      - The follower bias turns on in half 19 with the gates parked on vtcm, the inputs and outputs connect in halves 21 to 23, and at the frame start the write switches open first, then the inputs, then the bias, each at least 1 ns apart inside volcas_integrator. The swap waits for half 2, while smp_top holds the top plates.
-     - The stack bench with int_en and int_ph skewed by -200 and +200 ps (own row stack_skew, at ss_cold and ff_hot).
+     - The skewed stack bench, with int_en and int_ph moved by -200 and +200 ps over 8 frames (own row stack_skew, at ss_cold and ff_hot).
    * - Sampling began on the same edge that ended the integrator write. The break-before-make delays inside the integrator do not hold back the CDAC, so a 40 kHz full-scale tone moving the top plates by up to 12 LSB between frames could leak about 1 LSB of unshaped error into v1 through the still-connected followers.
      - serious
      - smp_top and smp_in rise in half 1, one half after int_en falls, and the capacitor swap moves to half 2. The tracking window shrinks from 62.5 to 41.7 ns, which the CDAC bench shows is enough (0.15 mV tracking error at tt).
