@@ -74,8 +74,7 @@ for follower in ("a1", "b1", "a2", "b2"):
     out, gate, source = f"out_{follower}", f"g_{follower}", f"cs_{follower}"
     s.mos(None, P, source, "vbp", "vdda", "vdda", 2, 1, "four vbp units, 20 uA", mult=SOURCE_UNITS)
     s.mos(None, PL, out, "bias_off", source, source, BIAS_SWITCH_W, 0.35,
-          "bias switch, lvt with its well on the current-source side so it conducts with the output near 0.6 V; "
-          "on in power-down to tie the source node to the clamped output",
+          "bias switch, lvt with its well on the current-source side so it conducts with the output near 0.6 V",
           nf=2)
     s.mos(None, PL, "vss", gate, out, out, FOLLOWER_W, FOLLOWER_L,
           "lvt follower, bulk on source, close to weak inversion at 20 uA; L = 0.45 trades gain against write "
@@ -84,6 +83,8 @@ for follower in ("a1", "b1", "a2", "b2"):
     s.mos(None, N, gate, "park", "vtcm", "vss", 0.42, 0.15, "parks the follower gate on vtcm")
     s.mos(None, N, gate, "pd", "vss", "vss", 0.42, 0.15, "power-down clamp")
     s.mos(None, N, out, "pd", "vss", "vss", 0.42, 0.15, "power-down clamp")
+    s.mos(None, N, source, "pd", "vss", "vss", 0.42, 0.15,
+          "power-down clamp; through the PMOS bias switch alone this node stayed 0.2 V up at ss_cold")
     s.cap(None, out, "vss", "40f", "estimate: follower well to substrate, which also holds the write switches")
     s.cap(None, source, "vss", "5f", "estimate: wire and bias switch well")
 
