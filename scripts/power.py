@@ -14,10 +14,11 @@ CONTROLS = ("pd_a smp_top smp_in "
             + " ".join(f"{name}{bit}" for name in ("up_p", "up_n", "dn_p", "dn_n") for bit in range(7, -1, -1))
             + " clkc bias_en int_en int_ph int_rst")
 
-# measurement windows of two frames: after the first valid code for the
-# analog pins, and in the running frames for the controller alone
+# measurement windows: two frames after the first valid code for the
+# analog pins, and one running frame for the controller alone, whose
+# kit-cell netlist costs more to simulate than the whole analog core
 WINDOW = (2.25e-6, 3.25e-6)
-LOGIC_WINDOW = (1.0e-6, 2.0e-6)
+LOGIC_WINDOW = (1.0e-6, 1.5e-6)
 
 
 class PowerError(Exception):
