@@ -29,7 +29,7 @@ Every figure below comes from the schematic (transistor level, with estimated wi
 | 16-code mean error at vdiff -1.35 and +1.35 V (within 1 LSB) | 0.013, 0.050 LSB | 0.013, 0.050 LSB | -0.050, 0.050 LSB | schematic, wake bench |
 | -1 dBFS sine, rms error of the 8-code average (at most 0.5 LSB) | 0.193 LSB | | | schematic, sine bench |
 | Power-down current, vdda, ibias and vref (at most 1 uA) | 0.0019 uA | 0.0006 uA | 0.227 uA | schematic, pd bench |
-| Active power at 2 MS/s, reference included (at most 300 uW, stretch 250 uW) | 120.3 uW | | | schematic, power bench |
+| Active power at 2 MS/s, reference included (at most 300 uW, stretch 250 uW) | 120.4 uW | | | schematic, power bench |
 | Unknown controller outputs after reset (none) | 0 | | | RTL, logic bench |
 | Stack error after each swap, 16-frame mean (own row, within 1.4 mV) | 0.277 mV | 0.290 mV | 0.237 mV | schematic, stack bench |
 | Stack error change with int_en and int_ph skewed by 200 ps (own row, at most 0.5 mV) | | 0.008 mV | 0.004 mV | schematic, stack_skew bench |
@@ -38,7 +38,7 @@ Every figure below comes from the schematic (transistor level, with estimated wi
 | Model against transistors, 16-code mean (within 0.25 LSB) | not built | | | model |
 | Controller bench around the model, routed slack and violations | not built | | | logic, flow |
 
-The active power splits into 57.1 uW from vdda, 18.0 uW from the ibias pin, 11.8 uW from vref and 33.5 uW from vddd for the controller, which is simulated as kit cells with estimated pin loads but without its clock tree or routing. Every figure is from one `signoff run signoff/volcas.toml` on a clean clone (the CI job), on schematic netlists with estimated wire loads. The controller power was taken over two frames there; the power bench now takes it over one.
+The active power splits into 57.1 uW from vdda, 18.0 uW from the ibias pin, 11.8 uW from vref and 33.6 uW from vddd for the controller, which is simulated as kit cells with estimated pin loads but without its clock tree or routing. Every figure is from one `signoff run signoff/volcas.toml` on a clean clone (the CI job, 31 minutes on 8 cores), on schematic netlists with estimated wire loads.
 
 The code stream alternates by about 3 to 4 LSB from frame to frame, for example 150, 156, 150, 157 at vdiff 0.3 V (wake bench, tt). That is the chopped follower offset and the fixed charge of each swap, which the mirrored network moves to fs/2 as intended. It is out of band and leaves the 16-code mean within 0.05 LSB, but it takes about 4 LSB of range at each end of the code.
 
