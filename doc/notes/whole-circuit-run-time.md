@@ -5,3 +5,25 @@ The first whole-circuit decks used a 0.5 ns print step, which ngspice also takes
 We moved the whole-circuit decks to KLU and a 2 ns step, which left the time step to the truncation-error control at the clock and switch edges, and cut the sine bench to one period of 16 codes at 125 kHz. A single-threaded run now costs about 35 to 60 s of CPU per microsecond of simulated time at tt, more with a full-scale input and on a loaded machine. Relaxing vntol and abstol changed nothing, gear integration took more steps, and a looser reltol was not taken because the integrator states matter at the 0.1 mV level. At tt and vdiff 0.3 V the 0.5 ns run and a 2 ns run with KLU gave the same first four valid codes (150, 157, 149, 156).
 
 The kit-cell controller alone, about 1800 transistors, costs more per microsecond than the whole analog core, so the power bench simulates it for one running frame only.
+
+## Measured cost of each bench
+
+The table gives the user CPU time of one run of each bench on the schematic netlists, from `/usr/bin/time -v signoff sim signoff/volcas.toml BENCH --corner C --samples 0` on an 8-core machine with three to six other ngspice runs beside it. The wake rows are one third of the time for its three runs (vdiff 0.3, -1.35 and +1.35 V).
+
+| Bench | Corner | CPU for one run (s) | Runs in `signoff run` |
+|---|---|---|---|
+| wake | tt | 431 | 9 (three corners, three inputs) |
+| wake | ss_cold | 525 | |
+| wake | ff_hot | 501 | |
+| sine | tt | 451 | 1 |
+| power (two decks) | tt | 326 | 1 |
+| pd | tt | 127 | 3 |
+| stack_skew | ss_cold, ff_hot | 193, 197 | 2 |
+| stack | tt | 44 | 3 |
+| buffer | tt | 29 | 63 (three nominal, 60 mismatch samples) |
+| settle | tt | 9 | 3 |
+| logic | none | 1.4 | 1 |
+
+The longest single run is the wake bench at ss_cold, under 9 minutes of CPU. Together the runs of `signoff run` add up to about 130 CPU-minutes, of which the nine wake runs take a little over half and the 63 buffer runs a quarter.
+
+A 3 us cut of the wake deck at tt (vdiff 0.3 V, `rusage all`) shows where the time goes. It took 7105 accepted and 1756 rejected time points with 3.7 Newton iterations each, and 74 % of the CPU went to loading the matrix, which is mostly device evaluation. The deck has 3473 equations for 611 MOSFETs, because the kit's model gives each device internal body nodes (rbodymod = 1) and internal drain and source nodes (a sheet resistance with nrd and nrs). The time points gather at the clock and control edges. Every half cycle takes about 19 points for the clock edge and the bridge events that follow it, and about 30 more where the drivers and the comparator switch. We tried two more settings on that cut. Device bypass (`.option bypass=1`) saved about 6 % and a 5 ns largest step saved under 10 %, which is within the spread of side-by-side runs, so neither was kept. In the buffer bench, reltol = 1e-4 instead of 1e-5 cut a run from 38 to 23 s but moved the gain by 4.6e-4 (0.978095 to 0.977632 at tt), which matters next to the 0.99 ceiling, so the bench keeps 1e-5.
