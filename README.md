@@ -38,7 +38,7 @@ Every figure below comes from the schematic (transistor level, with estimated wi
 | Model against transistors, 16-code mean (within 0.25 LSB) | not built | | | model |
 | Controller bench around the model, routed slack and violations | not built | | | logic, flow |
 
-The active power splits into 57.1 uW from vdda, 18.0 uW from the ibias pin, 11.8 uW from vref and 33.6 uW from vddd for the controller, which is simulated as kit cells with estimated pin loads but without its clock tree or routing. Every figure is from one `signoff run signoff/volcas.toml` on a clean clone (the CI job, 31 minutes on 8 cores), on schematic netlists with estimated wire loads.
+The active power splits into 57.1 uW from vdda, 18.0 uW from the ibias pin, 11.8 uW from vref and 33.6 uW from vddd for the controller, which is simulated as kit cells with estimated pin loads but without its clock tree or routing. Every figure is from one `signoff run signoff/volcas.toml` on schematic netlists with estimated wire loads, run by `.ci/run` on a clean clone of commit 4cbbb93. That CI job took 23 minutes of wall time and 155 CPU-minutes on an otherwise idle 8-core machine. Its longest single run, the wake bench at ss_cold, takes under 9 minutes of CPU (the design note on whole-circuit run time gives the cost of each bench).
 
 The code stream alternates from frame to frame, and consecutive codes differ by 4 to 9 LSB: for example 149, 157, 150, 156 at vdiff 0.3 V and 241, 245, 239, 247 at 1.35 V (wake bench, tt, schematic), with the same spread at ss_cold and ff_hot. That is the chopped follower offset and the fixed charge of each swap, which the mirrored network moves to fs/2 as intended. It is out of band and leaves the 16-code mean within 0.05 LSB, but it takes up to about 4.5 LSB of range at each end of the code.
 
