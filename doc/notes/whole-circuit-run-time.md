@@ -26,4 +26,4 @@ The table gives the user CPU time of one run of each bench on the schematic netl
 
 The longest single run is the wake bench at ss_cold, under 9 minutes of CPU. Alone, the runs of `signoff run` add up to about 130 CPU-minutes, of which the nine wake runs take a little over half and the 63 buffer runs nearly a quarter. Eight at a time they cost more: the whole CI job (`HOME=$(mktemp -d) CI=true bash .ci/run` on a clean clone of commit 4cbbb93, under `/usr/bin/time -v`) took 23 min 1 s of wall time and 9271 s of user CPU (155 minutes) on an otherwise idle 8-core machine, and ended SIGNOFF OPEN with 12 of 19 items met.
 
-A 3 us cut of the wake deck at tt (vdiff 0.3 V, `rusage all`) shows where the time goes. It took 7105 accepted and 1756 rejected time points with 3.7 Newton iterations each, and 74 % of the CPU went to loading the matrix, which is mostly device evaluation. The deck has 3473 equations for 611 MOSFETs, because the kit's model gives each device internal body nodes (rbodymod = 1) and internal drain and source nodes (a sheet resistance with nrd and nrs). The time points gather at the clock and control edges. Every half cycle takes about 19 points for the clock edge and the bridge events that follow it, and about 30 more where the drivers and the comparator switch. We tried two more settings on that cut. Device bypass (`.option bypass=1`) cut the analysis time by 6 % (118 s against 126 s), and a 5 ns largest step took 6 % fewer time points but no less time (141 s), both beside other runs. Neither gain is worth a change of the simulated circuit's numerics, so neither was kept. In the buffer bench, reltol = 1e-4 instead of 1e-5 cut a run from 38 to 23 s but moved the gain by 4.6e-4 (0.978095 to 0.977632 at tt), which matters next to the 0.99 ceiling, so the bench keeps 1e-5.
+A 3 us cut of the wake deck at tt (vdiff 0.3 V, `rusage all`) shows where the time goes. It took 7105 accepted and 1756 rejected time points with 3.7 Newton iterations each, and 74 % of the CPU went to loading the matrix, which is mostly device evaluation. The deck has 3473 equations for 611 MOSFETs, because the kit's model gives each device internal body nodes (rbodymod = 1) and internal drain and source nodes (a sheet resistance with nrd and nrs). The time points gather at the clock and control edges. Every half cycle takes about 19 points for the clock edge and the bridge events that follow it, and about 30 more where the drivers and the comparator switch. We tried two more settings on that cut. Device bypass (`.option bypass=1`) cut the analysis time by 6 % (118 s against 126 s), and a 5 ns largest step took 6 % fewer time points but no less time (141 s), both beside other runs. Neither gain is worth a change of the simulated circuit's numerics, so neither was kept. In the buffer bench, run beside the same cut, reltol = 1e-4 instead of 1e-5 cut a run from 38 to 23 s but moved the gain by 4.6e-4 (0.978095 to 0.977632 at tt), which matters next to the 0.99 ceiling, so the bench keeps 1e-5.
