@@ -104,13 +104,22 @@ def read_codes(record, count, frame, settle, lead, lsb, vcm_code):
     return pd_fall, valid_rise, codes, ideal
 
 
+def half_rate_lsb(codes, ideal):
+    """Half the difference between the mean errors of odd and even codes, counted from 1."""
+    if len(codes) < 2 or len(codes) % 2:
+        raise RecordError(f"{len(codes)} codes do not split into odd and even halves")
+    errors = [code - wanted for code, wanted in zip(codes, ideal)]
+    odd, even = errors[0::2], errors[1::2]
+    return (sum(odd) / len(odd) - sum(even) / len(even)) / 2
+
+
 def moving_average(values, length):
     return [sum(values[start:start + length]) / length for start in range(len(values) - length + 1)]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["wake", "sine"])
+    parser.add_argument("mode", choices=["wake", "offset", "sine"])
     parser.add_argument("--record", default=None, help="wrdata file (default: codes.txt in $SIGNOFF_DIR)")
     parser.add_argument("--codes", type=int, default=None, help="valid codes to read (16)")
     parser.add_argument("--frame-ns", type=float, default=500.0)
@@ -132,14 +141,22 @@ def main(argv=None):
             record, count, args.frame_ns * 1e-9, args.settle_ns * 1e-9, args.lead_ns * 1e-9, lsb, vcm_code)
         if args.mode == "sine" and count < 2 * args.average:
             raise RecordError(f"{count} codes are too few for an average of {args.average}")
+        half_rate = half_rate_lsb(codes, ideal)
     except RecordError as error:
         print(f"codes.py: {error}", file=sys.stderr)
         return 1
 
     print("codes: " + " ".join(str(code) for code in codes))
+    mean_error = sum(codes) / count - sum(ideal) / count
     if args.mode == "wake":
         print(f"wakeup_ns = {(valid_rise - pd_fall) * 1e9:.2f}")
-        print(f"mean_error_lsb = {sum(codes) / count - sum(ideal) / count:.4f}")
+        print(f"mean_error_lsb = {mean_error:.4f}")
+        print(f"half_rate_lsb = {half_rate:.4f}")
+        print(f"code_low = {min(codes)}")
+        print(f"code_high = {max(codes)}")
+    elif args.mode == "offset":
+        print(f"offset_lsb = {mean_error:.4f}")
+        print(f"half_rate_lsb = {half_rate:.4f}")
     else:
         errors = [measured - wanted for measured, wanted in
                   zip(moving_average(codes, args.average), moving_average(ideal, args.average))]

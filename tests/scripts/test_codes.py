@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import sys
@@ -140,3 +141,46 @@ def test_no_valid_edge(tmp_path, capsys):
     status, values, error = figures(capsys, ["wake", "--record", str(record)])
     assert status == 1 and not values
     assert "no rising edge" in error
+
+
+CASES = os.path.join(os.path.dirname(__file__), "..", "cases", "codes_half_rate.json")
+
+
+@pytest.mark.parametrize("case", ["alternating_low_first", "alternating_high_first", "offset_and_step",
+                                  "negative_offset"])
+def test_half_rate_and_offset(tmp_path, capsys, case):
+    with open(CASES) as handle:
+        wanted = json.load(handle)[case]
+    record = tmp_path / "codes.txt"
+    count = len(wanted["codes"])
+    write_record(record, wanted["codes"], [wanted["ideal"]] * count)
+    status, values, _ = figures(capsys, ["offset", "--record", str(record), "--codes", str(count)])
+    assert status == 0
+    assert values["half_rate_lsb"] == pytest.approx(wanted["half_rate_lsb"], abs=1e-3)
+    assert values["offset_lsb"] == pytest.approx(wanted["offset_lsb"], abs=1e-3)
+
+
+def test_wake_prints_half_rate(tmp_path, capsys):
+    record = tmp_path / "codes.txt"
+    write_record(record, [149, 157] * 8, [153.0] * 16)
+    status, values, _ = figures(capsys, ["wake", "--record", str(record)])
+    assert status == 0
+    assert values["half_rate_lsb"] == pytest.approx(-4.0, abs=1e-3)
+    assert values["code_low"] == 149 and values["code_high"] == 157
+
+
+def test_wake_code_range_either_order(tmp_path, capsys):
+    record = tmp_path / "codes.txt"
+    for pair in ([3, 250], [250, 3]):
+        write_record(record, pair * 8, [126.5] * 16)
+        status, values, _ = figures(capsys, ["wake", "--record", str(record)])
+        assert status == 0
+        assert values["code_low"] == 3 and values["code_high"] == 250
+
+
+def test_odd_count_fails(tmp_path, capsys):
+    record = tmp_path / "codes.txt"
+    write_record(record, [100] * 7, [100.0] * 7)
+    status, values, error = figures(capsys, ["offset", "--record", str(record), "--codes", "7"])
+    assert status == 1 and not values
+    assert "odd and even" in error
