@@ -7,13 +7,13 @@
 * Supplies: a stiff board supply, then 10 Ohm of pad, bond wire and rail into the pin.
 * An ideal source straight onto the macro's capacitors makes trapezoidal integration ring,
 * so its current alternates from one step to the next; through the resistor it reads cleanly.
-* vvdda and vvddd are the ammeters at the pins.
+* vvdda and vvddd are the ammeters at the pins, with the sign of a source feeding the pin.
 vsup_vdda vdda_board 0 {vdd}
 rsup_vdda vdda_board vdda_rail 10
-vvdda vdda_rail vdda 0
+vvdda vdda vdda_rail 0
 vsup_vddd vddd_board 0 {vddd}
 rsup_vddd vddd_board vddd_rail 10
-vvddd vddd_rail vddd 0
+vvddd vddd vddd_rail 0
 vvss vss 0 0
 
 * reference: 10 Ohm into 100 nF at the pin, with an ammeter into the macro
