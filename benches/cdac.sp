@@ -24,12 +24,14 @@ vam_boot vdda vdda_boot 0
 vam_ref vref vref_dac 0
 
 xboot vin gate smp_in pd_a vdda_boot vss volcas_bootstrap
-xdac vin gate top vtcm smp_top smp_in up7 up6 up5 up4 up3 up2 up1 up0 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
+xdac vin gate top vtcm smp_top smp_in up7 up7 up7 up7 up6 up6 up5 up4 up3 up2 up1 up0
++ dn7 dn7 dn7 dn7 dn6 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + pd_a vref_dac vdda_dac vss volcas_cdac
 
 * the opposite side runs the mirror image, so vtcm carries only common-mode charge
 xbootn vinn gaten smp_in pd_a vdda vss volcas_bootstrap
-xdacn vinn gaten topn vtcm smp_top smp_in dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 up7 up6 up5 up4 up3 up2 up1 up0
+xdacn vinn gaten topn vtcm smp_top smp_in dn7 dn7 dn7 dn7 dn6 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ up7 up7 up7 up7 up6 up6 up5 up4 up3 up2 up1 up0
 + pd_a vref vdda vss volcas_cdac
 
 * integrator and comparator stand-ins on the top plates
@@ -46,6 +48,7 @@ vsmp_in smp_in 0 pwl(0 0 {1*th} 0 {1*th+100p} {vddd} {4*th} {vddd} {4*th+100p} 0
 vpd pd_a 0 pwl(0 0 1000n 0 {1000n+100p} {vddd})
 
 * frame 1 raises every vss half in turn, frame 2 drops every vref half in turn (this side).
+* Each source drives what one decision moves: four elements, two, one, then the binary capacitors.
 * In power-down every up rises and every dn falls at tsw, and pd_a must still hold all plates at vss.
 .param tsw = 1010n
 .param a7 = {6*th}  a6 = {8*th}  a5 = {10*th} a4 = {12*th}
@@ -68,7 +71,7 @@ vdn2 dn2 0 pwl(0 {vddd} {th} {vddd} {th+100p} 0 {500n+a2} 0 {500n+a2+100p} {vddd
 vdn1 dn1 0 pwl(0 {vddd} {th} {vddd} {th+100p} 0 {500n+a1} 0 {500n+a1+100p} {vddd} {tsw} {vddd} {tsw+100p} 0)
 vdn0 dn0 0 pwl(0 {vddd} {th} {vddd} {th+100p} 0 {500n+a0} 0 {500n+a0+100p} {vddd} {tsw} {vddd} {tsw+100p} 0)
 
-.save v(top) v(vin_src) v(gate) v(vref_dac) v(xdac.br7) v(xdac.bs7) v(xdac.br1) v(xdac.bs0)
+.save v(top) v(vin_src) v(gate) v(vref_dac) v(xdac.br11) v(xdac.bs11) v(xdac.br1) v(xdac.bs0)
 + v(xdac.foot_g) v(xdac.en_b) i(vam_dac) i(vam_boot) i(vam_ref)
 
 .control
@@ -76,7 +79,7 @@ tran 0.1n 1200n 0 1n
 let q_ref = integ(i(vam_ref))
 let q_dac = integ(i(vam_dac))
 let q_boot = integ(i(vam_boot))
-linearize v(top) v(vin_src) v(gate) v(vref_dac) v(xdac.br7) v(xdac.bs7) v(xdac.br1) v(xdac.bs0) v(xdac.foot_g) v(xdac.en_b) q_ref q_dac q_boot
+linearize v(top) v(vin_src) v(gate) v(vref_dac) v(xdac.br11) v(xdac.bs11) v(xdac.br1) v(xdac.bs0) v(xdac.foot_g) v(xdac.en_b) q_ref q_dac q_boot
 let dt = 0.1n
 let th = 1/48e6
 let vref_pin = mean(v(vref_dac)[floor(100n/dt),floor(400n/dt)])
@@ -116,12 +119,12 @@ let settle_mv = 1000 * vecmax(abs(settle))
 let s1 = floor(3*th/dt + 0.5)
 let s2 = f2 + s1
 let err = vector(8)
-let err[0] = v(xdac.br7)[s1] - v(vin_src)[s1]
-let err[1] = v(xdac.bs7)[s1] - v(vin_src)[s1]
+let err[0] = v(xdac.br11)[s1] - v(vin_src)[s1]
+let err[1] = v(xdac.bs11)[s1] - v(vin_src)[s1]
 let err[2] = v(xdac.br1)[s1] - v(vin_src)[s1]
 let err[3] = v(xdac.bs0)[s1] - v(vin_src)[s1]
-let err[4] = v(xdac.br7)[s2] - v(vin_src)[s2]
-let err[5] = v(xdac.bs7)[s2] - v(vin_src)[s2]
+let err[4] = v(xdac.br11)[s2] - v(vin_src)[s2]
+let err[5] = v(xdac.bs11)[s2] - v(vin_src)[s2]
 let err[6] = v(xdac.br1)[s2] - v(vin_src)[s2]
 let err[7] = v(xdac.bs0)[s2] - v(vin_src)[s2]
 let track_high_mv = 1000 * err[0]
@@ -157,8 +160,8 @@ let p1 = floor(1190n/dt)
 let pd_ivref_na = 1e9 * (q_ref[p1] - q_ref[p0]) / 90n
 let pd_ivdda_na = 1e9 * (q_dac[p1] - q_dac[p0] + q_boot[p1] - q_boot[p0]) / 90n
 let pd_top_mv = 1000 * v(top)[p1]
-let pd_bs7_mv = 1000 * v(xdac.bs7)[p1]
-let pd_br7_mv = 1000 * v(xdac.br7)[p1]
+let pd_bs11_mv = 1000 * v(xdac.bs11)[p1]
+let pd_br11_mv = 1000 * v(xdac.br11)[p1]
 let pd_gate_mv = 1000 * v(gate)[p1]
 
 echo "k = $&k"
@@ -183,8 +186,8 @@ echo "ivdda_boot_ua = $&ivdda_boot_ua"
 echo "pd_ivref_na = $&pd_ivref_na"
 echo "pd_ivdda_na = $&pd_ivdda_na"
 echo "pd_top_mv = $&pd_top_mv"
-echo "pd_br7_mv = $&pd_br7_mv"
-echo "pd_bs7_mv = $&pd_bs7_mv"
+echo "pd_br11_mv = $&pd_br11_mv"
+echo "pd_bs11_mv = $&pd_bs11_mv"
 echo "pd_gate_mv = $&pd_gate_mv"
 .endc
 .end

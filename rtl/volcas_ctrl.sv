@@ -3,7 +3,9 @@
 // Runs the 24-half-cycle conversion frame of the noise-shaping SAR: sampling,
 // eight comparator decisions with the half-LSB dummy step, and the write of
 // the two capacitor-stacking integrators, whose pair swaps and mirrors every
-// frame (int_ph). It also owns power-down and wake-up: pd is synchronised, the
+// frame (int_ph). The top three decisions move seven equal CDAC elements,
+// chosen by data-weighted averaging so that their mismatch is shaped out of
+// band. It also owns power-down and wake-up: pd is synchronised, the
 // integrators are held in reset for six cycles and then refilled by two frames,
 // and valid rises only with the third frame's code.
 //
@@ -13,24 +15,24 @@
 `timescale 1ns/1ps
 
 module volcas_ctrl (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       pd,
-    input  logic       cmp,
-    output logic       pd_a,
-    output logic       smp_top,
-    output logic       smp_in,
-    output logic [7:0] up_p,
-    output logic [7:0] up_n,
-    output logic [7:0] dn_p,
-    output logic [7:0] dn_n,
-    output logic       clkc,
-    output logic       bias_en,
-    output logic       int_en,
-    output logic       int_ph,
-    output logic       int_rst,
-    output logic [7:0] code,
-    output logic       valid
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        pd,
+    input  logic        cmp,
+    output logic        pd_a,
+    output logic        smp_top,
+    output logic        smp_in,
+    output logic [11:0] up_p,
+    output logic [11:0] up_n,
+    output logic [11:0] dn_p,
+    output logic [11:0] dn_n,
+    output logic        clkc,
+    output logic        bias_en,
+    output logic        int_en,
+    output logic        int_ph,
+    output logic        int_rst,
+    output logic [7:0]  code,
+    output logic        valid
 );
 
     localparam int CYCLES = 12;
@@ -149,24 +151,80 @@ module volcas_ctrl (
 
     // SAR register
     // Decision j (1 to 8) is evaluated in half 2j+3 and taken at the rising
-    // edge that starts cycle j+2. Capacitor 8-j moves against the comparator:
+    // edge that starts cycle j+2. The capacitors move against the comparator:
     // cmp = 1 (fp above fn) lowers tp and raises tn. The eighth decision moves
     // only the p-side dummy half, half an LSB.
+    //
+    // Decisions 1 to 3 move the elements, bits 11 to 5, counted from the
+    // pointer: decision 1 raises offsets 0 to 3 or lowers 3 to 6, decision 2
+    // raises the first two left or lowers the last two, and decision 3 moves
+    // the one left. The raised elements are always offsets 0 to u-1, u being
+    // the top three code bits, and the pointer advances by u every frame.
+    // Decisions 4 to 8 move bits 4 to 0, which are also the low code bits.
+    logic [2:0] raised;
+    logic [2:0] pointer;
+    logic [2:0] first, last;
+    logic [6:0] raise, lower;
+
+    function automatic logic [6:0] place(input logic [6:0] offsets, input logic [2:0] start);
+        logic [13:0] twice;
+        twice = {offsets, offsets} << start;
+        return twice[13:7];
+    endfunction
+
+    always_comb begin
+        first = raised[2] ? 3'd4 : 3'd0;
+        last = first + (raised[1] ? 3'd2 : 3'd0);
+        raise = '0;
+        lower = '0;
+        case (cycle)
+            4'd2: begin
+                raise = 7'b0001111;
+                lower = 7'b1111000;
+            end
+            4'd3: begin
+                raise = 7'b0000011 << first;
+                lower = 7'b0000110 << first;
+            end
+            4'd4: begin
+                raise = 7'b0000001 << last;
+                lower = 7'b0000001 << last;
+            end
+            default: ;
+        endcase
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             up_p <= '0;
             dn_p <= '0;
+            raised <= '0;
         end else if (!run_next || cycle == 0) begin
             up_p <= '0;
             dn_p <= '0;
+            raised <= '0;
         end else if (run && cycle >= 2 && cycle <= 9) begin
-            up_p[9 - cycle] <= ~cmp;
-            dn_p[9 - cycle] <=  cmp;
+            if (cycle <= 4) begin
+                raised[4 - cycle] <= ~cmp;
+                if (cmp) dn_p[11:5] <= dn_p[11:5] | place(lower, pointer);
+                else     up_p[11:5] <= up_p[11:5] | place(raise, pointer);
+            end else begin
+                up_p[9 - cycle] <= ~cmp;
+                dn_p[9 - cycle] <=  cmp;
+            end
         end
     end
 
-    assign up_n = {dn_p[7:1], 1'b0};
-    assign dn_n = {up_p[7:1], 1'b0};
+    // element pointer, modulo 7, from the code of each frame
+    wire [3:0] advanced = pointer + raised;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                   pointer <= '0;
+        else if (!run_next)           pointer <= '0;
+        else if (run && cycle == 10)  pointer <= (advanced >= 7) ? 3'(advanced - 7) : advanced[2:0];
+
+    assign up_n = {dn_p[11:1], 1'b0};
+    assign dn_n = {up_p[11:1], 1'b0};
 
     // code and valid, at the start of half 22
     always_ff @(posedge clk or negedge rst_n) begin
@@ -176,7 +234,7 @@ module volcas_ctrl (
         end else if (!run_next) begin
             valid_q <= 1'b0;
         end else if (run && cycle == 10) begin
-            code    <= up_p;
+            code    <= {raised, up_p[4:0]};
             valid_q <= (frames == FILL_FRAMES);
         end
     end

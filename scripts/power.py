@@ -11,7 +11,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CODE = " ".join(f"code{bit}" for bit in range(7, -1, -1))
 CONTROLS = ("pd_a smp_top smp_in "
-            + " ".join(f"{name}{bit}" for name in ("up_p", "up_n", "dn_p", "dn_n") for bit in range(7, -1, -1))
+            + " ".join(f"{name}{bit}" for name in ("up_p", "up_n", "dn_p", "dn_n") for bit in range(11, -1, -1))
             + " clkc bias_en int_en int_ph int_rst")
 
 # measurement windows: two frames after the first valid code for the

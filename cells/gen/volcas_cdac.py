@@ -6,17 +6,20 @@ from sheet import Sheet
 N, P = "nfet_01v8", "pfet_01v8"
 DL = 2.0
 UNIT = 9.52e-15                  # cap_mim_m3_1 2 um x 2 um, nominal
-UNITS = {7: 64, 6: 32, 5: 16, 4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
-SWITCH_W = {7: 3.36, 6: 1.68, 5: 0.84, 4: 0.42, 3: 0.42, 2: 0.42, 1: 0.42, 0: 0.42}
-DRIVER_P = {7: 4.0, 6: 2.0, 5: 1.0}
-DRIVER_N = {7: 1.0, 6: 0.5, 5: 0.42}
+# Capacitors 11 to 5 are the seven equal elements of the top segment, which the
+# controller rotates; 4 to 1 are binary and 0 is the p-side half-LSB dummy.
+ELEMENTS = range(11, 4, -1)
+UNITS = {**{i: 16 for i in ELEMENTS}, 4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
+SWITCH_W = {**{i: 0.84 for i in ELEMENTS}, 4: 0.42, 3: 0.42, 2: 0.42, 1: 0.42, 0: 0.42}
+DRIVER_P = {i: 1.0 for i in ELEMENTS}
+DRIVER_N = {i: 0.42 for i in ELEMENTS}
 ATT = (2, 2, 247)
 V, G = "vdda", "vss"
 
-s = Sheet("volcas_cdac", "one side of the split binary CDAC, input switches and plate drivers", columns=8)
+s = Sheet("volcas_cdac", "one side of the split CDAC with a rotated top segment, input switches and plate drivers", columns=8)
 ports = [("iopin", "vin"), ("ipin", "gate"), ("iopin", "top"), ("ipin", "vtcm"), ("ipin", "smp_top"),
          ("ipin", "smp_in")]
-ports += [("ipin", f"up{i}") for i in range(7, -1, -1)] + [("ipin", f"dn{i}") for i in range(7, -1, -1)]
+ports += [("ipin", f"up{i}") for i in range(11, -1, -1)] + [("ipin", f"dn{i}") for i in range(11, -1, -1)]
 ports += [("ipin", "pd_a"), ("iopin", "vref"), ("iopin", "vdda"), ("iopin", "vss")]
 for kind, net in ports:
     s.port(kind, net)
@@ -46,15 +49,19 @@ s.mim("Catt", "top", G, ATT[0], ATT[1],
       "attenuation, built from the DAC unit so k holds over corners, copies share one mismatch draw", mf=ATT[2])
 s.cap("Ctopwire", "top", G, "50f", "estimate: top-plate wiring over the array")
 
-for i in range(7, -1, -1):
+for i in range(11, -1, -1):
     units = UNITS[i]
-    s.group(f"capacitor {i}, {units} units" if i else "dummy unit")
+    if i in ELEMENTS:
+        s.group(f"capacitor {i}, element {i - 5} of the top segment, {units} units")
+    else:
+        s.group(f"capacitor {i}, {units} units" if i else "dummy unit")
 
     # vref half: reset high, dn[i] pulls it to vss
     s.nor(f"R{i}", [f"dn{i}", "pd_a"], f"dnx{i}", why="input gate, min size")
     s.inv(f"R{i}", f"dnx{i}", f"gr{i}", why="min size")
     wp, wn = DRIVER_P.get(i, 0.42), DRIVER_N.get(i, 0.42)
-    why = "driver, sized for the h4 reset through the shared header" if i in DRIVER_P else "driver, min size is fast enough"
+    why = ("driver of a 16-unit element, pfet 1 um per 16 units as the binary MSBs had, sized for the h4 reset "
+           "through the shared header" if i in DRIVER_P else "driver, min size is fast enough")
     s.mos(f"MPDR{i}", P, f"br{i}", f"gr{i}", "rail_ref", V, wp, 0.15, why)
     s.mos(f"MNDR{i}", N, f"br{i}", f"gr{i}", "rail_ss", G, wn, 0.15, why)
 
@@ -64,7 +71,12 @@ for i in range(7, -1, -1):
     s.mos(f"MNDS{i}", N, f"bs{i}", f"gs{i}", "rail_ss", G, wn, 0.15, why)
 
     w = SWITCH_W[i]
-    why = "input switch, width scales with the capacitor" if w > 0.42 or i == 4 else "input switch, min size, faster than needed"
+    if i in ELEMENTS:
+        why = "input switch, 0.84 um per 16 units as the binary MSBs had, so every element tracks alike"
+    elif i == 4:
+        why = "input switch, width scales with the capacitor"
+    else:
+        why = "input switch, min size, faster than needed"
     why += ". Gate to bulk reaches vin + 0.9 vdda, with the channel on"
     s.mos(f"MSWR{i}", N, f"br{i}", "gate", "vin", G, w, 0.15, why)
     s.mos(f"MSWS{i}", N, f"bs{i}", "gate", "vin", G, w, 0.15, why)

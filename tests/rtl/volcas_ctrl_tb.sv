@@ -1,4 +1,4 @@
-// Controller testbench: frame sequence, clkc and valid rules, SAR codes, power-down
+// Controller testbench: frame sequence, clkc and valid rules, SAR codes, element rotation, power-down
 `timescale 1ns/1ps
 
 module volcas_ctrl_tb;
@@ -7,7 +7,8 @@ module volcas_ctrl_tb;
 
     logic clk = 1'b0, rst_n = 1'b1, pd = 1'b1, cmp = 1'b0;
     logic pd_a, smp_top, smp_in, clkc, bias_en, int_en, int_ph, int_rst, valid;
-    logic [7:0] up_p, up_n, dn_p, dn_n, code;
+    logic [11:0] up_p, up_n, dn_p, dn_n;
+    logic [7:0] code;
 
     volcas_ctrl dut (.*);
 
@@ -22,8 +23,8 @@ module volcas_ctrl_tb;
     endtask
 
     // unknown outputs, from the first reset on
-    wire [46:0] outputs = {pd_a, smp_top, smp_in, clkc, bias_en, int_en, int_ph, int_rst,
-                           valid, up_p, up_n, dn_p, dn_n[7:1]};
+    wire [58:0] outputs = {pd_a, smp_top, smp_in, clkc, bias_en, int_en, int_ph, int_rst,
+                           valid, up_p, up_n, dn_p, dn_n[11:1]};
 
     initial #2 rst_n = 1'b0;
 
@@ -42,7 +43,9 @@ module volcas_ctrl_tb;
 
     function automatic real dac_lsb();
         real sum = 0.0;
-        for (int i = 1; i < 8; i++)
+        for (int i = 5; i < 12; i++)
+            sum += 16.0 * (real'(up_p[i]) - real'(dn_p[i]));
+        for (int i = 1; i < 5; i++)
             sum += (1 << (i - 1)) * (real'(up_p[i]) - real'(dn_p[i]));
         sum += 0.5 * (real'(up_p[0]) - real'(dn_p[0]));
         return sum;
@@ -59,11 +62,22 @@ module volcas_ctrl_tb;
     logic ph_at_h1;
     logic [7:0] code_before;
 
+    // element pointer as the rotation should leave it, and the elements raised in this frame
+    int pointer = 0;
+    int raised = 0;
+
+    function automatic logic [6:0] from_pointer(input int count, input int start);
+        logic [6:0] elements = '0;
+        for (int k = 0; k < count; k++) elements[(start + k) % 7] = 1'b1;
+        return elements;
+    endfunction
+
     always @(clk) begin
         #(HALF / 2);
         if (pd_a !== 1'b0 || int_rst !== 1'b0) begin
             half = -1;
             frame = 0;
+            pointer = 0;
         end else if (half < 0 && smp_top === 1'b1) begin
             half = 1;
         end
@@ -90,13 +104,28 @@ module volcas_ctrl_tb;
             fail($sformatf("code %0d for input %f LSB, expected %0d", code, vin_lsb, expected_code()));
         decisions = (h < 6 && h >= 2) ? 0 : (h >= 6 && h <= 21) ? (h - 4) / 2 : -1;
         if (decisions >= 0) begin
-            if ($countones(up_p | dn_p) !== decisions) fail($sformatf("%0d decisions applied in h%0d", $countones(up_p | dn_p), h));
-            if ((up_p & dn_p) !== 8'd0) fail("up and dn both set");
-            if (up_n !== {dn_p[7:1], 1'b0} || dn_n !== {up_p[7:1], 1'b0}) fail("n side is not the mirror of p");
+            if ($countones(up_p | dn_p) !== moved(decisions))
+                fail($sformatf("%0d capacitors moved after %0d decisions in h%0d", $countones(up_p | dn_p), decisions, h));
+            if ((up_p & dn_p) !== 12'd0) fail("up and dn both set");
+            if (up_n !== {dn_p[11:1], 1'b0} || dn_n !== {up_p[11:1], 1'b0}) fail("n side is not the mirror of p");
         end
+
+        // raised elements run on from the pointer, and the rest are lowered
+        if (h == 21) begin
+            raised = $countones(up_p[11:5]);
+            if (up_p[11:5] !== from_pointer(raised, pointer) || dn_p[11:5] !== ~from_pointer(raised, pointer))
+                fail($sformatf("elements up %b dn %b for %0d raised from pointer %0d", up_p[11:5], dn_p[11:5], raised, pointer));
+            pointer = (pointer + raised) % 7;
+        end
+        if (h == 23 && frame > 1 && code[7:5] !== raised)
+            fail($sformatf("code %0d does not match %0d raised elements", code, raised));
         if (valid === 1'b1 && (frame < 3 || (frame == 3 && h < 22 && h >= 1))) fail($sformatf("valid in frame %0d h%0d", frame, h));
         if (frame >= 4 && $realtime - pd_moved > 6 * HALF && valid !== 1'b1) fail($sformatf("valid low in frame %0d h%0d", frame, h));
     endtask
+
+    function automatic int moved(input int decisions);
+        return decisions == 0 ? 0 : decisions == 1 ? 4 : decisions == 2 ? 6 : decisions + 4;
+    endfunction
 
     function automatic int expected_code();
         int c = $floor(vin_lsb + 128.0);
