@@ -7,12 +7,14 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 PYTHON ?= python3
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/volcas_*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl synth test test-rtl test-scripts sine signoff clean
-all: netlist rtl synth
+.PHONY: all netlist rtl synth layout layout-png test test-rtl test-scripts sine signoff crossings clean
+all: netlist rtl synth layout
 
 netlist: $(NETLISTS)
 
@@ -22,6 +24,21 @@ build/xschem/%.spice: cells/%.sch
 	cd cells && xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  --rcfile $(XSCHEMRC) -o $(abspath $(@D)) -N $(@F) $(<F) > $(abspath $@).log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# drawn integrator core and its LEF abstract; magic reads the script and stops at its quit
+layout: build/layout/volcas_integrator.gds
+
+build/layout/volcas_integrator.gds: layout/volcas_integrator.tcl
+	@mkdir -p $(@D)
+	@rm -f $@ $(@D)/volcas_integrator.lef
+	LAYOUT_DIR=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/volcas_integrator.log 2>&1 < /dev/null
+	@test -s $@ -a -s $(@D)/volcas_integrator.lef || { echo "magic wrote no layout, see $(@D)/volcas_integrator.log"; exit 1; }
+
+# doc/img/volcas_integrator_layout.png is committed, rendered by scripts/layout_png.py from the built GDS
+layout-png: doc/img/volcas_integrator_layout.png
+
+doc/img/volcas_integrator_layout.png: build/layout/volcas_integrator.gds scripts/layout_png.py
+	$(KLAYOUT_PYTHON) scripts/layout_png.py $< $@
 
 # controller for d_cosim
 rtl: build/rtl/volcas_ctrl_cosim.vvp
@@ -57,9 +74,11 @@ test-scripts:
 	$(PYTHON) -m pytest -q tests/scripts
 	PYTHON=$(PYTHON) bash tests/schematics/check_generated.sh
 
+# every configuration in signoff/, the drawn core first because it is short
 signoff: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run signoff/integrator.toml
 	signoff run signoff/volcas.toml
 
 # main job: the whole converter on a -1 dBFS sine at tt
@@ -69,3 +88,9 @@ sine: all
 
 clean:
 	rm -rf build
+
+# crossings of the ranges, outside CI; writes doc/crossings.md (generated)
+crossings: all
+	@mkdir -p build/crossings
+	-$(PYTHON) scripts/crossings.py commands | xargs -P 8 -I{} bash -c '{}'
+	$(PYTHON) scripts/crossings.py report

@@ -5,11 +5,12 @@ from sheet import Sheet
 
 N, P, PL, PH = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"
 
-FOLLOWER_W, FOLLOWER_L, FOLLOWER_NF = 90, 0.45, 10
-WRITE_NEAR_W, WRITE_FAR_W = 48, 24
+FOLLOWER_W, FOLLOWER_L, FOLLOWER_NF = 90, 0.5, 10
+WRITE_NEAR_W, WRITE_FAR_W = 48, 8
 BIAS_SWITCH_W = 8
-SOURCE_UNITS = 4
+SOURCE_UNITS = 5
 VTCM_CAP_W = 44
+CAP_UNIT_W = 15.65
 
 s = Sheet("volcas_integrator", "CSB integrator, chopped PMOS followers and ping-pong capacitors", columns=8)
 for kind, net in (("iopin", "tp"), ("iopin", "tn"), ("iopin", "fp"), ("iopin", "fn"), ("ipin", "vbp"),
@@ -69,24 +70,24 @@ s.nor("rstv", ["rst_b", "pd"], "rstv")
 
 # Keep the current-source gates on vbp at all times. Switching them to vdda kicked vbp by hundreds of mV at h19,
 # and the bias diode could not restore it before h21.
-s.group("followers", "Four vbp units feed each follower through a switch in the drain path.")
+s.group("followers", "Five vbp units feed each follower through a switch in the drain path.")
 for follower in ("a1", "b1", "a2", "b2"):
     out, gate, source = f"out_{follower}", f"g_{follower}", f"cs_{follower}"
-    s.mos(None, P, source, "vbp", "vdda", "vdda", 2, 1, "four vbp units, 20 uA", mult=SOURCE_UNITS)
+    s.mos(None, P, source, "vbp", "vdda", "vdda", 2, 1,
+          "five vbp units, 25 uA; the fifth buys back the write speed that the small far switch costs",
+          mult=SOURCE_UNITS)
     s.mos(None, PL, out, "bias_off", source, source, BIAS_SWITCH_W, 0.35,
           "bias switch, lvt with its well on the current-source side so it conducts with the output near 0.6 V",
           nf=2)
     s.mos(None, PL, "vss", gate, out, out, FOLLOWER_W, FOLLOWER_L,
-          "lvt follower, bulk on source, close to weak inversion at 20 uA; L = 0.45 trades gain against write "
-          "speed, and a larger gate slowed the write and pulled more charge from vtcm",
+          "lvt follower, bulk on source, close to weak inversion at 25 uA; at L = 0.5 its gds moves the gain "
+          "a third less over corners than at 0.45, and a larger gate slowed the write and pulled more charge from vtcm",
           nf=FOLLOWER_NF)
     s.mos(None, N, gate, "park", "vtcm", "vss", 0.42, 0.15, "parks the follower gate on vtcm")
     s.mos(None, N, gate, "pd", "vss", "vss", 0.42, 0.15, "power-down clamp")
     s.mos(None, N, out, "pd", "vss", "vss", 0.42, 0.15, "power-down clamp")
     s.mos(None, N, source, "pd", "vss", "vss", 0.42, 0.15,
           "power-down clamp; through the PMOS bias switch alone this node stayed 0.2 V up at ss_cold")
-    s.cap(None, out, "vss", "40f", "estimate: follower well to substrate, which also holds the write switches")
-    s.cap(None, source, "vss", "5f", "estimate: wire and bias switch well")
 
 # follower a reads the floating far plate of the stack, follower b the other side
 s.group("input chopper")
@@ -103,17 +104,16 @@ for cap, near, far, stack, near_writer, far_writer, write in (
         ("co2", "tn", "fn", "sto", "out_b2", "out_a2", "o"),
         ("ce2", "tp", "fp", "ste", "out_b2", "out_a2", "e")):
     near_plate, far_plate = f"{cap}_n", f"{cap}_f"
-    s.mim(None, far_plate, near_plate, 22.2, 22.2,
-          "1 pF; the capm plate is the far plate because its parasitic is the small one")
-    s.cap(None, near_plate, "vss", "100f", "estimate: metal3 plate to substrate, 0.1 of the MIM")
-    s.cap(None, far_plate, "vss", "5f", "estimate: far plate wire")
+    s.mim(None, far_plate, near_plate, CAP_UNIT_W, CAP_UNIT_W,
+          "1 pF as two units, mirrored about the centre of the capacitor row; the capm plate is the far plate "
+          "because its parasitic is the small one", mf=2)
     s.mos(None, N, near_plate, stack, near, "vss", 2, 0.15, "stack switch near vtcm, NMOS is enough")
     s.mos(None, N, far_plate, stack, far, "vss", 1, 0.15, "stack switch on the floating side, small for a low far-plate parasitic")
     s.mos(None, PL, near_plate, f"wn{write}_b", near_writer, near_writer, WRITE_NEAR_W, 0.35,
           "near write switch, lvt in the follower well, so no body effect; it opens last, so it can be wide", nf=4)
     s.mos(None, PL, far_plate, f"wf{write}_b", far_writer, far_writer, WRITE_FAR_W, 0.35,
-          "far write switch; its charge stays on the capacitor, and its junctions add to the far-plate parasitic",
-          nf=2)
+          "far write switch, small because its charge grows with the output level and stays on the capacitor, "
+          "which raised the gain of the far side by about 3 % at 24 um", nf=2)
     for plate in (near_plate, far_plate):
         s.mos(None, N, plate, "rstv", "vtcm", "vss", 0.42, 0.15, "reset to vtcm")
         s.mos(None, N, plate, "pd", "vss", "vss", 0.42, 0.15, "power-down clamp")
@@ -126,7 +126,5 @@ s.mim(None, "vtcm", "vss", VTCM_CAP_W, VTCM_CAP_W, "about 4 pF, about twice the 
 s.group("stacked nodes")
 for node in ("fp", "fn"):
     s.mos(None, N, node, "pd", "vss", "vss", 0.42, 0.15, "power-down clamp")
-for node in ("fp", "fn", "tp", "tn"):
-    s.cap(None, node, "vss", "10f", "estimate: wire load")
 
 s.save()
