@@ -10,3 +10,5 @@ The buffer gain is read after the write switches open, so their channel charge i
 The NMOS halves cancel the fixed charge of the PMOS but add to the signal-dependent part, because for both devices the channel charge grows with the source voltage.
 
 The write switches now open in order, far plate first. Once the far plate floats, the near switch charge lands on the near-plate parasitic (about 100 fF) and changes the written difference only through the 5 fF far-plate parasitic, about 20 times less. The near switch can then be wide (48 um), and the measured gain is close to the follower's own gain (0.960 to 0.978 at tt).
+
+These runs predate the gain-ceiling change, which cut the far switch to 8 um because its signal-dependent charge still added about 0.015 to the gain (see the notes on the buffer gain ceiling and on the far switch charge).

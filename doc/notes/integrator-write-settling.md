@@ -9,3 +9,5 @@ A wide follower also slows the write. The follower that reads a floating stacked
 The cell now uses W/L = 90/0.45 (nf = 10), near and far write switches of 48 um and 24 um, and opens the far switch first (see the write injection note). The settle runs gave 70.7, 53.0 and 76.4 uV at tt, ss_cold and ff_hot (schematic).
 
 Five current-source units instead of four (25 uA) would give 38.7 uV at ff_hot with an 80/0.5 follower (settle run, schematic), for about 7 uW more at 2 MS/s.
+
+The figures above describe the design before the gain-ceiling change, with a 90/0.45 follower, four source units and a 24 um far switch. The cell now uses L = 0.5 um, five source units (25 uA) and an 8 um far switch, and the settle bench gives 66.7, 40.0 and 83.9 uV at tt, ss_cold and ff_hot on that schematic (see the note on the buffer gain ceiling); the figures on the extracted layout are in the README.
