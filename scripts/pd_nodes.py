@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 """Count the macro's state-holding nodes that sit away from every driven level in power-down.
 
-A node holds state when it reaches a MOSFET gate or a capacitor plate. The
+A node holds state when it reaches a MOSFET gate or a capacitor device. The
 inner node of a series stack in a static gate touches only diffusions, so it
-may drift between the rails in power-down without changing anything.
+may drift between the rails in power-down without changing anything. Plain
+capacitors are wire loads, estimated or extracted, and every net has one once
+a layout is extracted, so they mark no node.
 """
 
 import argparse
@@ -79,7 +81,7 @@ def read_netlist(paths):
 
 
 def state_nodes(subckts, top):
-    """Flat names of every node that reaches a MOSFET gate or a capacitor."""
+    """Flat names of every node that reaches a MOSFET gate or a capacitor device."""
     found = set()
 
     def walk(lines, prefix, mapping):
@@ -89,9 +91,7 @@ def state_nodes(subckts, top):
             return name if name in ("0", "gnd") else prefix + name
         for fields in lines:
             kind = fields[0][0]
-            if kind == "c":
-                found.update(net(name) for name in fields[1:3])
-            elif kind == "x":
+            if kind == "x":
                 nodes = [f for f in fields[1:] if "=" not in f]
                 model = nodes.pop()
                 if model in subckts:

@@ -113,3 +113,18 @@ def test_unknown_subcircuit(tmp_path, capsys):
     status = pd_nodes.main(["--raw", str(tmp_path / "pd.raw")] + arguments)
     assert status == 1
     assert "instance of other, which is not in the netlist" in capsys.readouterr().err
+
+
+def test_wire_load_marks_no_node(tmp_path, capsys):
+    # an extracted wire capacitor on the stack node leaves it free to float
+    (tmp_path / "cells.spice").write_text(NETLIST.replace("C1 bottom vss 1f", "C1 bottom vss 1f\nCw1 mid vss 0.3f"))
+    (tmp_path / "run.sp").write_text(DECK)
+    nodes = dict(PINS)
+    nodes.update({"xdut.gate": 0.905, "xdut.xa.mid": 0.7, "xdut.xa.bottom": 1.499,
+                  "xdut.xg.mid": 0.0, "xdut.xg.bottom": 0.41, "i(vvdda)": 0.4})
+    write_raw(tmp_path / "pd.raw", nodes)
+    status = pd_nodes.main(["--raw", str(tmp_path / "pd.raw"), "--netlist", str(tmp_path / "cells.spice"),
+                            str(tmp_path / "run.sp")])
+    figures = [line for line in capsys.readouterr().out.splitlines() if " = " in line]
+    assert status == 0
+    assert figures == ["floating_nodes = 1"]
