@@ -74,12 +74,16 @@ test-scripts:
 	$(PYTHON) -m pytest -q tests/scripts
 	PYTHON=$(PYTHON) bash tests/schematics/check_generated.sh
 
-# every configuration in signoff/, the drawn core first because it is short
+# every configuration in signoff/; the drawn core runs beside the macro, and its log follows
 signoff: all
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run signoff/integrator.toml
-	signoff run signoff/volcas.toml
+	@mkdir -p build
+	signoff run signoff/integrator.toml > build/integrator.signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/volcas.toml; macro=$$?; \
+	wait $$core; drawn=$$?; \
+	cat build/integrator.signoff.log; \
+	test $$macro -eq 0 -a $$drawn -eq 0
 
 # main job: the whole converter on a -1 dBFS sine at tt
 sine: all

@@ -131,20 +131,19 @@ foreach cap {co1 ce1 co2 ce2 ce2 co2 ce1 co1} {
 }
 lappend devices [dict create name shield_end kind shield l $cap_unit_w nets vss row caps]
 
-# plate reset and power-down clamps
+set plates {co1 {tp fp sto out_a1 out_b1 o} ce1 {tn fn ste out_a1 out_b1 e}
+            co2 {tn fn sto out_b2 out_a2 o} ce2 {tp fp ste out_b2 out_a2 e}}
+
+# near-plate reset and power-down clamps
 set row_tag plate
 foreach cap {co1 ce1 co2 ce2} {
-    foreach plate [list ${cap}_n ${cap}_f] {
-        mos "" $nfet $plate rstv vtcm vss 0.42 0.15
-        mos "" $nfet $plate pd vss vss 0.42 0.15
-    }
+    mos "" $nfet ${cap}_n rstv vtcm vss 0.42 0.15
+    mos "" $nfet ${cap}_n pd vss vss 0.42 0.15
 }
 
 # Stack switches, input chopper and the fp, fn clamps. The tp and fp devices
 # come first and the tn and fn devices mirror them, so each stacked node gets
 # a track of the same length as its twin.
-set plates {co1 {tp fp sto out_a1 out_b1 o} ce1 {tn fn ste out_a1 out_b1 e}
-            co2 {tn fn sto out_b2 out_a2 o} ce2 {tp fp ste out_b2 out_a2 e}}
 foreach {cap wiring} $plates {
     lassign $wiring near far enable
     dict set stack_near $cap [list ${cap}_n $enable $near]
@@ -155,6 +154,21 @@ proc stack_switch {which cap} {
     lassign [dict get [set stack_$which] $cap] plate enable node
     mos "" $nfet $plate $enable $node vss [set stack_${which}_w] 0.15
 }
+# Each far plate's devices in one group: write switch, stack switch and
+# both clamps, in mirrored order on the n side. The far-plate spine drops
+# onto the stack switch, Mfar_<cap>.
+proc far_group {cap order} {
+    global plates nfet lvt write_far_w stack_far_w
+    lassign [dict get $plates $cap] near far enable near_writer far_writer phase
+    foreach role $order {
+        switch $role {
+            write {mos "" $lvt ${cap}_f wf${phase}_b $far_writer $far_writer $write_far_w 0.35 2}
+            stack {mos Mfar_$cap $nfet ${cap}_f $enable $far vss $stack_far_w 0.15}
+            reset {mos "" $nfet ${cap}_f rstv vtcm vss 0.42 0.15}
+            off {mos "" $nfet ${cap}_f pd vss vss 0.42 0.15}
+        }
+    }
+}
 proc chopper {follower phase node} {
     global nfet
     mos "" $nfet g_$follower [expr {$phase eq "odd" ? "ino" : "ine"}] $node vss 0.42 0.15
@@ -162,8 +176,8 @@ proc chopper {follower phase node} {
 stack_switch near co1
 stack_switch near ce2
 chopper b1 even tp
-stack_switch far co1
-stack_switch far ce2
+far_group co1 {write stack reset off}
+far_group ce2 {write stack reset off}
 chopper a1 odd fp
 chopper a2 odd fp
 chopper b2 even fp
@@ -172,14 +186,11 @@ mos Mclamp_fn $nfet fn pd vss vss 0.42 0.15
 chopper b2 odd fn
 chopper a2 even fn
 chopper a1 even fn
-stack_switch far ce1
-stack_switch far co2
+far_group ce1 {off reset stack write}
+far_group co2 {off reset stack write}
 chopper b1 odd tn
 stack_switch near co2
 stack_switch near ce1
-
-# vtcm reservoir
-mim "" vtcm vss $vtcm_cap_w $vtcm_cap_w
 
 # One row for each buffer: the write switches that the buffer drives, its
 # clamps, the followers in two units each as a b b a with a dummy at both
@@ -194,7 +205,6 @@ foreach {a b written} {a1 b1 {co1 ce1} a2 b2 {co2 ce2}} {
     foreach cap $written {
         lassign [dict get $plates $cap] near far enable near_writer far_writer phase
         mos "" $lvt ${cap}_n wn${phase}_b $near_writer $near_writer $write_near_w 0.35 4
-        mos "" $lvt ${cap}_f wf${phase}_b $far_writer $far_writer $write_far_w 0.35 2
     }
     foreach follower [list $a $b] {
         mos "" $nfet g_$follower park vtcm vss 0.42 0.15
@@ -215,6 +225,10 @@ foreach {a b written} {a1 b1 {co1 ce1} a2 b2 {co2 ce2}} {
     }
     mos "" $lvt out_$b bias_off cs_$b cs_$b $bias_switch_w 0.35 2
 }
+
+# vtcm reservoir, at the end of the logic rows to keep the plate row low
+set row_tag logic
+mim "" vtcm vss $vtcm_cap_w $vtcm_cap_w
 
 # geometry helpers, in um on the 5 nm grid
 proc um {v} {return [format %.3fum [expr {round($v / 0.005) * 0.005}]]}
@@ -408,20 +422,35 @@ set track_pitch 0.8
 set spine_pitch 0.9
 set wide_pitch 2.4
 set band_pitch 5.0
-set wide_nets {co1_f co1_n ce1_f ce1_n co2_f co2_n ce2_f ce2_n g_a1 g_b1 g_a2 g_b2 vbp}
+set wide_nets {co1_f co1_n ce1_f ce1_n co2_f co2_n ce2_f ce2_n g_a1 g_b1 g_a2 g_b2 vbp ino ine wfo_b wfe_b out_b1 out_a2}
 proc slot {net pitch} {
     global wide_nets wide_pitch
-    return [expr {$net in $wide_nets ? $wide_pitch : $pitch}]
+    return [expr {[string trimright $net +] in $wide_nets ? $wide_pitch : $pitch}]
 }
 
 # Track offsets below the channel top, and the channel depth. The stacked
-# nodes take the first tracks, and tn and fn share the tracks of tp and fp,
-# since their spans lie apart on the two halves of the row.
+# nodes take the first tracks, then the plates, in wide slots between extra
+# vss tracks (vss+, vss++), so that every far plate lies between its own
+# near plate and one other far plate, and every near plate beside one vss
+# track. Each follower gate runs between one ino and one ine track, extra
+# ones again named with a +, since any difference between its coupling to
+# the two enables leaves an offset that the chopping does not cancel. In
+# the plate row tn and fn share the tracks of tp and fp, and the four far
+# plates one track, since their spans lie apart.
+set plate_nets {co1_f co1_n ce1_f ce1_n co2_f co2_n ce2_f ce2_n}
 proc track_slots {nets} {
     global track_pitch
-    set twins {tn tp fn fp}
-    set ordered [concat [lmap net {tp fp tn fn} {expr {$net in $nets ? $net : [continue]}}] \
-        [lmap net $nets {expr {$net in {tp fp tn fn} ? [continue] : $net}}]]
+    if {"fp" in $nets} {
+        set twins {tn tp fn fp ce1_f co1_f co2_f co1_f ce2_f co1_f}
+        set first {tp fp tn fn co1_f vss+ co1_n ce1_n vss++ co2_n ce2_n vss
+            rstv vtcm sto ste pd ino g_b1 ine g_a1 ino+ g_a2 ine+ g_b2 ino++
+            wfo_b out_b1 wfe_b out_a2}
+    } else {
+        set twins {}
+        set first {vss+ co1_n co1_f ce1_f ce1_n vss++ co2_n co2_f ce2_f ce2_n vss}
+    }
+    set ordered [concat [lmap net $first {expr {[string trimright $net +] in $nets ? $net : [continue]}}] \
+        [lmap net $nets {expr {$net in $first ? [continue] : $net}}]]
     set offsets {}
     set depth 0
     foreach net $ordered {
@@ -430,6 +459,7 @@ proc track_slots {nets} {
             continue
         }
         set pitch [slot $net $track_pitch]
+        if {[string match vss* $net] && "co1_f" in $nets} {set pitch [slot co1_n $track_pitch]}
         dict set offsets $net [expr {$depth + $pitch / 2.0 - $track_pitch / 2.0}]
         set depth [expr {$depth + $pitch}]
     }
@@ -464,7 +494,7 @@ dict for {net where} $channel_nets {
 # Spines of nets that stay within the analog rows run in a band over the
 # left end of those rows, next to the switches they serve; the others run
 # in the field left of every row. The band holds no MIM, as the capacitor
-# row lies above it and the vtcm MIM at the right end of its row.
+# row lies above it and the vtcm MIM below the logic rows.
 set band {}
 set field {}
 foreach net $spines {
@@ -474,6 +504,19 @@ foreach net $spines {
     }
     if {$analog} {lappend band $net} else {lappend field $net}
 }
+# The chopper and far-write enables run down the field each between two
+# quiet spines, as they switch at the swaps
+set quiet {vtcm vdda vss pd rstv}
+set kicking {ine ino wfo_b wfe_b}
+set lead [list [lindex $quiet 0]]
+foreach k $kicking q [lrange $quiet 1 end] {lappend lead $k $q}
+set field [concat $lead [lmap net $field {expr {$net in $lead ? [continue] : $net}}]]
+
+# The far plates drop straight from the capacitor channel to their groups.
+# The far-write outputs run between the near plates, off the follower gates.
+set band [lmap net $band {expr {$net in $plate_nets && [string match *_f $net] ? [continue] : $net}}]
+set band [concat [lmap net $band {expr {$net in {out_b1 out_a2 co2_n ce2_n g_b1 g_a1 g_a2 g_b2} ? [continue] : $net}}] \
+    [lmap net {out_b1 out_a2 co2_n ce2_n g_b1 g_a1 g_a2 g_b2} {expr {$net in $band ? $net : [continue]}}]]
 set spine_x {}
 set sx 0
 foreach net $field {
@@ -489,9 +532,21 @@ foreach net $band {
     set sx [expr {$sx + $pitch}]
 }
 
+# device centres, placed left to right from device_x
+set centres {}
+foreach channel $channels {
+    set x $device_x
+    foreach dev [lindex $channel 0] {
+        set half [lindex [extent $dev] 0]
+        set x [expr {$x + $half}]
+        dict set centres [dict get $dev name] $x
+        set x [expr {$x + $half + 0.6}]
+    }
+}
+foreach cap {co1 ce1 co2 ce2} {dict set spine_x ${cap}_f [dict get $centres Mfar_$cap]}
+
 set spine_rows {}
 set tracks {}
-set centres {}
 foreach channel $channels {
     lassign $channel members row_top height nets
     set row_bottom [expr {$row_top - 2 * $height}]
@@ -502,33 +557,42 @@ foreach channel $channels {
         set x [expr {$x + $half}]
         set found [draw_[dict get $dev kind] $dev $x [expr {$row_bottom + [lindex [extent $dev] 1]}]]
         lappend pins {*}$found
-        dict set centres [dict get $dev name] $x
         set x [expr {$x + $half + 0.6}]
     }
 
     # one metal3 track a net, metal2 drops from each pin
     set track_top [expr {$row_top - 2 * $height - 0.8}]
     set offsets [lindex [track_slots $nets] 0]
+    # under the capacitors every plate drop runs down to the lowest plate
+    # track, so that each crosses the same tracks
+    set floor {}
+    if {"co1_f" in $nets && "fp" ni $nets} {
+        set floor [expr {$track_top - [tcl::mathfunc::max {*}[lmap net $plate_nets {dict get $offsets $net}]]}]
+    }
     set spans {}
     dict for {net offset} $offsets {
         set track_y [expr {$track_top - $offset}]
+        set low [expr {$net in $plate_nets && $floor ne "" ? $floor : $track_y}]
         set left 1e9
         set right -1e9
         foreach pin $pins {
             lassign $pin pin_net px py
-            if {$pin_net ne $net} continue
-            rect metal2 [expr {$px - 0.1}] [expr {$track_y - 0.16}] [expr {$px + 0.1}] [expr {$py + 0.16}]
+            if {$pin_net ne [string trimright $net +]} continue
+            rect metal2 [expr {$px - 0.1}] [expr {$low - 0.16}] [expr {$px + 0.1}] [expr {$py + 0.16}]
             via2 $px $track_y
             set left [expr {min($left, $px)}]
             set right [expr {max($right, $px)}]
         }
-        if {$net in $spines} {
-            set sx [dict get $spine_x $net]
+        set base [string trimright $net +]
+        if {$base in $spines} {
+            set sx [dict get $spine_x $base]
             set left [expr {min($left, $sx)}]
             set right [expr {max($right, $sx)}]
-            square metal3 $sx $track_y 0.42
-            square via3 $sx $track_y 0.34
-            dict lappend spine_rows $net $track_y
+            if {$net eq $base} {
+                square metal3 $sx $track_y 0.42
+                square via3 $sx $track_y 0.34
+                dict lappend spine_rows $net $track_y
+            }
         }
         dict set spans $net [list $left $right $track_y]
     }
@@ -548,6 +612,16 @@ foreach channel $channels {
         }
     }
 
+    # the four far plates, and the four near plates, get tracks of one length,
+    # but for the far plates' short local tracks in the plate channel
+    foreach side [expr {"fp" in $nets ? "_n" : "_f _n"}] {
+        set group [lmap cap {co1 ce1 co2 ce2} {expr {[dict exists $spans $cap$side] ? "$cap$side" : [continue]}}]
+        if {[llength $group] < 4} continue
+        set left [tcl::mathfunc::min {*}[lmap net $group {lindex [dict get $spans $net] 0}]]
+        set right [tcl::mathfunc::max {*}[lmap net $group {lindex [dict get $spans $net] 1}]]
+        foreach net $group {dict set spans $net [list $left $right [lindex [dict get $spans $net] 2]]}
+    }
+
     dict for {net span} $spans {
         lassign $span left right track_y
         set right [expr {max($right, $left + 0.5)}]
@@ -556,12 +630,19 @@ foreach channel $channels {
     }
 }
 
-# metal4 spines join the tracks of a net across channels
+# metal4 spines join the tracks of a net across channels; the far-plate
+# spines all run as long as the longest
+set far_drop 0
+foreach cap {co1 ce1 co2 ce2} {
+    set ys [dict get $spine_rows ${cap}_f]
+    set far_drop [expr {max($far_drop, [tcl::mathfunc::max {*}$ys] - [tcl::mathfunc::min {*}$ys])}]
+}
 foreach net $spines {
     set sx [dict get $spine_x $net]
     set ys [dict get $spine_rows $net]
     set y_bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
     set y_top [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    if {$net in $plate_nets && [string match *_f $net]} {set y_bottom [expr {$y_top - $far_drop - 0.4}]}
     if {$net in $ports && $net in $field} {set y_top [expr {max($y_top, 1.0)}]}
     rect metal4 [expr {$sx - 0.2}] $y_bottom [expr {$sx + 0.2}] $y_top
     dict set tracks $net [list $sx [expr {$y_top - 0.2}] metal4]

@@ -34,3 +34,21 @@ With the present sizes (follower L = 0.5 um, far write switch 8 um, five source 
 The drawn-core bench gave 0.969 at tt, 0.970 at ss_cold and 0.970 at ff_hot. The buffer gain keeps its schematic value, but the loop gains of the odd frames fall by about 5 %, because the follower gates now carry some 45 fF of wire, which shares charge with fp and fn when the inputs connect. The vbp kick at h19 doubles, and the break-before-make gaps grow because every logic net now carries about 20 fF of wire.
 
 Each 15.65 um MIM unit also extracts about 22 fF between its own plates (the generator's cell extracted alone), so each integration capacitor carries about 55 fF of extracted plate-to-plate capacitance in parallel with its 1 pF. Two units for each capacitor keep this smaller than four units of 11.1 um would.
+
+## Far-plate wiring
+
+The far plates used to reach their clamps, stack switches and write switches through the shared channels and band spines, so each extracted 91 to 96 fF of wire and plate coupling, 20 to 26 fF of it to vss. The far-plate devices of each capacitor (write switch, stack switch, reset and power-down clamps) now sit together in the plate row, the p side (co1, ce2) left of the fp and fn clamps and the n side (ce1, co2) mirrored right of them. Each far plate drops from the capacitor channel on its own metal4 spine straight onto its group, and all four spines and all four capacitor-channel tracks are drawn to one length. Under the capacitors each far plate lies between its own near plate and the far plate of its chopped partner, with extra vss tracks beside the near plates. The vtcm MIM moved below the logic rows, which keeps the plate row low. Each follower gate in the plate channel runs between one ino and one ine track, because a difference between its couplings to the two chopper enables leaves an offset that the chopping does not cancel; without this balance the held state in the stack bench drifted by about 10 mV a frame (build/dev/layout2/stack_tt_v7).
+
+Wiring from the extracted layout (`signoff extract signoff/integrator.toml volcas_integrator`), in fF; "own" is the coupling to the capacitor's own near plate, of which about 44 fF is the MIM units' own term:
+
+| net | before: total / vss / own | after: total / vss / own |
+| --- | --- | --- |
+| co1_f, ce1_f, co2_f, ce2_f | 92.7 / 26.0 / 51.8, 92.1 / 20.0 / 53.7, 95.7 / 22.9 / 53.1, 91.2 / 21.4 / 50.9 | 78.9 / 18.1 / 49.4, 79.3 / 18.1 / 49.5, 79.5 / 18.1 / 49.6, 79.7 / 18.1 / 49.6 |
+| co1_n, ce1_n, co2_n, ce2_n | 109, 114, 117, 110 | 125, 126, 135, 136 |
+| fp, fn | 7.3, 7.3 | 10.2, 10.2 |
+| tp, tn | 3.8, 3.8 | 4.0, 3.8 |
+| out_a1, out_b1, out_a2, out_b2 | 98, 81, 75, 104 | 103, 109, 106, 109 |
+
+Besides their own near plate, the far plates now carry 29.4 to 30.1 fF each (40.9 to 42.6 fF before). Each couples about 2.4 fF to its own far writer and about 1 to 1.3 fF to fp or fn. The near plates carry 12 to 26 fF more than before, mostly to vss, and the two written by the second buffer (co2, ce2) carry about 10 fF more than the other two. In each stacked pair the p and n near plates therefore differ by about 10 fF, with opposite signs in odd and even frames. The cell grew from 199 x 345 um to 206 x 390 um.
+
+The stack bench (runs build/dev/layout2/stack_{tt,ss_cold,ff_hot}_v9, integrator extracted) gives a mean error of +0.38 mV at tt, +0.55 mV at ss_cold and +0.15 mV at ff_hot, against -1.63 mV at ff_hot before (build/dev/layout2/stack_ff_orig). The largest single error after a swap is 1.03 mV, at ss_cold. `signoff run signoff/integrator.toml` passes, with drawn-core buffer gains of 0.969 at tt, 0.972 at ss_cold and 0.969 at ff_hot.
