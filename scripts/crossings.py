@@ -30,11 +30,12 @@ def plan(root="build/crossings"):
     runs = []
     for corner in CORNERS:
         for bench in BLOCK_BENCHES + ["wake"]:
-            at = " --at vdiff=0.3" if bench == "wake" else ""
+            at = " -j 1 --at vdiff=0.3" if bench == "wake" else ""
             runs.append((f"{bench}-{corner}", corner, bench, at))
-    runs.append(("wake_cm-ss_cold", "ss_cold", "wake_cm", ""))
-    return [(name, corner, f"signoff sim {CONFIG} {bench} --corner {corner} --samples 0 -j 1{at} "
-                           f"--out {root}/{name}")
+    # the common-mode run holds two input levels, so it gets a core for each
+    runs.append(("wake_cm-ss_cold", "ss_cold", "wake_cm", " -j 2"))
+    return [(name, corner, f"signoff sim {CONFIG} {bench} --corner {corner} --samples 0"
+                           f"{at or ' -j 1'} --out {root}/{name}")
             for name, corner, bench, at in runs]
 
 
