@@ -1,7 +1,9 @@
 * Buffer gain measurement shared by the buffer decks. The deck names the integrator xdut,
 * its bias nodes vbp and vtcm, and sets the csparams h, framec, t0c and half.
 
-.options reltol=1e-5
+* reltol 1e-4 moved the gain by 2e-4 against 1e-5 (tt, extracted integrator) and halves the
+* run time, which the 63 runs of the mismatch row need
+.options reltol=1e-4
 .control
 save v(xdut.wfo_b) v(xdut.wno_b) v(xdut.ine) v(xdut.bias_off)
 save v(vbp) v(xdut.out_a1) v(xdut.out_b1) v(xdut.out_a2) v(xdut.out_b2)
