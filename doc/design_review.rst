@@ -46,4 +46,74 @@ Before any circuit was drawn, the plan was read against the specification by rev
    * - The top-plate common mode follows the input common mode at k volts per volt. At ss and -40 C, 20 mV of input common mode below 0.75 V would break the follower headroom.
      - minor
      - The input common mode is specified as 0.75 V plus or minus 50 mV and carried in the headroom sum.
-     - The crossing run of the wake bench at ss_cold with the input common mode at 0.70 and 0.80 V, which has not been run yet.
+     - The crossing run of the wake bench at ss_cold with the input common mode at 0.70 and 0.80 V (crossing report): the 16-code mean error was -0.0375 LSB at both, and the least current-source drain-source voltage during the writes 725 mV.
+
+Review of the first working circuit
+-----------------------------------
+
+The first working circuit was read as netlists and waveforms after a clean-clone sign-off run, with probe runs of the whole circuit at tt and ss_cold. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The buffer gain was 0.984 at ss_cold and 0.948 at ff_hot with nominal devices, so a mismatch draw of 2.5 sigma reached the 0.99 ceiling (0.9918 in one of 60 samples), and a renumbering of devices was enough to move a draw over it.
+     - serious
+     - The follower channel went from 0.45 to 0.5 um, which halves its corner spread through gds, the current source from four to five units (25 uA) to keep settling, and the far write switch from 24 to 8 um, whose signal-dependent charge added about 0.015 to the gain and split the four gains. The design note on the buffer gain ceiling has every attempt.
+     - buffer_gain and buffer_gain_mismatch on the extracted integrator at every corner (in the clean-clone CI run of commit 71755b9, extracted integrator: 0.969 at every corner with nominal devices and 0.953 to 0.975 over the 60 samples, and 0.969 to 0.972 for the drawn core alone).
+   * - The mirrored swap error is moved to fs/2, not removed. The codes alternated by 5 to 8 LSB peak to peak in the schematic runs, and part of it grows with the held voltage.
+     - minor
+     - Printed as half_rate_lsb by the wake and offset benches, with code_low and code_high. On the extracted integrator the far-plate wiring makes the alternation larger (-5.2 to -6.5 LSB over the nine wake runs of that CI run, against about -4 on the schematic; the codes stayed between 6 and 249 at vdiff -1.35 and +1.35 V). It is not reduced at its source in this layout; the README shows the code range that is left.
+     - The wake bench at vdiff 0.3, -1.35 and +1.35 V at every corner (code_low, code_high and the function row). The far-plate wiring of the layout set most of the growth; matching it (design note on the integrator layout) brought the alternation back from about -7.5 to -5.2 to -6.5 LSB.
+   * - The converter's untrimmed offset was never measured, because every whole-circuit run used nominal devices.
+     - minor
+     - The offset bench converts vdiff 0 V with mismatch and prints the 8-code mean after wake-up, held to 1 LSB by an own row.
+     - Own row offset, 5 fixed-seed samples at tt (in that CI run: -0.25 to 0 LSB, mean -0.05 LSB).
+   * - The supplies were ideal sources straight onto the macro's capacitors, so the vdda current alternated in sign from one time step to the next during sampling, about 150 uA either way at ss_cold. Averages were right, a plotted current was not.
+     - minor
+     - The benches feed vdda and vddd through 10 Ohm of pad, bond wire and rail, with the ammeter at the pin. In a 1.6 us cut of the wake run at tt the share of time steps where the current changed direction fell from 0.72 to 0.43 and the median step-to-step change from 36 to 3.6 uA, with the mean unchanged within 0.7 %.
+     - Every bench through the shared sources (the power bench reads the same vdda current).
+   * - The plan took the MIM unit's mismatch as 0.22 %, and the kit's model card gives 1.4 % for the 2 um x 2 um unit. DAC errors are not shaped, so about a third of parts would miss 66 dB.
+     - serious
+     - The top three bits are now seven equal elements of 16 units a half, chosen by data-weighted averaging in the controller, so their mismatch is shaped by (1 - z^-1). A numpy estimate of an ideal loop gave 73.2 dB for the worst of 40 draws under the model card's mismatch, against 58.2 dB for the binary array (design note on CDAC matching).
+     - Own rows dac_weight_error and dac_sndr_estimate, 8 fixed-seed samples at tt and ss_cold (in that CI run, schematic: largest weight error 0.073 LSB, estimate 78.5 dB worst), then the model's own SNDR row under mismatch.
+
+Review of the rotated DAC elements
+----------------------------------
+
+The element rotation was read against the specification by a reviewer who had no part in it and got only the specification and a description of the change, while the controller was being written. The reviewer worked the eight decision paths of the top three bits, the pointer over several conversions, power-down and reset in mid-conversion, full scale and the loop's noise budget by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - If the element lines were decoded from a pointer that moves when u is known, the held DAC state would change under the residue while the buffers copy it (p = 0 and u = 6 moves elements 5 and 6 by 32 units each in opposite directions), and the shaping would be lost.
+     - serious
+     - Each element line is registered when its decision is taken, and the pointer advances only at the code register (h20), after every element has moved. The plate state then holds until the next reset.
+     - The controller testbench checks that the raised elements run on from a modelled pointer and that the n side mirrors every element.
+   * - Each element's error comes from four independent halves (vref and vss halves on both sides), so a model with one weight per element would read about 6 dB optimistic.
+     - serious
+     - The weight bench measures each element as raised and as lowered on both sides, and the estimate uses those steps. The real-number model must do the same.
+     - The dac_weights bench, and the model's mismatch row when it is built.
+   * - The change text gave the dummy as one unit per half, which would double the last step.
+     - minor
+     - The dummy stays a one-unit capacitor of which only the p-side half moves, half an LSB, as before.
+     - The cdac bench (half_step_mv) and the controller testbench.
+   * - The port count was ambiguous.
+     - minor
+     - Twelve lines a direction and side: elements 11 to 5, capacitors 4 to 1 and the dummy 0.
+     - The netlists of volcas_core and volcas.
+   * - The specification asks for a binary-weighted CDAC, and the array is now segmented.
+     - minor
+     - Each decision still moves 64, 32 and 16 units (as four, two and one elements), so the DAC is binary-weighted in what every decision does. Only the choice of which units carry a weight moves.
+     - This table.
+
+The reviewer found the sequence, the shaping with separate halves, the pointer arithmetic, the power-down and reset cases and the sampling unchanged, and estimated a DWA tone near 0.76 of full scale at about fs/28 and -74 dBFS. The follower change of this round kept the circuit and changed three sizes, so it was not sent for review.

@@ -17,36 +17,47 @@ The loop filter is a capacitor-stacking-and-buffering integrator with no amplifi
 
 ## Results
 
-Every figure below comes from the schematic (transistor level, with estimated wire loads), at the typical corner unless a corner is named. No layout has been drawn and the real-number model is not built yet, so there is no extracted or model figure. The run that made each figure is named with it.
+The integrator is drawn in Magic and every row that holds it simulates its extracted netlist (capacitance only). The other analog cells are still schematics with estimated wire loads, and the real-number model is not built yet, so there is no model figure. Every figure below is from one `signoff run` of each configuration in signoff/ by `.ci/run` on a clean clone of commit 71755b9, at the typical corner unless a corner is named.
 
 | Row (limit) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Integrator buffer gain (0.93 to 0.99) | 0.978 | 0.984 | 0.948 | schematic, buffer bench |
-| Buffer gain under mismatch, 20 samples a corner (0.93 to 0.99) | 0.946 to 0.992 over all 60 samples, missed by one ss_cold sample (0.9918) | | | schematic, buffer bench |
-| Buffer settling 40 ns after a one-LSB step (at most 100 uV) | 70.8 uV | 53.0 uV | 76.4 uV | schematic, settle bench |
-| Mean of 16 codes after wake-up minus the input, vdiff 0.3 V (within 0.5 LSB) | -0.038 LSB | 0.025 LSB | 0.025 LSB | schematic, wake bench |
-| Wake-up, pd falling to the first valid code (at most 2000 ns) | 1818 ns | 1818 ns | 1818 ns | schematic, wake bench |
-| 16-code mean error at vdiff -1.35 and +1.35 V (within 1 LSB) | 0.013, 0.050 LSB | 0.013, 0.050 LSB | -0.050, 0.050 LSB | schematic, wake bench |
-| -1 dBFS sine, rms error of the 8-code average (at most 0.5 LSB) | 0.193 LSB | | | schematic, sine bench |
-| Power-down current, vdda, ibias and vref (at most 1 uA) | 0.0019 uA | 0.0006 uA | 0.227 uA | schematic, pd bench |
-| Active power at 2 MS/s, reference included (at most 300 uW, stretch 250 uW) | 120.4 uW | | | schematic, power bench |
+| Integrator buffer gain, drawn core alone (0.93 to 0.99) | 0.969 | 0.972 | 0.969 | extracted, buffer_core bench |
+| Integrator buffer gain (0.93 to 0.99) | 0.969 | 0.969 | 0.969 | extracted integrator, buffer bench |
+| Buffer gain under mismatch, 20 samples a corner (0.93 to 0.99) | 0.953 to 0.975 over all 60 samples | | | extracted integrator, buffer bench |
+| Buffer settling 40 ns after a one-LSB step (at most 100 uV) | 67.9 uV | 42.0 uV | 84.4 uV | extracted integrator, settle bench |
+| Mean of 16 codes after wake-up minus the input, vdiff 0.3 V (within 0.5 LSB) | 0.025 LSB | 0.025 LSB | -0.037 LSB | transistors, wake bench |
+| Wake-up, pd falling to the first valid code (at most 2000 ns) | 1818 ns | 1818 ns | 1818 ns | transistors, wake bench |
+| 16-code mean error at vdiff -1.35 and +1.35 V (within 1 LSB) | 0.013, 0.050 LSB | -0.050, -0.013 LSB | 0.075, -0.013 LSB | transistors, wake bench |
+| -1 dBFS sine, rms error of the 8-code average (at most 0.5 LSB) | 0.200 LSB | | | transistors, sine bench |
+| Power-down current, vdda, ibias and vref (at most 1 uA) | 0.0021 uA | 0.0007 uA | 0.2276 uA | transistors, pd bench |
+| Active power at 2 MS/s, reference included (at most 300 uW, stretch 250 uW) | 157.1 uW | | | transistors, power bench |
 | Unknown controller outputs after reset (none) | 0 | | | RTL, logic bench |
-| Stack error after each swap, 16-frame mean (own row, within 1.4 mV) | 0.277 mV | 0.290 mV | 0.237 mV | schematic, stack bench |
-| Stack error change with int_en and int_ph skewed by 200 ps (own row, at most 0.5 mV) | | 0.008 mV | 0.004 mV | schematic, stack_skew bench |
-| Macro nodes off every rail in power-down (own row, none) | 0 | 0 | 0 | schematic, pd bench |
+| Untrimmed offset, 4-code mean at vdiff 0 V, 5 mismatch samples (own row, within 1 LSB) | -0.250 to 0.000 LSB | | | transistors, offset bench |
+| Largest DAC weight error, 8 mismatch samples (own row, at most 0.1 LSB) | 0.073 LSB | 0.070 LSB | | schematic, dac_weights bench |
+| SNDR estimate of an ideal loop around the measured DAC weights, 8 samples (own row, at least 69 dB) | 78.6 dB worst, 79.9 median | 78.5 dB worst, 80.1 median | | estimate, dac_weights bench |
+| Stack error after each swap, 16-frame mean (own row, within 1.4 mV) | 0.377 mV | 0.551 mV | 0.148 mV | extracted integrator, stack bench |
+| Stack error change with int_en and int_ph skewed by 200 ps (own row, at most 0.5 mV) | | 0.0166 mV | 0.0045 mV | extracted integrator, stack_skew bench |
+| Macro nodes off every rail in power-down (own row, none) | 0 | 0 | 0 | transistors, pd bench |
+| Integrator area (reported) | 80261 um2 | | | layout bounding box |
 | SNDR at OSR 8, -1 dBFS (at least 66 dB, stretch 72 dB) | not built | | | model |
 | Model against transistors, 16-code mean (within 0.25 LSB) | not built | | | model |
 | Controller bench around the model, routed slack and violations | not built | | | logic, flow |
 
-The active power splits into 57.1 uW from vdda, 18.0 uW from the ibias pin, 11.8 uW from vref and 33.6 uW from vddd for the controller, which is simulated as kit cells with estimated pin loads but without its clock tree or routing. Every figure is from one `signoff run signoff/volcas.toml` on schematic netlists with estimated wire loads, run by `.ci/run` on a clean clone of commit 4cbbb93. That CI job took 23 minutes of wall time and 155 CPU-minutes on an otherwise idle 8-core machine. Its longest single run, the wake bench at ss_cold, takes under 9 minutes of CPU (the design note on whole-circuit run time gives the cost of each bench).
+"Transistors" means the whole circuit with the extracted integrator, the other cells as schematics and the RTL controller. The active power splits into 81.9 uW from vdda, 18.0 uW from the ibias pin, 11.8 uW from vref and 45.4 uW from vddd for the controller; the controller is simulated as kit cells with estimated pin loads but without its clock tree or routing. The drawn core's own configuration (signoff/integrator.toml) passes DRC in Magic and in the kit's KLayout deck, LVS, extraction and its LEF check, with its planted layout fault caught.
 
-The code stream alternates from frame to frame, and consecutive codes differ by 4 to 9 LSB: for example 149, 157, 150, 156 at vdiff 0.3 V and 241, 245, 239, 247 at 1.35 V (wake bench, tt, schematic), with the same spread at ss_cold and ff_hot. That is the chopped follower offset and the fixed charge of each swap, which the mirrored network moves to fs/2 as intended. It is out of band and leaves the 16-code mean within 0.05 LSB, but it takes up to about 4.5 LSB of range at each end of the code.
+The code stream alternates from frame to frame. The fixed charge that each swap leaves on the stacked plates changes sign with the chop phase and lands at fs/2, as intended, but it takes code range: the wake bench prints half the difference between the means of odd and even codes as half_rate_lsb, which was -6.50 to -5.19 LSB over the nine wake runs (codes such as 147, 159, 148, 158 at vdiff 0.3 V, tt). At vdiff -1.35 and +1.35 V, which is 0.9 of full scale and slightly more than a -1 dBFS tone, the codes stayed between 6 and 249 at every corner, so that tone with the shaped quantisation noise still fits the 0 to 255 range, with 6 codes to spare at the tightest end. The 16-code mean is unaffected, because an even count cancels the alternation.
 
-Only `SIGNOFF PASS` from the `signoff` command is a sign-off. Today `signoff run signoff/volcas.toml` ends `SIGNOFF OPEN`: every row that is not met yet, and every part not built yet, is listed with its reason in [signoff/pending](signoff/pending), which CI prints.
+The untrimmed offset over the five mismatch samples had a mean of -0.050 LSB and a spread of 0.250 LSB (largest minus smallest). The comparator offset sits inside the loop and is shaped, so what remains comes from the sampling and the DAC.
+
+The DAC's top three bits are seven equal 16-unit elements that the controller picks by data-weighted averaging, so their MIM mismatch is shaped out of band. The kit's combined models, which the benches simulate, draw 0.22 % for each MIM instance whatever its size; the model card gives 1.4 % for a 2 um x 2 um unit, and under that figure an ideal-loop numpy estimate gives 73.2 dB for the worst of 40 draws (design note on CDAC matching).
+
+Only `SIGNOFF PASS` from the `signoff` command is a sign-off. Today `signoff run signoff/volcas.toml` ends `SIGNOFF OPEN`: every row that is not met yet, and every part not built yet, is listed with its reason in [signoff/pending](signoff/pending), which CI prints. The crossing runs of the ranges are outside CI; `make crossings` runs them and writes [doc/crossings.md](doc/crossings.md).
+
+That CI job took 41 min 55 s of wall time and 19,409 s of user CPU (323 CPU-minutes) on an otherwise idle 8-core machine, more than the 30 minutes it aims at. The 63 buffer runs took the first 9 minutes, and the nine wake runs on the extracted integrator, about 12 minutes each with eight runs sharing the machine, set most of the rest (design note on whole-circuit run time).
 
 ## Using it
 
-The project needs the machine image's open EDA tools (ngspice 45 with d_cosim and Icarus Verilog's libvvp, xschem, Icarus Verilog, Yosys with read_slang), the SKY130 PDK under `$PDK_ROOT` (`/opt/pdk` by default), Python 3 with pytest for the script tests, and `signoff`, the sign-off command of this design flow. `signoff` judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+The project needs the machine image's open EDA tools (ngspice 45 with d_cosim and Icarus Verilog's libvvp, xschem, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout with its Python module), the SKY130 PDK under `$PDK_ROOT` (`/opt/pdk` by default), Python 3 with pytest for the script tests, and `signoff`, the sign-off command of this design flow. `signoff` judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 Main job, the whole circuit on transistors converting a -1 dBFS sine at tt and printing its codes and the rms error figure:
 
@@ -56,7 +67,9 @@ Tests, which CI runs through `.ci/run`:
 
     make test
 
-`make test` builds the netlists, the controller and its kit-cell netlist, runs the controller testbench in Icarus, the script tests and the schematic check, and then `signoff run signoff/volcas.toml` over every corner.
+`make test` builds the netlists, the controller and its kit-cell netlist and the integrator layout, runs the controller testbench in Icarus, the script tests and the schematic check, and then `signoff run` on both configurations in signoff/ over every corner: signoff/integrator.toml for the drawn core alone and signoff/volcas.toml for the macro.
+
+Other targets: `make layout-png` renders doc/img/volcas_integrator_layout.png from the built layout, and `make crossings` runs the crossing corners outside CI.
 
 ## Pins
 
@@ -92,16 +105,30 @@ A conversion takes 24 half cycles of the clock (500 ns). Half cycle 0 starts on 
 
 After pd falls, the controller synchronises it in two cycles, holds the integrators in reset for six cycles while the bias settles, and runs two frames that refill both capacitor pairs. The third frame's code is the first one marked valid, about 1.82 µs after pd falls.
 
+## Layout
+
+The integrator is drawn by layout/volcas_integrator.tcl with the kit's Magic device generators, 206 um wide and 390 um tall (80,261 um2 bounding box). From top to bottom it holds the capacitor row, the plate row, one row for each buffer, four rows of logic and the vtcm reservoir.
+
+- Each 1 pF capacitor is two 15.65 um MIM units, placed co1 ce1 co2 ce2 | ce2 co2 ce1 co1 so the row is mirrored about its centre. The capm plate is the far plate.
+- The plate row holds the stack switches, the input choppers and the clamps. Each capacitor's far-plate devices (far write switch, far stack switch, reset and power-down clamps) sit together, the p side (co1, ce2) left of the fp and fn clamps and the n side (ce1, co2) mirrored right of them, and each far plate comes down on its own spine, all four drawn to one length.
+- Each buffer row holds the near write switches, the followers as a dummy, a b b a and a dummy, each unit in its own guard ring with its well on its source, and the current-source units interleaved between the bias switches.
+- The logic, with its long-channel delay inverters and their 5 um MIM loads, is drawn as rows of transistors.
+
+Each row drops its pins into a channel of metal3 tracks, one for each net, and metal4 spines join a net's tracks across channels. Two things in the wiring matter for accuracy. Every femtofarad on a far plate turns the common-mode step of a swap into an error, so the far plates of a stacked pair must carry the same load (18.1 fF to vss on all four, extracted). And each follower gate must couple equally to the two chopper enables, or the chopping leaves an offset; each gate track runs between one ino and one ine track. The design note on the integrator layout has the figures before and after.
+
+![volcas_integrator layout](doc/img/volcas_integrator_layout.png)
+
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | cells | leaf cells as xschem schematics, written by the generators in cells/gen |
+| layout | volcas_integrator.tcl, the Magic script that draws the integrator |
 | spice | volcas_core and volcas, the levels above the leaf cells, and the controller's cosimulation wrapper |
 | rtl | volcas_ctrl.sv, the controller |
 | flow | Yosys script that maps the controller to sky130_fd_sc_hd cells |
 | benches | ngspice testbenches, with shared sources in benches/include |
-| scripts | code readers and the power and power-down measurements used by the benches |
+| scripts | code readers, the power, power-down and DAC weight measurements used by the benches, the crossing report and the layout picture |
 | signoff | the sign-off configuration, its locked limits and the pending list |
-| tests | controller testbench, script tests and the schematic check |
-| doc | design review table and the design notes |
+| tests | controller testbench, script tests with their cases, the planted faults and the schematic check |
+| doc | design review table, crossing report, design notes and the layout picture |

@@ -41,3 +41,6 @@ The first row is the previous design state. The L = 0.40 um row comes from an ea
 In the kept state every one of the 60 samples lies between 0.952 and 0.978, which leaves 0.017 below and 0.007 above the band we aim for. The mismatch spread itself shrank from about 0.006 either way to about 0.002. We have not separated how much of that came from the smaller far switch and how much from the longer follower. The mismatch runs are `signoff sim signoff/volcas.toml buffer --samples 20` at each corner.
 
 The estimated wire loads (40 fF on each follower output, 100 fF on each near plate) are still in these runs, and the extracted layout will replace them.
+
+On the drawn integrator, whose extraction replaces those loads, the clean-clone CI run of commit 71755b9 gave 0.969 at tt, ss_cold and ff_hot with nominal devices and 0.953 to 0.975 over the 60 mismatch samples (buffer bench, extracted integrator, reltol 1e-4), and 0.969 to 0.972 for the drawn core alone (buffer_core bench).
+
