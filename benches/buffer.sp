@@ -17,7 +17,6 @@ VOLCAS integrator buffer gain through the write path
 .param d2 = -76m
 .param d3 = -38m
 .param d4 = 114m
-.param d5 = 0
 
 * bias cell
 xbias ibias vbp vtcm pd_a vdda vss volcas_bias
@@ -32,8 +31,7 @@ vdp dp_src 0 pwl(0 {base}
 + {t0+2*frame+4*h} {base} {t0+2*frame+4*h+edge} {base+d3/2}
 + {t0+3*frame+h} {base+d3/2} {t0+3*frame+h+edge} {base}
 + {t0+3*frame+4*h} {base} {t0+3*frame+4*h+edge} {base+d4/2}
-+ {t0+4*frame+h} {base+d4/2} {t0+4*frame+h+edge} {base}
-+ {t0+4*frame+4*h} {base} {t0+4*frame+4*h+edge} {base+d5/2})
++ {t0+4*frame+h} {base+d4/2} {t0+4*frame+h+edge} {base})
 vdn dn_src 0 pwl(0 {base}
 + {t0+4*h} {base} {t0+4*h+edge} {base-d1/2}
 + {t0+frame+h} {base-d1/2} {t0+frame+h+edge} {base}
@@ -42,8 +40,7 @@ vdn dn_src 0 pwl(0 {base}
 + {t0+2*frame+4*h} {base} {t0+2*frame+4*h+edge} {base-d3/2}
 + {t0+3*frame+h} {base-d3/2} {t0+3*frame+h+edge} {base}
 + {t0+3*frame+4*h} {base} {t0+3*frame+4*h+edge} {base-d4/2}
-+ {t0+4*frame+h} {base-d4/2} {t0+4*frame+h+edge} {base}
-+ {t0+4*frame+4*h} {base} {t0+4*frame+4*h+edge} {base-d5/2})
++ {t0+4*frame+h} {base-d4/2} {t0+4*frame+h+edge} {base})
 rdp dp_src dp 200
 rdn dn_src dn 200
 cdp dp tp 2.4p

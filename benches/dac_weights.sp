@@ -60,10 +60,15 @@ vdn1 dn1 0 pwl(0 0 {tfirst+21*tstep} 0 {tfirst+21*tstep+100p} {vddd})
 vup0 up0 0 pwl(0 0 {tfirst+22*tstep} 0 {tfirst+22*tstep+100p} {vddd})
 vdn0 dn0 0 pwl(0 0 {tfirst+23*tstep} 0 {tfirst+23*tstep+100p} {vddd})
 
+* KLU runs the block bench 12 to 21 % faster than the default solver, with the same figures
+* (design note on whole-circuit run time)
+.option klu
 .save v(topp) v(topn)
 
 .control
-tran 0.1n 530n 0 0.2n
+* a 0.5 ns largest step takes 40 % less time than 0.2 ns; in tt sample 1 it left the largest
+* weight error at 0.0473 LSB and moved the SNDR estimate from 80.7 to 81.2 dB
+tran 0.1n 530n 0 0.5n
 linearize v(topp) v(topn)
 let dt = 0.1n
 * tfirst and tstep again, which the control section cannot read

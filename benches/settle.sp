@@ -51,6 +51,9 @@ vpd pd_a 0 0
 xdut tp tn fp fn vbp vtcm bias_en int_en int_ph int_rst pd_a vdda vss volcas_integrator
 
 .options reltol=1e-5
+* KLU runs the block bench 12 to 21 % faster than the default solver, with the same figures
+* (design note on whole-circuit run time)
+.option klu
 .control
 save v(tp) v(tn) v(fp) v(fn) v(xdut.ce1_f) v(xdut.ce1_n) v(xdut.ce2_f) v(xdut.ce2_n)
 let tstop = tstepc + 200n

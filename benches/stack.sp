@@ -22,6 +22,9 @@ vpd pd_a 0 0
 xnom smp_top bias_en int_rst pd_a vbias_sup vdda vss stack_copy skew=0
 
 .options reltol=1e-4
+* KLU runs the block bench 12 to 21 % faster than the default solver, with the same figures
+* (design note on whole-circuit run time)
+.option klu
 .control
 save v(xnom.fp) v(xnom.fn) v(xnom.xdut.co1_f) v(xnom.xdut.co1_n) v(xnom.xdut.co2_f) v(xnom.xdut.co2_n) v(xnom.xdut.ce1_f) v(xnom.xdut.ce1_n) v(xnom.xdut.ce2_f) v(xnom.xdut.ce2_n)
 let tstop = t0c + 16*framec + 5*h + 2n

@@ -2,14 +2,19 @@
 * its bias nodes vbp and vtcm, and sets the csparams h, framec, t0c and half.
 
 * reltol 1e-4 moved the gain by 2e-4 against 1e-5 (tt, extracted integrator) and halves the
-* run time, which the 63 runs of the mismatch row need
+* run time, which the 63 runs of the mismatch row need. Four frames and a 5 ns largest step
+* cut a run by a quarter or more and moved the gain by 2e-4 or less at tt, ss_cold and ff_hot
+* (design note on whole-circuit run time).
 .options reltol=1e-4
+* KLU runs the block bench 12 to 21 % faster than the default solver, with the same figures
+* (design note on whole-circuit run time)
+.option klu
 .control
 save v(xdut.wfo_b) v(xdut.wno_b) v(xdut.ine) v(xdut.bias_off)
 save v(vbp) v(xdut.out_a1) v(xdut.out_b1) v(xdut.out_a2) v(xdut.out_b2)
 save v(tp) v(tn) v(fp) v(fn) v(xdut.co1_f) v(xdut.co1_n) v(xdut.ce1_f) v(xdut.ce1_n) v(xdut.co2_f) v(xdut.co2_n) v(xdut.ce2_f) v(xdut.ce2_n)
-let tstop = t0c + 5*framec + 15n
-tran 0.1n $&tstop 0 1n
+let tstop = t0c + 4*framec + 15n
+tran 0.1n $&tstop 0 5n
 
 * break before make at the end of the second frame, controls at half swing
 let ts = t0c + 2*framec - 1n
@@ -57,7 +62,7 @@ echo "out_last_5ns_mv = $&drift"
 * Per frame k: the inputs just before the followers connect, the inputs at the end of the write,
 * and the written states after the write switches open. Odd k has int_ph high, so the followers
 * read the other plates and write the other capacitors.
-foreach k 0 1 2 3 4
+foreach k 0 1 2 3
   let tin = t0c + $k*framec + 21*h - 0.3n
   let tw = t0c + ($k + 1)*framec + 12n
   let tlate = t0c + ($k + 1)*framec - 0.5n
@@ -105,12 +110,12 @@ foreach other g1even g2odd g2even
   end
 end
 
-* stacking transfer, written state to the state seen in the next frame of the other phase
-let s1 = (v1seen4 - v1seen2) / (w1_3 - w1_1)
-let s2 = (v2seen4 - v2seen2) / (w2_3 - w2_1)
+* stacking transfer, state written in frames 1 and 3 to the state seen in the next frame
+let s1 = (v1seen3 - v1seen1) / (w1_2 - w1_0)
+let s2 = (v2seen3 - v2seen1) / (w2_2 - w2_0)
 
 echo "frame  r  in1  in2  v1_written  v2_written  v1_seen  v2_seen (mV)"
-foreach k 0 1 2 3 4
+foreach k 0 1 2 3
   let frame_number = $k + 1
   let x0 = 1000 * r$k
   let x1 = 1000 * in1_$k

@@ -1,6 +1,12 @@
 * VOLCAS macro with its bench sources and output loads
 * The includer sets the input sources vinp_src and vinn_src.
 
+* ngspice sets trtol to 1 when XSPICE devices are present; xtrtol = 2 takes 17 % fewer time
+* points, and in a 3 us cut at tt the integrator states stayed within 0.35 mV of a
+* reltol = 1e-4 run (0.29 mV at trtol 1) with every comparator decision alike. At 3 the
+* states moved by 0.57 mV, and at 7 the decisions parted (design note on whole-circuit run time).
+.option xtrtol=2
+
 * KLU runs the whole circuit about a fifth faster than the default solver.
 .option klu
 

@@ -33,3 +33,35 @@ A 3 us cut of the wake deck at tt (vdiff 0.3 V, `rusage all`) shows where the ti
 The extracted integrator carries about 960 wiring capacitors, many of them between nets, and at reltol 1e-5 it doubled the time of a buffer run. At 1e-4 the gain moved by 2e-4 (0.969272 to 0.969049 at tt, extracted, beside the CI job), which the present design's 0.012 of room to the nearest limit can carry, so both buffer decks now use 1e-4. The whole-circuit runs on the extracted integrator cost about 15 % more than on the schematic in a 2.5 us cut of the wake deck.
 
 The clean-clone CI job of commit 71755b9 (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`, otherwise idle 8-core machine) took 41 min 55 s of wall time and 19,409 s of user CPU. The build took under half a minute and the drawn core's own sign-off ran beside the macro's. In the macro's run the 63 buffer runs took the first 9 minutes; each wake run then took about 12.5 minutes of wall time with eight runs sharing the machine, against 7 to 9 minutes of CPU alone on the schematic, and the nine of them with the sine, power, offset and stack_skew runs set the rest. The job is over the 30 minutes it aims at. The wake runs dominate and are fixed by the specification's rows (three inputs at three corners, 16 codes each), so the next cut has to come from the cost of a whole-circuit time step.
+
+## Cutting the CI time
+
+The clean-clone CI job of commit d060f18 took 41 min 18 s of wall time locally and 34 min 15 s (2055 s) on the CI service, both over the 30 minutes it aims at. Its run folders put the macro's runs at about 18,500 slot-seconds (the wall time of each run, summed; eight run at a time): wake 7430 (nine runs), buffer 5280 (63), offset 1641 (5), stack_skew 1005 (2), sine 789, dac_weights 674 (16), pd 589 (3), power about 550, stack 486 (3), settle 83 (3). A list-scheduling estimate of the same runs in signoff's order matched the service's time within 7 %, so the job is bound by the sum of the work, not by its longest run, and every bench had to get cheaper. Five changes were made; none touches a circuit, a limit or a row.
+
+| Change | Benches | Evidence | Saving |
+|---|---|---|---|
+| `.option xtrtol=2` | whole circuit: wake, sine, offset, pd, power's analog deck | 3 us cut of the wake deck at tt, vdiff 0.3 V, extracted integrator, against the same cut at reltol 1e-4 (below) | 17 % fewer time points, 12 to 24 % less CPU |
+| four frames instead of five, largest step 5 ns instead of 1 ns | buffer (signoff/volcas.toml) and buffer_core (signoff/integrator.toml) | gain 0.969049 / 0.969455 / 0.969072 before and 0.968983 / 0.969651 / 0.969257 after at tt / ss_cold / ff_hot, break-before-make unchanged | 25 to 31 % |
+| KLU | buffer, buffer_core, settle, stack, stack_skew, dac_weights | gain, settle error, stack error and DAC weights the same to the printed digits; skew shift 0.0222 against 0.0220 mV | 12 to 21 % |
+| one integrator copy run three times (alterparam and reset) instead of three copies side by side | stack_skew | per-frame stack errors within 8 uV of the three-copy deck at ss_cold; the figure went from 0.0166 to 0.0222 mV (the copies no longer share the supply resistors) | 54 % |
+| largest step 0.5 ns instead of 0.2 ns | dac_weights | tt sample 1: largest weight error 0.0473 LSB before and after, SNDR estimate 80.7 and 81.2 dB | 43 % |
+
+The figures of the table come from direct ngspice runs of signoff's run folders with `set num_threads=1`, four to twelve at a time on the 8-core machine, and from `signoff sim signoff/volcas.toml stack_skew --corner ss_cold`, `signoff sim signoff/volcas.toml buffer --corner ss_cold --samples 0` and `signoff sim signoff/volcas.toml dac_weights --corner tt`.
+
+### The truncation-error tolerance of the whole-circuit runs
+
+ngspice sets trtol to 1 when a circuit holds XSPICE devices, seven times tighter than its default, and `.option xtrtol` sets it back. The first attempt (xtrtol = 7, above) moved a 16-code mean by half an LSB and was dropped. This time the same 3 us cut of the wake deck ran at several settings and each run's integrator states (the eight far plates of Co1, Ce1, Co2 and Ce2, fp and fn) were compared 1 ns before each of the 40 comparator clocks after wake-up with a reference run at reltol 1e-4, along with the 40 decisions:
+
+| Setting | Accepted / rejected points | CPU (s, five to six runs at a time) | Largest state error (mV) | Decisions unlike the reference |
+|---|---|---|---|---|
+| reltol 1e-4 (reference) | 13,758 / 4119 | 327 | - | - |
+| trtol 1 (before) | 7304 / 1905 | 177 to 213 | 0.29 | 0 |
+| xtrtol 2 (kept) | 6088 / 1426 | 156 to 162 | 0.35 | 0 |
+| xtrtol 3 | 5491 / 1068 | 152 to 162 | 0.57 | 0 |
+| xtrtol 7 | 4483 / 579 | 131 | 1.9 in the first conversion | decisions part after 1 us |
+| bypass = 1 | 7303 / 1908 | 152 | 1.47, growing through each conversion | 0 |
+| xtrtol 3, reltol 5e-4 | 6568 / 1650 | 199 | 0.36 | 8, from 2168 ns |
+
+At xtrtol = 2 the states stay as close to the reference as before (0.35 against 0.29 mV, a thirtieth of an LSB at the comparator); at 3 the error doubles, and device bypass lets the error grow through each conversion, so neither was taken. A perf profile of a 1 us cut put 86 % of the time in ngspice itself and under 0.2 % in the Icarus controller and its bridges, and half of the time points fall within 2 ns after a clock edge, where the bridges, the plate drivers and the comparator switch in turn.
+
+With xtrtol = 2 the wake bench at ss_cold (`signoff sim signoff/volcas.toml wake --corner ss_cold`, extracted integrator) gave dc_mean 0.025 LSB, wakeup 1817.9 ns and function 0.0125 / -0.0125 LSB at -1.35 / +1.35 V, against 0.025, 1818 and -0.050 / -0.013 in the CI run of 71755b9. The codes agree with the earlier run for the first two to six codes and then part by one LSB here and there, as a noise-shaping loop does when one decision near its threshold goes the other way; the 16-code means stay within 0.07 LSB of each other.
