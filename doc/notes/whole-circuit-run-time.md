@@ -43,7 +43,7 @@ The clean-clone CI job of commit d060f18 took 41 min 18 s of wall time locally a
 | `.option xtrtol=2` | whole circuit: wake, sine, offset, pd, power's analog deck | 3 us cut of the wake deck at tt, vdiff 0.3 V, extracted integrator, against the same cut at reltol 1e-4 (below) | 17 % fewer time points, 12 to 24 % less CPU |
 | four frames instead of five, largest step 5 ns instead of 1 ns | buffer (signoff/volcas.toml) and buffer_core (signoff/integrator.toml) | gain 0.969049 / 0.969455 / 0.969072 before and 0.968983 / 0.969651 / 0.969257 after at tt / ss_cold / ff_hot, break-before-make unchanged | 25 to 31 % |
 | KLU | buffer, buffer_core, settle, stack, stack_skew, dac_weights | gain, settle error, stack error and DAC weights the same to the printed digits; skew shift 0.0222 against 0.0220 mV | 12 to 21 % |
-| one integrator copy run three times (alterparam and reset) instead of three copies side by side | stack_skew | per-frame stack errors within 8 uV of the three-copy deck at ss_cold; the figure went from 0.0166 to 0.0222 mV (the copies no longer share the supply resistors) | 54 % |
+| one integrator copy run three times (alterparam and reset) instead of three copies side by side | stack_skew | per-frame stack errors within 9 uV of the three-copy deck at ss_cold; the figure went from 0.0166 to 0.0222 mV (the copies no longer share the supply resistors) | 54 % |
 | largest step 0.5 ns instead of 0.2 ns | dac_weights | tt sample 1: largest weight error 0.0473 LSB before and after, SNDR estimate 80.7 and 81.2 dB | 43 % |
 
 The figures of the table come from direct ngspice runs of signoff's run folders with `set num_threads=1`, four to twelve at a time on the 8-core machine, and from `signoff sim signoff/volcas.toml stack_skew --corner ss_cold`, `signoff sim signoff/volcas.toml buffer --corner ss_cold --samples 0` and `signoff sim signoff/volcas.toml dac_weights --corner tt`.
