@@ -17,43 +17,43 @@ The loop filter is a capacitor-stacking-and-buffering integrator with no amplifi
 
 ## Results
 
-The integrator is drawn in Magic and every row that holds it simulates its extracted netlist (capacitance only). The other analog cells are still schematics with estimated wire loads, and the real-number model is not built yet, so there is no model figure. Every figure below is from one `signoff run` of each configuration in signoff/ by `.ci/run` on a clean clone of commit 71755b9, at the typical corner unless a corner is named.
+The integrator is drawn in Magic and every row that holds it simulates its extracted netlist (capacitance only). The other analog cells are still schematics with estimated wire loads, and the real-number model is not built yet, so there is no model figure. Every figure below is from one `signoff run` of each configuration in signoff/ by `.ci/run` on a clean clone of commit a0f7b82, at the typical corner unless a corner is named.
 
 | Row (limit) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | Integrator buffer gain, drawn core alone (0.93 to 0.99) | 0.969 | 0.972 | 0.969 | extracted, buffer_core bench |
-| Integrator buffer gain (0.93 to 0.99) | 0.969 | 0.969 | 0.969 | extracted integrator, buffer bench |
-| Buffer gain under mismatch, 20 samples a corner (0.93 to 0.99) | 0.953 to 0.975 over all 60 samples | | | extracted integrator, buffer bench |
-| Buffer settling 40 ns after a one-LSB step (at most 100 uV) | 67.9 uV | 42.0 uV | 84.4 uV | extracted integrator, settle bench |
-| Mean of 16 codes after wake-up minus the input, vdiff 0.3 V (within 0.5 LSB) | 0.025 LSB | 0.025 LSB | -0.037 LSB | transistors, wake bench |
+| Integrator buffer gain (0.93 to 0.99) | 0.969 | 0.970 | 0.969 | extracted integrator, buffer bench |
+| Buffer gain under mismatch, 20 samples a corner (0.93 to 0.99) | 0.967 to 0.975 over all 60 samples | | | extracted integrator, buffer bench |
+| Buffer settling 40 ns after a one-LSB step (at most 100 uV) | 67.9 uV | 41.0 uV | 84.4 uV | extracted integrator, settle bench |
+| Mean of 16 codes after wake-up minus the input, vdiff 0.3 V (within 0.5 LSB) | 0.025 LSB | 0.025 LSB | 0.088 LSB | transistors, wake bench |
 | Wake-up, pd falling to the first valid code (at most 2000 ns) | 1818 ns | 1818 ns | 1818 ns | transistors, wake bench |
-| 16-code mean error at vdiff -1.35 and +1.35 V (within 1 LSB) | 0.013, 0.050 LSB | -0.050, -0.013 LSB | 0.075, -0.013 LSB | transistors, wake bench |
-| -1 dBFS sine, rms error of the 8-code average (at most 0.5 LSB) | 0.200 LSB | | | transistors, sine bench |
+| 16-code mean error at vdiff -1.35 and +1.35 V (within 1 LSB) | 0.075, 0.050 LSB | 0.013, -0.013 LSB | 0.013, -0.075 LSB | transistors, wake bench |
+| -1 dBFS sine, rms error of the 8-code average (at most 0.5 LSB) | 0.207 LSB | | | transistors, sine bench |
 | Power-down current, vdda, ibias and vref (at most 1 uA) | 0.0021 uA | 0.0007 uA | 0.2276 uA | transistors, pd bench |
-| Active power at 2 MS/s, reference included (at most 300 uW, stretch 250 uW) | 157.1 uW | | | transistors, power bench |
+| Active power at 2 MS/s, reference included (at most 300 uW, stretch 250 uW) | 157.2 uW | | | transistors, power bench |
 | Unknown controller outputs after reset (none) | 0 | | | RTL, logic bench |
-| Untrimmed offset, 4-code mean at vdiff 0 V, 5 mismatch samples (own row, within 1 LSB) | -0.250 to 0.000 LSB | | | transistors, offset bench |
+| Untrimmed offset, 4-code mean at vdiff 0 V, 5 mismatch samples (own row, within 1 LSB) | -0.250 to 0.250 LSB | | | transistors, offset bench |
 | Largest DAC weight error, 8 mismatch samples (own row, at most 0.1 LSB) | 0.073 LSB | 0.070 LSB | | schematic, dac_weights bench |
-| SNDR estimate of an ideal loop around the measured DAC weights, 8 samples (own row, at least 69 dB) | 78.6 dB worst, 79.9 median | 78.5 dB worst, 80.1 median | | estimate, dac_weights bench |
+| SNDR estimate of an ideal loop around the measured DAC weights, 8 samples (own row, at least 69 dB) | 78.4 dB worst, 80.3 median | 78.1 dB worst, 80.2 median | | estimate, dac_weights bench |
 | Stack error after each swap, 16-frame mean (own row, within 1.4 mV) | 0.377 mV | 0.551 mV | 0.148 mV | extracted integrator, stack bench |
-| Stack error change with int_en and int_ph skewed by 200 ps (own row, at most 0.5 mV) | | 0.0166 mV | 0.0045 mV | extracted integrator, stack_skew bench |
+| Stack error change with int_en and int_ph skewed by 200 ps (own row, at most 0.5 mV) | | 0.022 mV | 0.0023 mV | extracted integrator, stack_skew bench |
 | Macro nodes off every rail in power-down (own row, none) | 0 | 0 | 0 | transistors, pd bench |
 | Integrator area (reported) | 80261 um2 | | | layout bounding box |
 | SNDR at OSR 8, -1 dBFS (at least 66 dB, stretch 72 dB) | not built | | | model |
 | Model against transistors, 16-code mean (within 0.25 LSB) | not built | | | model |
 | Controller bench around the model, routed slack and violations | not built | | | logic, flow |
 
-"Transistors" means the whole circuit with the extracted integrator, the other cells as schematics and the RTL controller. The active power splits into 81.9 uW from vdda, 18.0 uW from the ibias pin, 11.8 uW from vref and 45.4 uW from vddd for the controller; the controller is simulated as kit cells with estimated pin loads but without its clock tree or routing. The drawn core's own configuration (signoff/integrator.toml) passes DRC in Magic and in the kit's KLayout deck, LVS, extraction and its LEF check, with its planted layout fault caught.
+Each buffer figure is the one of its four gains (two buffers, two chop phases) that lies farthest from 0.96, the middle of the window; over the 60 mismatch samples the four gains ranged from 0.952 to 0.975. "Transistors" means the whole circuit with the extracted integrator, the other cells as schematics and the RTL controller. The active power splits into 82.0 uW from vdda, 18.0 uW from the ibias pin, 11.8 uW from vref and 45.4 uW from vddd for the controller; the controller is simulated as kit cells with estimated pin loads but without its clock tree or routing. The drawn core's own configuration (signoff/integrator.toml) passes DRC in Magic and in the kit's KLayout deck, LVS, extraction and its LEF check, with its planted layout fault caught.
 
-The code stream alternates from frame to frame. The fixed charge that each swap leaves on the stacked plates changes sign with the chop phase and lands at fs/2, as intended, but it takes code range: the wake bench prints half the difference between the means of odd and even codes as half_rate_lsb, which was -6.50 to -5.19 LSB over the nine wake runs (codes such as 147, 159, 148, 158 at vdiff 0.3 V, tt). At vdiff -1.35 and +1.35 V, which is 0.9 of full scale and slightly more than a -1 dBFS tone, the codes stayed between 6 and 249 at every corner, so that tone with the shaped quantisation noise still fits the 0 to 255 range, with 6 codes to spare at the tightest end. The 16-code mean is unaffected, because an even count cancels the alternation.
+The code stream alternates from frame to frame. The fixed charge that each swap leaves on the stacked plates changes sign with the chop phase and lands at fs/2, as intended, but it takes code range: the wake bench prints half the difference between the means of odd and even codes as half_rate_lsb, which was -6.19 to -5.31 LSB over the nine wake runs (codes such as 147, 159, 148, 158 at vdiff 0.3 V, tt). At vdiff -1.35 and +1.35 V, which is 0.9 of full scale and slightly more than a -1 dBFS tone, the codes stayed between 5 and 250 at every corner, so that tone with the shaped quantisation noise still fits the 0 to 255 range, with 5 codes to spare at each end. The 16-code mean is unaffected, because an even count cancels the alternation.
 
-The untrimmed offset over the five mismatch samples had a mean of -0.050 LSB and a spread of 0.250 LSB (largest minus smallest). The comparator offset sits inside the loop and is shaped, so what remains comes from the sampling and the DAC.
+The untrimmed offset over the five mismatch samples had a mean of -0.050 LSB and a spread of 0.500 LSB (largest minus smallest), which is two steps of the 4-code mean's quarter-LSB resolution. The comparator offset sits inside the loop and is shaped, so what remains comes from the sampling and the DAC.
 
 The DAC's top three bits are seven equal 16-unit elements that the controller picks by data-weighted averaging, so their MIM mismatch is shaped out of band. The kit's combined models, which the benches simulate, draw 0.22 % for each MIM instance whatever its size; the model card gives 1.4 % for a 2 um x 2 um unit, and under that figure an ideal-loop numpy estimate gives 73.2 dB for the worst of 40 draws (design note on CDAC matching).
 
 Only `SIGNOFF PASS` from the `signoff` command is a sign-off. Today `signoff run signoff/volcas.toml` ends `SIGNOFF OPEN`: every row that is not met yet, and every part not built yet, is listed with its reason in [signoff/pending](signoff/pending), which CI prints. The crossing runs of the ranges are outside CI; `make crossings` runs them and writes [doc/crossings.md](doc/crossings.md).
 
-That CI job took 41 min 55 s of wall time and 19,409 s of user CPU (323 CPU-minutes) on an otherwise idle 8-core machine, more than the 30 minutes it aims at. The 63 buffer runs took the first 9 minutes, and the nine wake runs on the extracted integrator, about 12 minutes each with eight runs sharing the machine, set most of the rest (design note on whole-circuit run time).
+That CI job took 23 min 3 s of wall time and 10,102 s of user CPU (168 CPU-minutes) on an otherwise idle 8-core machine (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone with the shared lock beside it). The macro's spec and fault checks took 22 min 51 s of it: the 63 buffer runs the first 3 minutes, then the nine wake runs, 9.5 to 10 minutes each with eight runs sharing the machine, with the sine, pd, power, stack and offset runs around them. The drawn core's sign-off ran beside it and took under 2 minutes. The same job on a clean clone with nothing beside it, where signoff finds no shared lock and marks the lock check not applicable, ran right after on the same machine and took 27 min 59 s and 12,094 s of user CPU: the same runs cost a fifth more CPU there, so the machine's speed, not the work, made the difference. The design note on whole-circuit run time gives the cost of each bench and the numerical settings that bring the job under 30 minutes.
 
 ## Using it
 
