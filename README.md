@@ -53,7 +53,7 @@ The DAC's top three bits are seven equal 16-unit elements that the controller pi
 
 Only `SIGNOFF PASS` from the `signoff` command is a sign-off. Today `signoff run signoff/volcas.toml` ends `SIGNOFF OPEN`: every row that is not met yet, and every part not built yet, is listed with its reason in [signoff/pending](signoff/pending), which CI prints. The crossing runs of the ranges are outside CI; `make crossings` runs them and writes [doc/crossings.md](doc/crossings.md).
 
-That CI job took 23 min 3 s of wall time and 10,102 s of user CPU (168 CPU-minutes) on an otherwise idle 8-core machine (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone with the shared lock beside it). The macro's spec and fault checks took 22 min 51 s of it: the 63 buffer runs the first 3 minutes, then the nine wake runs, 9.5 to 10 minutes each with eight runs sharing the machine, with the sine, pd, power, stack and offset runs around them. The drawn core's sign-off ran beside it and took under 2 minutes. The same job on a clean clone with nothing beside it, where signoff finds no shared lock and marks the lock check not applicable, ran right after on the same machine and took 27 min 59 s and 12,094 s of user CPU: the same runs cost a fifth more CPU there, so the machine's speed, not the work, made the difference. The design note on whole-circuit run time gives the cost of each bench and the numerical settings that bring the job under 30 minutes.
+That CI job took 23 min 3 s of wall time and 10,102 s of user CPU (168 CPU-minutes) on an otherwise idle 8-core machine (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone with the shared lock beside it). The macro's spec and fault checks took 22 min 51 s of it: the 63 buffer runs the first 3 minutes, then the nine wake runs, 9.5 to 10 minutes each with eight runs sharing the machine, with the sine, pd, power, stack and offset runs around them. The drawn core's sign-off ran beside it and took under 2 minutes. The same job on a clean clone with nothing beside it, where signoff finds no shared lock and marks the lock check not applicable, ran right after on the same machine and took 27 min 59 s and 12,094 s of user CPU; the same runs cost a fifth more CPU there. The design note on whole-circuit run time gives the cost of each bench and the numerical settings that bring the job under 30 minutes.
 
 ## Using it
 
