@@ -66,8 +66,8 @@ vdn0 dn0 0 pwl(0 0 {tfirst+23*tstep} 0 {tfirst+23*tstep+100p} {vddd})
 .save v(topp) v(topn)
 
 .control
-* a 0.5 ns largest step takes 40 % less time than 0.2 ns; in tt sample 1 it left the largest
-* weight error at 0.0473 LSB and moved the SNDR estimate from 80.7 to 81.2 dB
+* a 0.5 ns largest step takes 40 % less time than 0.2 ns; in tt sample 1 the largest weight
+* error was 0.0473 LSB at 0.1, 0.2 and 0.5 ns, and the SNDR estimate 80.9, 80.7 and 81.2 dB
 tran 0.1n 530n 0 0.5n
 linearize v(topp) v(topn)
 let dt = 0.1n

@@ -2,8 +2,9 @@
 * its bias nodes vbp and vtcm, and sets the csparams h, framec, t0c and half.
 
 * reltol 1e-4 moved the gain by 2e-4 against 1e-5 (tt, extracted integrator) and halves the
-* run time, which the 63 runs of the mismatch row need. Four frames and a 5 ns largest step
-* cut a run by a quarter or more and moved the gain by 2e-4 or less at tt, ss_cold and ff_hot
+* run time, which the 63 runs of the mismatch row need. The deck stops after the fourth frame,
+* the last that the gains read. A 5 ns largest step moved the gain by 1e-3 at the ss 1.71 V 85 C
+* crossing against a 0.2 ns reltol 1e-5 run (1.5e-4 at 1 ns), so the step stays at 1 ns
 * (design note on whole-circuit run time).
 .options reltol=1e-4
 * KLU runs the block bench 12 to 21 % faster than the default solver, with the same figures
@@ -14,7 +15,7 @@ save v(xdut.wfo_b) v(xdut.wno_b) v(xdut.ine) v(xdut.bias_off)
 save v(vbp) v(xdut.out_a1) v(xdut.out_b1) v(xdut.out_a2) v(xdut.out_b2)
 save v(tp) v(tn) v(fp) v(fn) v(xdut.co1_f) v(xdut.co1_n) v(xdut.ce1_f) v(xdut.ce1_n) v(xdut.co2_f) v(xdut.co2_n) v(xdut.ce2_f) v(xdut.ce2_n)
 let tstop = t0c + 4*framec + 15n
-tran 0.1n $&tstop 0 5n
+tran 0.1n $&tstop 0 1n
 
 * break before make at the end of the second frame, controls at half swing
 let ts = t0c + 2*framec - 1n

@@ -48,7 +48,7 @@ ss, 1.89 V, -40 C, high R and C. Command: `signoff sim benches/crossings.toml bu
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.97247 | V/V | ss_cold_high | met on the schematic |
+| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.97246 | V/V | ss_cold_high | met on the schematic |
 
 ## settle-ss_cold_high
 
@@ -56,7 +56,7 @@ ss, 1.89 V, -40 C, high R and C. Command: `signoff sim benches/crossings.toml se
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 39 | uV | ss_cold_high | met on the schematic |
+| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 40 | uV | ss_cold_high | met on the schematic |
 
 ## stack-ss_cold_high
 
@@ -64,7 +64,7 @@ ss, 1.89 V, -40 C, high R and C. Command: `signoff sim benches/crossings.toml st
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.55074 | mV | ss_cold_high | met on the schematic |
+| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.55082 | mV | ss_cold_high | met on the schematic |
 
 ## wake-ss_cold_high
 
@@ -72,9 +72,9 @@ ss, 1.89 V, -40 C, high R and C. Command: `signoff sim benches/crossings.toml wa
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | -0.0375 | LSB | ss_cold_high vdiff=0.3 | met on the schematic |
-| pd falling to the first valid code, 4 conversion periods (transistors) | at most 2000 | 1818.1 | ns | ss_cold_high vdiff=0.3 | met on the schematic |
-| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | -0.0375 | LSB | ss_cold_high vdiff=0.3 | met on the schematic |
+| mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | 0.025 | LSB | ss_cold_high vdiff=0.3 | met on the schematic |
+| pd falling to the first valid code, 4 conversion periods (transistors) | at most 2000 | 1818.3 | ns | ss_cold_high vdiff=0.3 | met on the schematic |
+| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | 0.025 | LSB | ss_cold_high vdiff=0.3 | met on the schematic |
 
 ## bias-ss_hot_low
 
@@ -109,7 +109,7 @@ ss, 1.71 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml buf
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.93357 | V/V | ss_hot_low | met on the schematic |
+| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.93366 | V/V | ss_hot_low | met on the schematic |
 
 ## settle-ss_hot_low
 
@@ -133,9 +133,9 @@ ss, 1.71 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml wak
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | -0.0375 | LSB | ss_hot_low vdiff=0.3 | met on the schematic |
+| mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | 0.025 | LSB | ss_hot_low vdiff=0.3 | met on the schematic |
 | pd falling to the first valid code, 4 conversion periods (transistors) | at most 2000 | 1817.9 | ns | ss_hot_low vdiff=0.3 | met on the schematic |
-| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | -0.0375 | LSB | ss_hot_low vdiff=0.3 | met on the schematic |
+| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | 0.025 | LSB | ss_hot_low vdiff=0.3 | met on the schematic |
 
 ## bias-ff_hot_low
 
@@ -170,7 +170,7 @@ ff, 1.71 V, 85 C, low R and C. Command: `signoff sim benches/crossings.toml buff
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.95192 | V/V | ff_hot_low | met on the schematic |
+| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.95198 | V/V | ff_hot_low | met on the schematic |
 
 ## settle-ff_hot_low
 
@@ -194,9 +194,9 @@ ff, 1.71 V, 85 C, low R and C. Command: `signoff sim benches/crossings.toml wake
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | 0.025 | LSB | ff_hot_low vdiff=0.3 | met on the schematic |
+| mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | 0.0875 | LSB | ff_hot_low vdiff=0.3 | met on the schematic |
 | pd falling to the first valid code, 4 conversion periods (transistors) | at most 2000 | 1818 | ns | ff_hot_low vdiff=0.3 | met on the schematic |
-| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | 0.025 | LSB | ff_hot_low vdiff=0.3 | met on the schematic |
+| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | 0.0875 | LSB | ff_hot_low vdiff=0.3 | met on the schematic |
 
 ## bias-ff_cold_high
 
@@ -231,7 +231,7 @@ ff, 1.89 V, -40 C, low R and C. Command: `signoff sim benches/crossings.toml buf
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.97138 | V/V | ff_cold_high | met on the schematic |
+| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.9713 | V/V | ff_cold_high | met on the schematic |
 
 ## settle-ff_cold_high
 
@@ -255,9 +255,9 @@ ff, 1.89 V, -40 C, low R and C. Command: `signoff sim benches/crossings.toml wak
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | -0.0375 | LSB | ff_cold_high vdiff=0.3 | met on the schematic |
+| mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | 0.0875 | LSB | ff_cold_high vdiff=0.3 | met on the schematic |
 | pd falling to the first valid code, 4 conversion periods (transistors) | at most 2000 | 1818 | ns | ff_cold_high vdiff=0.3 | met on the schematic |
-| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | -0.0375 | LSB | ff_cold_high vdiff=0.3 | met on the schematic |
+| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | 0.0875 | LSB | ff_cold_high vdiff=0.3 | met on the schematic |
 
 ## bias-ss_cold_rc_low
 
@@ -292,7 +292,7 @@ ss, 1.71 V, -40 C, low R and C. Command: `signoff sim benches/crossings.toml buf
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.97259 | V/V | ss_cold_rc_low | met on the schematic |
+| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.97249 | V/V | ss_cold_rc_low | met on the schematic |
 
 ## settle-ss_cold_rc_low
 
@@ -308,7 +308,7 @@ ss, 1.71 V, -40 C, low R and C. Command: `signoff sim benches/crossings.toml sta
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.577 | mV | ss_cold_rc_low | met on the schematic |
+| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.57696 | mV | ss_cold_rc_low | met on the schematic |
 
 ## wake-ss_cold_rc_low
 
@@ -317,7 +317,7 @@ ss, 1.71 V, -40 C, low R and C. Command: `signoff sim benches/crossings.toml wak
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
 | mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | -0.0375 | LSB | ss_cold_rc_low vdiff=0.3 | met on the schematic |
-| pd falling to the first valid code, 4 conversion periods (transistors) | at most 2000 | 1817.8 | ns | ss_cold_rc_low vdiff=0.3 | met on the schematic |
+| pd falling to the first valid code, 4 conversion periods (transistors) | at most 2000 | 1818 | ns | ss_cold_rc_low vdiff=0.3 | met on the schematic |
 | 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | -0.0375 | LSB | ss_cold_rc_low vdiff=0.3 | met on the schematic |
 
 ## bias-ff_hot_rc_high
@@ -353,7 +353,7 @@ ff, 1.89 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml buf
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.9457 | V/V | ff_hot_rc_high | met on the schematic |
+| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.94561 | V/V | ff_hot_rc_high | met on the schematic |
 
 ## settle-ff_hot_rc_high
 
@@ -377,9 +377,9 @@ ff, 1.89 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml wak
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | -0.0375 | LSB | ff_hot_rc_high vdiff=0.3 | met on the schematic |
-| pd falling to the first valid code, 4 conversion periods (transistors) | at most 2000 | 1817.9 | ns | ff_hot_rc_high vdiff=0.3 | met on the schematic |
-| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | -0.0375 | LSB | ff_hot_rc_high vdiff=0.3 | met on the schematic |
+| mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | 0.025 | LSB | ff_hot_rc_high vdiff=0.3 | met on the schematic |
+| pd falling to the first valid code, 4 conversion periods (transistors) | at most 2000 | 1818 | ns | ff_hot_rc_high vdiff=0.3 | met on the schematic |
+| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | 0.025 | LSB | ff_hot_rc_high vdiff=0.3 | met on the schematic |
 
 ## wake_cm-ss_cold
 
@@ -388,4 +388,4 @@ ss, 1.71 V, -40 C, high R and C. Command: `signoff sim benches/crossings.toml wa
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
 | 16-code mean error with the input common mode at the ends of its window | at least -0.5, at most 0.5 | -0.0375 | LSB | ss_cold vcm=0.7 vdiff=0.3 | met on the schematic |
-| least drain-source voltage of a follower current source during the writes | at least 200 | 724.94 | mV | ss_cold vcm=0.7 vdiff=0.3 | met on the schematic |
+| least drain-source voltage of a follower current source during the writes | at least 200 | 731.22 | mV | ss_cold vcm=0.7 vdiff=0.3 | met on the schematic |

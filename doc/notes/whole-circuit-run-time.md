@@ -36,17 +36,21 @@ The clean-clone CI job of commit 71755b9 (`HOME=$(mktemp -d) CI=true /usr/bin/ti
 
 ## Cutting the CI time
 
-The clean-clone CI job of commit d060f18 took 41 min 18 s of wall time locally and 34 min 15 s (2055 s) on the CI service, both over the 30 minutes it aims at. Its run folders put the macro's runs at about 18,500 slot-seconds (the wall time of each run, summed; eight run at a time): wake 7430 (nine runs), buffer 5280 (63), offset 1641 (5), stack_skew 1005 (2), sine 789, dac_weights 674 (16), pd 589 (3), power about 550, stack 486 (3), settle 83 (3). A list-scheduling estimate of the same runs in signoff's order matched the service's time within 7 %, so the job is bound by the sum of the work, not by its longest run, and every bench had to get cheaper. Five changes were made; none touches a circuit, a limit or a row.
+The clean-clone CI job of commit d060f18 took 41 min 18 s of wall time locally and 34 min 15 s (2055 s) on the CI service, both over the 30 minutes it aims at. Its run folders put the macro's runs at about 18,500 slot-seconds (the wall time of each run, summed; eight run at a time): wake 7430 (nine runs), buffer 5280 (63), offset 1641 (5), stack_skew 1005 (2), sine 789, dac_weights 674 (16), pd 589 (3), power about 550, stack 486 (3), settle 83 (3). A list-scheduling estimate of the same runs in signoff's order matched the service's time within 7 %, so the job is bound by the sum of the work, not by its longest run, and every bench had to get cheaper. Five changes were kept; none touches a circuit, a limit or a row.
 
 | Change | Benches | Evidence | Saving |
 |---|---|---|---|
 | `.option xtrtol=2` | whole circuit: wake, sine, offset, pd, power's analog deck | 3 us cut of the wake deck at tt, vdiff 0.3 V, extracted integrator, against the same cut at reltol 1e-4 (below) | 17 % fewer time points, 12 to 24 % less CPU |
-| four frames instead of five, largest step 5 ns instead of 1 ns | buffer (signoff/volcas.toml) and buffer_core (signoff/integrator.toml) | gain 0.969049 / 0.969455 / 0.969072 before and 0.968983 / 0.969651 / 0.969257 after at tt / ss_cold / ff_hot, break-before-make unchanged | 25 to 31 % |
+| four frames instead of five | buffer (signoff/volcas.toml) and buffer_core (signoff/integrator.toml) | gain 0.969049 / 0.969455 / 0.969072 at tt / ss_cold / ff_hot before and after, break-before-make unchanged | 11 to 14 % |
 | KLU | buffer, buffer_core, settle, stack, stack_skew, dac_weights | gain, settle error, stack error and DAC weights the same to the printed digits; skew shift 0.0222 against 0.0220 mV | 12 to 21 % |
 | one integrator copy run three times (alterparam and reset) instead of three copies side by side | stack_skew | per-frame stack errors within 9 uV of the three-copy deck at ss_cold; the figure went from 0.0166 to 0.0222 mV (the copies no longer share the supply resistors) | 54 % |
 | largest step 0.5 ns instead of 0.2 ns | dac_weights | tt sample 1: largest weight error 0.0473 LSB before and after, SNDR estimate 80.7 and 81.2 dB | 43 % |
 
 The figures of the table come from direct ngspice runs of signoff's run folders with `set num_threads=1`, four to twelve at a time on the 8-core machine, and from `signoff sim signoff/volcas.toml stack_skew --corner ss_cold`, `signoff sim signoff/volcas.toml buffer --corner ss_cold --samples 0` and `signoff sim signoff/volcas.toml dac_weights --corner tt`.
+
+A sixth, a 5 ns largest step in the buffer decks instead of 1 ns, cut a further 8 to 12 % at the sign-off corners and moved the gain there by 2e-4 or less, and it was in the first CI run below. The crossing runs then showed it moving the gain at ss 1.71 V 85 C (the crossing closest to the 0.93 floor) from 0.93357 to 0.93453. Against a reference with a 0.2 ns step and reltol 1e-5 (0.933512) the error was 1.0e-3 at 5 ns, 3.1e-4 at 2 ns and 1.5e-4 at 1 ns, and at that crossing the larger step saved no time, so the decks went back to 1 ns.
+
+For the DAC weights, tt sample 1 gave the same largest weight error (0.0473 LSB) at 0.1, 0.2 and 0.5 ns and SNDR estimates of 80.9, 80.7 and 81.2 dB: the estimate moves by a few tenths of a dB with any change of the numerics, as a loop simulation around slightly different weights does, and 0.5 ns is no further from the 0.1 ns run than 0.2 ns was.
 
 ### The truncation-error tolerance of the whole-circuit runs
 
@@ -66,4 +70,4 @@ At xtrtol = 2 the states stay as close to the reference as before (0.35 against 
 
 With xtrtol = 2 the wake bench at ss_cold (`signoff sim signoff/volcas.toml wake --corner ss_cold`, extracted integrator) gave dc_mean 0.025 LSB, wakeup 1817.9 ns and function 0.0125 / -0.0125 LSB at -1.35 / +1.35 V, against 0.025, 1818 and -0.050 / -0.013 in the CI run of 71755b9. The codes agree with the earlier run for the first two to six codes and then part by one LSB here and there, as a noise-shaping loop does when one decision near its threshold goes the other way; the 16-code means stay within 0.07 LSB of each other.
 
-With these changes the clean-clone CI job of commit a0f7b82 (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`, the shared lock beside the clone, otherwise idle 8-core machine) took 23 min 3 s of wall time and 10,102 s of user CPU, against 41 min 18 s and 17,526 s for commit d060f18 on the same machine. In the macro's run the 63 buffer runs took 181 s (18 to 41 s each, eight at a time, against 48 to 155 s before), the nine wake runs 561 to 592 s each (775 to 888 s before), the five offset runs about 225 s each (310 to 341 s), the two stack_skew runs 96 and 98 s (476 and 529 s), and the spec check as a whole 1347 s. Some of the earlier run's slowness, above all the 130 to 155 s buffer runs of its first four minutes, is not explained by these changes and may have come from other work on the machine at the time; the CI service timed the earlier commit at 34 min 15 s. The same job on a clean clone with nothing beside it (no shared lock, which signoff marks not applicable), started right after on the same machine, took 27 min 59 s and 12,094 s of user CPU for the same runs (wake runs 686 to 783 s each), ending SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn core. The same runs took a fifth more CPU, so the machine ran slower during that job, and the margin under 30 minutes was two minutes in the slowest state seen here.
+With these changes and the 5 ns buffer step the clean-clone CI job of commit a0f7b82 (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`, the shared lock beside the clone, otherwise idle 8-core machine) took 23 min 3 s of wall time and 10,102 s of user CPU, against 41 min 18 s and 17,526 s for commit d060f18 on the same machine. In the macro's run the 63 buffer runs took 181 s (18 to 41 s each, eight at a time, against 48 to 155 s before), the nine wake runs 561 to 592 s each (775 to 888 s before), the five offset runs about 225 s each (310 to 341 s), the two stack_skew runs 96 and 98 s (476 and 529 s), and the spec check as a whole 1347 s. Some of the earlier run's slowness, above all the 130 to 155 s buffer runs of its first four minutes, is not explained by these changes and may have come from other work on the machine at the time; the CI service timed the earlier commit at 34 min 15 s. The same job on a clean clone with nothing beside it (no shared lock, which signoff marks not applicable), started right after on the same machine, took 27 min 59 s and 12,094 s of user CPU for the same runs (wake runs 686 to 783 s each), ending SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn core. The same runs took a fifth more CPU, so the machine ran slower during that job, and the margin under 30 minutes was two minutes in the slowest state seen here.
