@@ -48,7 +48,7 @@ The clean-clone CI job of commit d060f18 took 41 min 18 s of wall time locally a
 
 The figures of the table come from direct ngspice runs of signoff's run folders with `set num_threads=1`, four to twelve at a time on the 8-core machine, and from `signoff sim signoff/volcas.toml stack_skew --corner ss_cold`, `signoff sim signoff/volcas.toml buffer --corner ss_cold --samples 0` and `signoff sim signoff/volcas.toml dac_weights --corner tt`.
 
-A sixth, a 5 ns largest step in the buffer decks instead of 1 ns, cut a further 8 to 12 % at the sign-off corners and moved the gain there by 2e-4 or less, and it was in the first CI run below. The crossing runs then showed it moving the gain at ss 1.71 V 85 C (the crossing closest to the 0.93 floor) from 0.93357 to 0.93453. Against a reference with a 0.2 ns step and reltol 1e-5 (0.933512) the error was 1.0e-3 at 5 ns, 3.1e-4 at 2 ns and 1.5e-4 at 1 ns, and at that crossing the larger step saved no time, so the decks went back to 1 ns.
+A sixth, a 5 ns largest step in the buffer decks instead of 1 ns, cut a further 12 to 21 % at the sign-off corners and moved the gain there by 2e-4 or less, and it was in the first CI run below. The crossing runs then showed it moving the gain at ss 1.71 V 85 C (the crossing closest to the 0.93 floor) from 0.93357 to 0.93453. Against a reference with a 0.2 ns step and reltol 1e-5 (0.933512) the error was 1.0e-3 at 5 ns, 3.1e-4 at 2 ns and 1.5e-4 at 1 ns, and at that crossing the larger step saved no time, so the decks went back to 1 ns.
 
 For the DAC weights, tt sample 1 gave the same largest weight error (0.0473 LSB) at 0.1, 0.2 and 0.5 ns and SNDR estimates of 80.9, 80.7 and 81.2 dB: the estimate moves by a few tenths of a dB with any change of the numerics, as a loop simulation around slightly different weights does, and 0.5 ns is no further from the 0.1 ns run than 0.2 ns was.
 
