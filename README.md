@@ -17,13 +17,13 @@ The loop filter is a capacitor-stacking-and-buffering integrator with no amplifi
 
 ## Results
 
-The integrator is drawn in Magic and every row that holds it simulates its extracted netlist (capacitance only). The other analog cells are still schematics with estimated wire loads, and the real-number model is not built yet, so there is no model figure. Every figure below is from one `signoff run` of each configuration in signoff/ by `.ci/run` on a clean clone of commit a0f7b82, at the typical corner unless a corner is named.
+The integrator is drawn in Magic and every row that holds it simulates its extracted netlist (capacitance only). The other analog cells are still schematics with estimated wire loads, and the real-number model is not built yet, so there is no model figure. Every figure below is from one `signoff run` of each configuration in signoff/ by `.ci/run` on a clean clone of commit dc527d6, at the typical corner unless a corner is named.
 
 | Row (limit) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
 | Integrator buffer gain, drawn core alone (0.93 to 0.99) | 0.969 | 0.972 | 0.969 | extracted, buffer_core bench |
-| Integrator buffer gain (0.93 to 0.99) | 0.969 | 0.970 | 0.969 | extracted integrator, buffer bench |
-| Buffer gain under mismatch, 20 samples a corner (0.93 to 0.99) | 0.967 to 0.975 over all 60 samples | | | extracted integrator, buffer bench |
+| Integrator buffer gain (0.93 to 0.99) | 0.969 | 0.969 | 0.969 | extracted integrator, buffer bench |
+| Buffer gain under mismatch, 20 samples a corner (0.93 to 0.99) | 0.953 to 0.975 over all 60 samples | | | extracted integrator, buffer bench |
 | Buffer settling 40 ns after a one-LSB step (at most 100 uV) | 67.9 uV | 41.0 uV | 84.4 uV | extracted integrator, settle bench |
 | Mean of 16 codes after wake-up minus the input, vdiff 0.3 V (within 0.5 LSB) | 0.025 LSB | 0.025 LSB | 0.088 LSB | transistors, wake bench |
 | Wake-up, pd falling to the first valid code (at most 2000 ns) | 1818 ns | 1818 ns | 1818 ns | transistors, wake bench |
@@ -43,7 +43,7 @@ The integrator is drawn in Magic and every row that holds it simulates its extra
 | Model against transistors, 16-code mean (within 0.25 LSB) | not built | | | model |
 | Controller bench around the model, routed slack and violations | not built | | | logic, flow |
 
-Each buffer figure is the one of its four gains (two buffers, two chop phases) that lies farthest from 0.96, the middle of the window; over the 60 mismatch samples the four gains ranged from 0.952 to 0.975. "Transistors" means the whole circuit with the extracted integrator, the other cells as schematics and the RTL controller. The active power splits into 82.0 uW from vdda, 18.0 uW from the ibias pin, 11.8 uW from vref and 45.4 uW from vddd for the controller; the controller is simulated as kit cells with estimated pin loads but without its clock tree or routing. The drawn core's own configuration (signoff/integrator.toml) passes DRC in Magic and in the kit's KLayout deck, LVS, extraction and its LEF check, with its planted layout fault caught.
+Each buffer figure is the one of its four gains (two buffers, two chop phases) that lies farthest from 0.96, the middle of the window; over the 60 mismatch samples the four gains ranged from 0.951 to 0.975. "Transistors" means the whole circuit with the extracted integrator, the other cells as schematics and the RTL controller. The active power splits into 82.0 uW from vdda, 18.0 uW from the ibias pin, 11.8 uW from vref and 45.4 uW from vddd for the controller; the controller is simulated as kit cells with estimated pin loads but without its clock tree or routing. The drawn core's own configuration (signoff/integrator.toml) passes DRC in Magic and in the kit's KLayout deck, LVS, extraction and its LEF check, with its planted layout fault caught.
 
 The code stream alternates from frame to frame. The fixed charge that each swap leaves on the stacked plates changes sign with the chop phase and lands at fs/2, as intended, but it takes code range: the wake bench prints half the difference between the means of odd and even codes as half_rate_lsb, which was -6.19 to -5.31 LSB over the nine wake runs (codes such as 147, 159, 148, 158 at vdiff 0.3 V, tt). At vdiff -1.35 and +1.35 V, which is 0.9 of full scale and slightly more than a -1 dBFS tone, the codes stayed between 5 and 250 at every corner, so that tone with the shaped quantisation noise still fits the 0 to 255 range, with 5 codes to spare at each end. The 16-code mean is unaffected, because an even count cancels the alternation.
 
@@ -53,7 +53,7 @@ The DAC's top three bits are seven equal 16-unit elements that the controller pi
 
 Only `SIGNOFF PASS` from the `signoff` command is a sign-off. Today `signoff run signoff/volcas.toml` ends `SIGNOFF OPEN`: every row that is not met yet, and every part not built yet, is listed with its reason in [signoff/pending](signoff/pending), which CI prints. The crossing runs of the ranges are outside CI; `make crossings` runs them and writes [doc/crossings.md](doc/crossings.md).
 
-That CI job took 23 min 3 s of wall time and 10,102 s of user CPU (168 CPU-minutes) on an otherwise idle 8-core machine (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone with the shared lock beside it). The macro's spec and fault checks took 22 min 51 s of it: the 63 buffer runs the first 3 minutes, then the nine wake runs, 9.5 to 10 minutes each with eight runs sharing the machine, with the sine, pd, power, stack and offset runs around them. The drawn core's sign-off ran beside it and took under 2 minutes. The same job on a clean clone with nothing beside it, where signoff finds no shared lock and marks the lock check not applicable, ran right after on the same machine and took 27 min 59 s and 12,094 s of user CPU; the same runs cost a fifth more CPU there. The design note on whole-circuit run time gives the cost of each bench and the numerical settings that bring the job under 30 minutes.
+That CI job took 27 min 29 s of wall time and 11,787 s of user CPU (196 CPU-minutes) on an otherwise idle 8-core machine (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone with the shared lock beside it). The macro's spec and fault checks took 27 min 17 s of it: the 63 buffer runs the first 3.6 minutes, then the nine wake runs, 11 to 12 minutes each with eight runs sharing the machine, with the sine, pd, power, stack and offset runs around them; the last two wake runs could start only when the first three ended, so two wake runs in a row set the length of the job. The drawn core's sign-off ran beside it and took under 2 minutes. SOLO_PLACEHOLDER The time moves with the machine's load: the same benches with a 5 ns buffer step (commit a0f7b82) took 23 min 3 s and 10,102 s of user CPU an hour earlier. The design note on whole-circuit run time gives the cost of each bench and the numerical settings that bring the job under 30 minutes.
 
 ## Using it
 
