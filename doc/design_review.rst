@@ -71,7 +71,7 @@ The first working circuit was read as netlists and waveforms after a clean-clone
      - The wake bench at vdiff 0.3, -1.35 and +1.35 V at every corner (code_low, code_high and the function row). The far-plate wiring of the layout set most of the growth; matching it (design note on the integrator layout) brought the alternation back from about -7.5 to -5.2 to -6.5 LSB.
    * - The converter's untrimmed offset was never measured, because every whole-circuit run used nominal devices.
      - minor
-     - The offset bench converts vdiff 0 V with mismatch and prints the 8-code mean after wake-up, held to 1 LSB by an own row.
+     - The offset bench converts vdiff 0 V with mismatch and prints the 4-code mean after wake-up (an even count, so the fs/2 alternation cancels), held to 1 LSB by an own row.
      - Own row offset, 5 fixed-seed samples at tt (in that CI run: -0.25 to 0 LSB, mean -0.05 LSB).
    * - The supplies were ideal sources straight onto the macro's capacitors, so the vdda current alternated in sign from one time step to the next during sampling, about 150 uA either way at ss_cold. Averages were right, a plotted current was not.
      - minor
