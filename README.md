@@ -53,7 +53,7 @@ The DAC's top three bits are seven equal 16-unit elements that the controller pi
 
 Only `SIGNOFF PASS` from the `signoff` command is a sign-off. Today `signoff run signoff/volcas.toml` ends `SIGNOFF OPEN`: every row that is not met yet, and every part not built yet, is listed with its reason in [signoff/pending](signoff/pending), which CI prints. The crossing runs of the ranges are outside CI; `make crossings` runs them and writes [doc/crossings.md](doc/crossings.md).
 
-That CI job took 27 min 29 s of wall time and 11,787 s of user CPU (196 CPU-minutes) on an otherwise idle 8-core machine (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone with the shared lock beside it). The macro's spec and fault checks took 27 min 17 s of it: the 63 buffer runs the first 3.6 minutes, then the nine wake runs, 11 to 12 minutes each with eight runs sharing the machine, with the sine, pd, power, stack and offset runs around them; the last two wake runs could start only when the first three ended, so two wake runs in a row set the length of the job. The drawn core's sign-off ran beside it and took under 2 minutes. The same job on a clean clone with nothing beside it, where signoff finds no shared lock and marks the lock check not applicable, took 28 min 47 s and 12,475 s of user CPU right after, with the same verdicts. The time moves with the machine's load: the same benches with a 5 ns buffer step (commit a0f7b82) took 23 min 3 s and 10,102 s of user CPU an hour earlier. The design note on whole-circuit run time gives the cost of each bench and the numerical settings that bring the job under 30 minutes.
+That CI job took 27 min 29 s of wall time and 11,787 s of user CPU (196 CPU-minutes) on an otherwise idle 8-core machine (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone with the shared lock beside it). The macro's spec and fault checks took 27 min 17 s of it: the 63 buffer runs the first 3.6 minutes, then the nine wake runs, 11 to 12 minutes each with eight runs sharing the machine, with the sine, pd, power, stack and offset runs around them; the last two wake runs could start only when the first three ended, so two wake runs in a row set the length of the job. The drawn core's sign-off ran beside it and took under 2 minutes. The same job on a clean clone with nothing beside it, where signoff finds no shared lock and marks the lock check not applicable, took 28 min 47 s and 12,475 s of user CPU right after, with the same verdicts. The time moves from run to run on this machine: the same benches with a 5 ns buffer step (commit a0f7b82) took 23 min 3 s and 10,102 s of user CPU an hour earlier. The design note on whole-circuit run time gives the cost of each bench and the numerical settings that bring the job under 30 minutes.
 
 ## Using it
 
