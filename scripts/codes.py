@@ -117,11 +117,22 @@ def moving_average(values, length):
     return [sum(values[start:start + length]) / length for start in range(len(values) - length + 1)]
 
 
+def count_argument(text):
+    """A count of codes, also as signoff passes a parameter (256.0)."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a count")
+    if value != int(value) or value < 1:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a positive whole count")
+    return int(value)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["wake", "offset", "sine"])
+    parser.add_argument("mode", choices=["wake", "offset", "sine", "spectrum"])
     parser.add_argument("--record", default=None, help="wrdata file (default: codes.txt in $SIGNOFF_DIR)")
-    parser.add_argument("--codes", type=int, default=None, help="valid codes to read (16)")
+    parser.add_argument("--codes", type=count_argument, default=None, help="valid codes to read (16)")
     parser.add_argument("--frame-ns", type=float, default=500.0)
     parser.add_argument("--settle-ns", type=float, default=250.0, help="read delay after the code loads")
     parser.add_argument("--lead-ns", type=float, default=19 * 500.0 / 24,
@@ -157,6 +168,10 @@ def main(argv=None):
     elif args.mode == "offset":
         print(f"offset_lsb = {mean_error:.4f}")
         print(f"half_rate_lsb = {half_rate:.4f}")
+    elif args.mode == "spectrum":
+        print(f"half_rate_lsb = {half_rate:.4f}")
+        print(f"code_low = {min(codes)}")
+        print(f"code_high = {max(codes)}")
     else:
         errors = [measured - wanted for measured, wanted in
                   zip(moving_average(codes, args.average), moving_average(ideal, args.average))]

@@ -1,0 +1,189 @@
+// VOLCAS real-number model
+//
+// The whole converter with the macro's pins. The controller is the product RTL,
+// and the analog part is a handful of real-valued differential states at the
+// top plates that move on the controller's own control edges: the sampled
+// input, the CDAC residue, the comparator, and the two stacked integrators with
+// their ping-pong capacitors, per-phase gains, stacking transfer and swap charge.
+// Parameters come from block runs at one corner, read from a file of
+// "name value" lines (plusarg +model_params, or the PARAMS parameter).
+
+`timescale 1ns/1ps
+
+module volcas_model #(
+    parameter string PARAMS = "model_params.txt"
+) (
+    input  real        vinp,
+    input  real        vinn,
+    input  real        vref,
+    input  real        ibias,
+    input  logic       clk,
+    input  logic       pd,
+    input  logic       rst_n,
+    output logic [7:0] code,
+    output logic       valid,
+    input  real        vdda,
+    input  real        vddd,
+    input  real        vss
+);
+
+    localparam real VREF_NOMINAL = 1.5;
+
+    // controller
+    logic        cmp = 1'b0;
+    logic        pd_a, smp_top, smp_in, clkc, bias_en, int_en, int_ph, int_rst;
+    logic [11:0] up_p, up_n, dn_p, dn_n;
+
+    volcas_ctrl ctrl (
+        .clk, .rst_n, .pd, .cmp,
+        .pd_a, .smp_top, .smp_in, .up_p, .up_n, .dn_p, .dn_n,
+        .clkc, .bias_en, .int_en, .int_ph, .int_rst, .code, .valid
+    );
+
+    // parameters from the block runs
+    real step_p_s [12], step_p_r [12], step_n_s [12], step_n_r [12];
+    real k_in, v_os;
+    real g1 [2], g2 [2], t1 [2], t2 [2], q1 [2], q2 [2];
+    real sigma_ktc, sigma_cmp, sigma_bf1, sigma_bf2;
+
+    // analog states, differential volts at the top plates
+    real sampled = 0.0;
+    real v1 = 0.0, v2 = 0.0;
+    real w1 = 0.0, w2 = 0.0;
+
+    // noise generators, one seed a source
+    typedef enum int {KTC, CMP, BF1, BF2} source_t;
+    bit noise_on = 1'b1;
+    int seed_ktc, seed_cmp, seed_bf1, seed_bf2;
+
+    function automatic real dac_level();
+        real level = 0.0;
+        for (int i = 0; i < 12; i++) begin
+            if (up_p[i]) level += step_p_s[i];
+            if (dn_p[i]) level -= step_p_r[i];
+            if (up_n[i]) level -= step_n_s[i];
+            if (dn_n[i]) level += step_n_r[i];
+        end
+        return level * vref / VREF_NOMINAL;
+    endfunction
+
+    function automatic real residue();
+        return sampled + dac_level();
+    endfunction
+
+    // parameter file
+    task automatic load(input string path);
+        int fd, fields, index, loaded;
+        string name;
+        real value;
+        byte side, half;
+
+        fd = $fopen(path, "r");
+        if (fd == 0) $fatal(1, "volcas_model: cannot open the parameter file %s", path);
+        loaded = 0;
+        while (!$feof(fd)) begin
+            fields = $fscanf(fd, " %s %f", name, value);
+            if (fields <= 0) break;
+            if (fields != 2) $fatal(1, "volcas_model: %s has an unreadable line after %0d parameters", path, loaded);
+            loaded++;
+            if ($sscanf(name, "step_%c_%c_%d", side, half, index) == 3) begin
+                if (index < 0 || index > 11) $fatal(1, "volcas_model: %s names capacitor %0d", path, index);
+                if      (side == "p" && half == "s") step_p_s[index] = value;
+                else if (side == "p" && half == "r") step_p_r[index] = value;
+                else if (side == "n" && half == "s") step_n_s[index] = value;
+                else if (side == "n" && half == "r") step_n_r[index] = value;
+                else $fatal(1, "volcas_model: %s has the unknown step %s", path, name);
+            end else begin
+                if      (name == "k_in")      k_in = value;
+                else if (name == "v_os")      v_os = value;
+                else if (name == "g1_ph0")    g1[0] = value;
+                else if (name == "g1_ph1")    g1[1] = value;
+                else if (name == "g2_ph0")    g2[0] = value;
+                else if (name == "g2_ph1")    g2[1] = value;
+                else if (name == "t1_ph0")    t1[0] = value;
+                else if (name == "t1_ph1")    t1[1] = value;
+                else if (name == "t2_ph0")    t2[0] = value;
+                else if (name == "t2_ph1")    t2[1] = value;
+                else if (name == "q1_ph0")    q1[0] = value;
+                else if (name == "q1_ph1")    q1[1] = value;
+                else if (name == "q2_ph0")    q2[0] = value;
+                else if (name == "q2_ph1")    q2[1] = value;
+                else if (name == "sigma_ktc") sigma_ktc = value;
+                else if (name == "sigma_cmp") sigma_cmp = value;
+                else if (name == "sigma_bf1") sigma_bf1 = value;
+                else if (name == "sigma_bf2") sigma_bf2 = value;
+                // other names are the bench's own record
+                else loaded--;
+            end
+        end
+        $fclose(fd);
+        if (loaded != 4 * 12 + 18)
+            $fatal(1, "volcas_model: %s holds %0d of the %0d model parameters", path, loaded, 4 * 12 + 18);
+    endtask
+
+    initial begin
+        string path;
+        int seed;
+
+        path = PARAMS;
+        void'($value$plusargs("model_params=%s", path));
+        load(path);
+        if ($test$plusargs("model_noise=0")) noise_on = 1'b0;
+        seed = 1;
+        void'($value$plusargs("model_seed=%d", seed));
+        seed_ktc = 4 * seed;
+        seed_cmp = 4 * seed + 1;
+        seed_bf1 = 4 * seed + 2;
+        seed_bf2 = 4 * seed + 3;
+    end
+
+    function automatic real gauss(input source_t source, input real sigma);
+        if (!noise_on || sigma == 0.0) return 0.0;
+        // $dist_normal takes its seed only as a plain variable
+        case (source)
+            KTC: return sigma * $dist_normal(seed_ktc, 0, 1000000) * 1.0e-6;
+            CMP: return sigma * $dist_normal(seed_cmp, 0, 1000000) * 1.0e-6;
+            BF1: return sigma * $dist_normal(seed_bf1, 0, 1000000) * 1.0e-6;
+            default: return sigma * $dist_normal(seed_bf2, 0, 1000000) * 1.0e-6;
+        endcase
+    endfunction
+
+    // sample at the top-plate release
+    always @(negedge smp_top)
+        if (!pd_a) sampled = -k_in * (vinp - vinn) + gauss(KTC, sigma_ktc);
+
+    // decide at the start of each evaluation
+    always @(negedge clkc)
+        cmp = (residue() + v1 + v2 + v_os + gauss(CMP, sigma_cmp)) > 0.0;
+
+    // write the idle capacitors when the write switches open
+    always @(negedge int_en) begin
+        real r;
+        r = residue();
+        w1 = g1[int_ph] * (r + v1) + gauss(BF1, sigma_bf1);
+        w2 = g2[int_ph] * (r + v1 + v2) + gauss(BF2, sigma_bf2);
+    end
+
+    // swap and mirror: the written pair is stacked in the new phase
+    always @(int_ph)
+        if (!int_rst && !pd_a) begin
+            v1 = t1[int_ph] * w1 + q1[int_ph];
+            v2 = t2[int_ph] * w2 + q2[int_ph];
+        end
+
+    // reset and power-down put every plate at vtcm
+    always @(posedge int_rst or posedge pd_a) begin
+        v1 = 0.0;
+        v2 = 0.0;
+        w1 = 0.0;
+        w2 = 0.0;
+    end
+
+    // operating range, checked at each wake-up
+    always @(negedge pd_a)
+        if (vdda < 1.71 || vdda > 1.89 || vddd < 1.71 || vddd > 1.89 || vss != 0.0
+            || vref < 1.45 || vref > 1.55 || ibias < 9.0e-6 || ibias > 11.0e-6)
+            $warning("volcas_model: vdda %.3f V, vddd %.3f V, vref %.3f V or ibias %.2f uA is outside the range the parameters hold for",
+                     vdda, vddd, vref, ibias * 1.0e6);
+
+endmodule
