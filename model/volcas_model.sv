@@ -42,7 +42,7 @@ module volcas_model #(
 
     // parameters from the block runs
     real step_p_s [12], step_p_r [12], step_n_s [12], step_n_r [12];
-    real k_in, v_os;
+    real v_os;
     real g1 [2], g2 [2], t1 [2], t2 [2], q1 [2], q2 [2];
     real sigma_ktc, sigma_cmp, sigma_bf1, sigma_bf2;
 
@@ -94,8 +94,7 @@ module volcas_model #(
                 else if (side == "n" && half == "r") step_n_r[index] = value;
                 else $fatal(1, "volcas_model: %s has the unknown step %s", path, name);
             end else begin
-                if      (name == "k_in")      k_in = value;
-                else if (name == "v_os")      v_os = value;
+                if      (name == "v_os")      v_os = value;
                 else if (name == "g1_ph0")    g1[0] = value;
                 else if (name == "g1_ph1")    g1[1] = value;
                 else if (name == "g2_ph0")    g2[0] = value;
@@ -117,8 +116,8 @@ module volcas_model #(
             end
         end
         $fclose(fd);
-        if (loaded != 4 * 12 + 18)
-            $fatal(1, "volcas_model: %s holds %0d of the %0d model parameters", path, loaded, 4 * 12 + 18);
+        if (loaded != 4 * 12 + 17)
+            $fatal(1, "volcas_model: %s holds %0d of the %0d model parameters", path, loaded, 4 * 12 + 17);
     endtask
 
     initial begin
@@ -148,16 +147,31 @@ module volcas_model #(
         endcase
     endfunction
 
+    // Each side's top plate moves by its own gain from its input, and by the vref
+    // halves' share of vref when the bottom plates return to their reset levels.
+    function automatic real sample_level();
+        real vref_p = 0.0, vref_n = 0.0, vss_p = 0.0, vss_n = 0.0, gain_p, gain_n;
+        for (int i = 0; i < 12; i++) begin
+            vref_p += step_p_r[i];
+            vref_n += step_n_r[i];
+            vss_p += step_p_s[i];
+            vss_n += step_n_s[i];
+        end
+        gain_p = (vref_p + vss_p) / VREF_NOMINAL;
+        gain_n = (vref_n + vss_n) / VREF_NOMINAL;
+        return (vref_p - vref_n) * vref / VREF_NOMINAL - (gain_p * vinp - gain_n * vinn);
+    endfunction
+
     // sample at the top-plate release
     always @(negedge smp_top)
-        if (!pd_a) sampled = -k_in * (vinp - vinn) + gauss(KTC, sigma_ktc);
+        if (!pd_a) sampled = sample_level() + gauss(KTC, sigma_ktc);
 
-    // decide at the start of each evaluation
+    // decide at the start of each evaluation; v_os is the input at which the decision turns
     always @(negedge clkc)
-        cmp = (residue() + v1 + v2 + v_os + gauss(CMP, sigma_cmp)) > 0.0;
+        cmp = (residue() + v1 + v2 - v_os + gauss(CMP, sigma_cmp)) > 0.0;
 
     // write the idle capacitors when the write switches open
-    always @(negedge int_en) begin
+    always @(negedge int_en) if (!int_rst && !pd_a) begin
         real r;
         r = residue();
         w1 = g1[int_ph] * (r + v1) + gauss(BF1, sigma_bf1);

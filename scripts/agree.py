@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Agreement bench: the whole transistor circuit and the model, noise off, from the same wake-up."""
+
+import os
+import re
+import subprocess
+import sys
+
+import codes as code_reader
+import model_params
+import model_run
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+COUNT = 16
+LSB = 3.0 / 256
+T_PD_NS = 100.0
+
+
+class AgreeError(Exception):
+    pass
+
+
+def resolve(path, root=ROOT):
+    """Inline a deck's $ROOT includes, as signoff does for plain decks."""
+    lines = []
+    with open(path) as handle:
+        for line in handle:
+            line = line.replace("$ROOT", root)
+            match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
+            if match and match.group(1).startswith(root):
+                lines.append(resolve(match.group(1), root))
+            else:
+                lines.append(line.rstrip("\n"))
+    return "\n".join(lines)
+
+
+def transistor_deck(header, netlist, vdd, vddd, vdiff):
+    """The wake bench's deck with this run's supply and input."""
+    deck = resolve(os.path.join(ROOT, "benches/wake.sp"))
+    title, body = deck.split("\n", 1)
+    settings = f".param vdd={vdd}\n.param vddd={vddd}\n.param vdiff={vdiff}\n"
+    body = re.sub(r"(?m)^\.end\s*$", settings + ".end", body)
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}\n"
+
+
+def transistor_codes(header, netlist, workdir, vdd, vddd, vdiff):
+    folder = os.path.join(workdir, "transistors")
+    os.makedirs(folder, exist_ok=True)
+    deck = os.path.join(folder, "wake.sp")
+    with open(deck, "w") as handle:
+        handle.write(transistor_deck(header, netlist, vdd, vddd, vdiff))
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+        environment["SPICE_USERINIT_DIR"] = folder
+    done = subprocess.run(["ngspice", "-b", "wake.sp"], cwd=folder, capture_output=True, text=True,
+                          env=environment)
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, "wake.log"), "w") as handle:
+        handle.write(log)
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small", log):
+        raise AgreeError(f"the transistor run failed, see {folder}/wake.log")
+    try:
+        record = code_reader.read_record(os.path.join(folder, "codes.txt"))
+        _, _, codes, ideal = code_reader.read_codes(record, COUNT, 500e-9, 250e-9, 19 * 500e-9 / 24,
+                                                    LSB, 127.5)
+    except code_reader.RecordError as error:
+        raise AgreeError(f"transistor codes: {error}")
+    return codes, sum(ideal) / COUNT
+
+
+def compare(model, transistors):
+    """Mean of the model's codes minus the transistors', and how many codes differ by more than 1 LSB."""
+    if len(model) != COUNT or len(transistors) != COUNT:
+        raise AgreeError(f"{len(model)} model and {len(transistors)} transistor codes, not {COUNT} each")
+    difference = sum(model) / COUNT - sum(transistors) / COUNT
+    apart = sum(1 for ours, theirs in zip(model, transistors) if abs(ours - theirs) > 1)
+    return difference, apart
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        workdir = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+        vdiff = float(os.environ["SIGNOFF_VDIFF"])
+    except (KeyError, ValueError) as error:
+        print(f"agree.py: the signoff environment is incomplete ({error})", file=sys.stderr)
+        return 1
+
+    try:
+        transistors, wanted = transistor_codes(header, netlist, workdir, vdd, vddd, vdiff)
+        params = model_params.measure(header, netlist, workdir, vdd, vddd)
+        vvp = model_run.build(workdir)
+        model = model_run.run(vvp, model_run.quiet(params, set()), workdir, "agree", COUNT,
+                              vdiff=vdiff, t_pd_ns=T_PD_NS, vdd=vdd)
+        difference, apart = compare(model, transistors)
+    except (AgreeError, model_params.ParamError, model_run.ModelError, OSError) as error:
+        print(f"agree.py: {error}", file=sys.stderr)
+        return 1
+
+    print("transistor codes: " + " ".join(map(str, transistors)))
+    print("model codes: " + " ".join(map(str, model)))
+    print(f"transistor_error_lsb = {sum(transistors) / COUNT - wanted:.4f}")
+    print(f"model_error_lsb = {sum(model) / COUNT - wanted:.4f}")
+    print(f"codes_apart = {apart}")
+    print(f"mean_diff_lsb = {difference:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,64 @@
+#!/usr/bin/env python3
+"""Build and run the real-number model in Icarus and read its codes."""
+
+import os
+import subprocess
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SOURCES = ["model/volcas_model_tb.sv", "model/volcas_model.sv", "rtl/volcas_ctrl.sv"]
+
+# -1 dBFS, as the transistor sine benches drive it
+AMPLITUDE = 0.891 * 1.5
+NOISE_SOURCES = ["ktc", "cmp", "bf1", "bf2"]
+
+
+class ModelError(Exception):
+    pass
+
+
+def build(workdir):
+    """Compile the model bench into workdir and return the vvp file."""
+    target = os.path.join(workdir, "volcas_model.vvp")
+    command = ["iverilog", "-g2012", "-o", target, *(os.path.join(ROOT, source) for source in SOURCES)]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not os.path.exists(target):
+        raise ModelError(f"iverilog could not build the model: {done.stderr.strip()[-400:]}")
+    return target
+
+
+def quiet(params, keep):
+    """The parameters with every noise source but those in keep set to zero."""
+    return {name: (0.0 if name.startswith("sigma_") and name[6:] not in keep else value)
+            for name, value in params.items()}
+
+
+def write_params(params, path):
+    with open(path, "w") as handle:
+        for name, value in params.items():
+            handle.write(f"{name} {value:.9g}\n")
+
+
+def run(vvp, params, workdir, name, codes, vdiff=0.0, amplitude=0.0, tone_bin=0, points=4096,
+        t_pd_ns=30.0, vdd=1.8, seed=1):
+    """Run the model once and return its codes. Noise is off unless params carry a sigma."""
+    param_file = os.path.join(workdir, f"{name}.params")
+    code_file = os.path.join(workdir, f"{name}.codes")
+    write_params(params, param_file)
+    if os.path.exists(code_file):
+        os.remove(code_file)
+    command = ["vvp", "-n", vvp, f"+model_params={param_file}", f"+out={code_file}",
+               f"+codes={codes}", f"+vdiff={vdiff}", f"+amplitude={amplitude}", f"+bin={tone_bin}",
+               f"+points={points}", f"+t_pd_ns={t_pd_ns}", f"+vdd={vdd}", f"+model_seed={seed}"]
+    done = subprocess.run(command, capture_output=True, text=True, cwd=workdir)
+    with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
+        handle.write(done.stdout + done.stderr)
+    if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+        raise ModelError(f"the model run {name} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+    try:
+        with open(code_file) as handle:
+            fields = handle.read().split()
+    except OSError:
+        raise ModelError(f"the model run {name} wrote no codes")
+    if not fields or fields[0] != "codes:" or len(fields) != codes + 1:
+        raise ModelError(f"the model run {name} wrote {max(len(fields) - 1, 0)} of {codes} codes")
+    return [int(field) for field in fields[1:]]

@@ -8,18 +8,15 @@ The frame starts at the rising clock edge of half cycle 0. The model takes each 
 
 | Edge | Step |
 |---|---|
-| smp_top falling (half 3) | Sample: `s = -k_in * (vinp - vinn) + n_ktc`, with n_ktc drawn from N(0, sigma_ktc) |
-| each change of up_p, dn_p, up_n, dn_n | DAC: `r = s + sum_i (up_p[i] * S_p[i] - dn_p[i] * R_p[i]) - sum_i (up_n[i] * S_n[i] - dn_n[i] * R_n[i])` |
-| clkc falling (halves 5 to 19) | Decide: `cmp = (r + v1 + v2 + v_os + n_cmp > 0)`, n_cmp from N(0, sigma_cmp) |
-| int_en rising (half 21) | Read the stacked sums: `x1 = r + v1`, `x2 = r + v1 + v2` |
-| int_en falling (half 0 of the next frame) | Write the idle capacitors: `w1 = g1[ph] * x1 + n_bf1`, `w2 = g2[ph] * x2 + n_bf2` |
+| smp_top falling (half 3) | Sample: `s = (sum R_p - sum R_n) - (k_p * vinp - k_n * vinn) + n_ktc`, with n_ktc drawn from N(0, sigma_ktc) |
+| clkc falling (halves 5 to 19) | Decide: `cmp = (r + v1 + v2 - v_os + n_cmp > 0)`, n_cmp from N(0, sigma_cmp) |
+| int_en falling (half 0 of the next frame) | Write the idle capacitors from the stacked sums: `w1 = g1[ph] * (r + v1) + n_bf1`, `w2 = g2[ph] * (r + v1 + v2) + n_bf2` |
 | int_ph toggle (half 2) | Swap the pairs and mirror: `v1 = t1 * w1 + q1[ph']`, `v2 = t2 * w2 + q2[ph']`, where ph' is the new phase |
-| int_rst high | `v1 = v2 = 0` and both idle capacitors 0 (all four plates at vtcm) |
-| pd_a high | every state 0; code and valid come from the controller |
+| int_rst or pd_a high | `v1 = v2 = w1 = w2 = 0` (all plates at vtcm), and no write or swap while either is high |
 
-Here S_p[i] and R_p[i] are the top-plate steps of capacitor i on the p side when its vss half is raised (up) and when its vref half is lowered (dn), and S_n, R_n the same on the n side, all positive. The controller raises tp with up_p when cmp is low and lowers it with dn_p when cmp is high, and it moves the n side the other way (up_n = dn_p, dn_n = up_p except the dummy, which is on the p side only), so the four halves of a capacitor are the "as raised" weight S_p + R_n and the "as lowered" weight R_p + S_n. The seven 16-unit elements are addressed through the controller's rotated up and dn bits, so element mismatch is shaped by the rotation exactly as in the circuit.
+The residue is a function of the sample and the controller's bits at every instant, `r = s + sum_i (up_p[i] * S_p[i] - dn_p[i] * R_p[i]) - sum_i (up_n[i] * S_n[i] - dn_n[i] * R_n[i])`, scaled by vref / 1.5 V, so a decision always sees the present sample. Here S_p[i] and R_p[i] are the top-plate steps of capacitor i on the p side when its vss half is raised (up) and when its vref half is lowered (dn), and S_n, R_n the same on the n side, all positive. The controller raises tp with up_p when cmp is low and lowers it with dn_p when cmp is high, and it moves the n side the other way (up_n = dn_p, dn_n = up_p except the dummy, which is on the p side only), so the four halves of a capacitor are the "as raised" weight S_p + R_n and the "as lowered" weight R_p + S_n. The seven 16-unit elements are addressed through the controller's rotated up and dn bits, so element mismatch is shaped by the rotation exactly as in the circuit.
 
-The sampled term uses k_in, the top-plate gain from the differential input, which is the sum of every half's step divided by the reference (the bottom plates all move with the input during tracking and all return to their reset levels at half 4). The reset levels average vref / 2, so a common-mode input at vref / 2 gives no term.
+Each side's bottom plates all follow its input while they track and return to their reset levels at half 4, so that side's top plate moves by `k_p * vinp` (with `k_p = (sum S_p + sum R_p) / 1.5 V`, the top-plate gain of the side) and by the vref halves' share of the reference. With matched sides and a common mode of vref / 2 the two terms cancel.
 
 With ideal parameters (g = 1, t = 1, q = 0, exact weights) the states give the architecture's noise transfer `(1 - z^-1)^2` and the code is the SAR's code. The per-phase gains g[ph] and transfers t are the buffer bench's quantities, so a gain that differs between the two chop phases and the fixed charge q that the swap leaves on a stacked plate (which changes sign with the phase and shows in the codes as the fs/2 alternation) are both carried.
 
@@ -29,17 +26,19 @@ Every parameter comes from a short block run at the corner (and mismatch sample)
 
 | Parameter | Block run | Method |
 |---|---|---|
-| S_p[i], R_p[i], S_n[i], R_n[i] (i = 11 to 0), k_in | both CDAC sides, the dac_weights deck | top-plate step of each half, 20 ns apart |
-| g1[ph], g2[ph] (ph = 0, 1) | integrator, the buffer deck | loop gain of each buffer in each phase, from frames of the same phase, which includes the charge shared with fp and fn |
-| t1, t2 | the same run | stacking transfer, state written to state seen in the next frame |
-| q1[ph], q2[ph] | the same run | state seen minus t times the state written, per phase |
-| v_os | comparator, a slow differential ramp with the comparator clocked | input where the decision changes |
-| sigma_cmp | comparator, .noise | estimate: input-referred noise of the input pair in its evaluation operating point over the regeneration bandwidth |
-| sigma_bf1, sigma_bf2 | integrator, .noise with the write path closed | estimate: output noise on the written capacitor integrated to 10 GHz |
-| sigma_ktc | from k_in and the array capacitance | estimate: kT/C of both sides' arrays, at the top plates |
+| S_p[i], R_p[i], S_n[i], R_n[i] (i = 11 to 0) | both CDAC sides, the dac_weights deck | top-plate step of each half, 20 ns apart |
+| g1[ph], g2[ph] (ph = 0, 1) | integrator, the buffer deck | loop gain of each buffer in each phase, the slope of the written state against the stacked sum before the followers connect, from two frames of the same phase with residues tens of mV apart; it holds the charge the followers share with fp and fn when they connect |
+| t1[ph], t2[ph] | the same run | stacking transfer, the slope of the state seen in the next frame against the state written; it holds the leak and the charge that the stacked plate shares with its parasitics |
+| q1[ph], q2[ph] | the same run | the intercept of that line, per phase: the fixed charge that the swap leaves, which the mirroring turns into the fs/2 alternation |
+| v_os | comparator, a slow differential ramp with the comparator clocked | input at which the decision turns |
+| sigma_cmp | comparator, .noise | estimate: input-referred noise of the input pair over the integration window before regeneration |
+| sigma_bf1, sigma_bf2 | integrator, .noise with the write path closed | estimate: thermal noise on the written capacitor, integrated above the frame rate, because the chopping moves the followers' flicker noise and offset to fs/2 (they are in q) |
+| sigma_ktc | CDAC, .noise with the top plate held at vtcm | estimate: sampled noise of the top plates |
 
 Noise is drawn from seeded generators (one seed a source, from the bench's seed) and every source can be turned off, which the agreement bench does.
 
 ## What is left out
+
+The agreement bench compares the 16-code mean, which the loop's noise transfer makes almost blind to the zeros and the comparator offset: the mean of 16 codes of `s - (u[n] - 2 u[n-1] + u[n-2])` telescopes, so a wrong gain or offset moves it by a few hundredths of an LSB. The bench therefore also prints how many of the 16 codes differ by more than 1 LSB, and the spectrum records compare the in-band SNDR of the model with that of the transistors.
 
 The model takes its parameters at one input level, so nothing that depends on the input level (switch and follower nonlinearity, the signal-dependent part of the swap charge) is in it. Timing is ideal, so a DAC step that has not settled at a decision is not modelled. The block runs show settled steps at 20 ns (settle_uv in the dac_weights deck).
