@@ -62,3 +62,42 @@ def run(vvp, params, workdir, name, codes, vdiff=0.0, amplitude=0.0, tone_bin=0,
     if not fields or fields[0] != "codes:" or len(fields) != codes + 1:
         raise ModelError(f"the model run {name} wrote {max(len(fields) - 1, 0)} of {codes} codes")
     return [int(field) for field in fields[1:]]
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(description="One model record of a -1 dBFS tone, as the spectrum records take it.")
+    parser.add_argument("params", help="parameter file written by the model bench")
+    parser.add_argument("--codes", type=int, default=256)
+    parser.add_argument("--bin", type=int, default=5, help="tone periods in the record")
+    parser.add_argument("--t-pd-ns", type=float, default=30.0)
+    parser.add_argument("--noise", action="store_true", help="keep the noise sources (default: off)")
+    parser.add_argument("--out", required=True, help="code file to write")
+    args = parser.parse_args(argv)
+
+    workdir = os.path.dirname(os.path.abspath(args.out))
+    name = os.path.splitext(os.path.basename(args.out))[0]
+    try:
+        params = {}
+        with open(args.params) as handle:
+            for number, line in enumerate(handle, start=1):
+                fields = line.split()
+                if len(fields) != 2:
+                    raise ModelError(f"{args.params} line {number} is not 'name value'")
+                params[fields[0]] = float(fields[1])
+        if not args.noise:
+            params = quiet(params, set())
+        os.makedirs(workdir, exist_ok=True)
+        codes = run(build(workdir), params, workdir, name, args.codes, amplitude=AMPLITUDE,
+                    tone_bin=args.bin, points=args.codes, t_pd_ns=args.t_pd_ns)
+    except (ModelError, OSError, ValueError) as error:
+        print(f"model_run.py: {error}", file=sys.stderr)
+        return 1
+    print("codes: " + " ".join(map(str, codes)))
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
