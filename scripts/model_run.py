@@ -35,7 +35,7 @@ def quiet(params, keep):
 def write_params(params, path):
     with open(path, "w") as handle:
         for name, value in params.items():
-            handle.write(f"{name} {value:.9g}\n")
+            handle.write(f"{name} {value}\n" if isinstance(value, str) else f"{name} {value:.9g}\n")
 
 
 def run(vvp, params, workdir, name, codes, vdiff=0.0, amplitude=0.0, tone_bin=0, points=4096,

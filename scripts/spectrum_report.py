@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+"""Write doc/spectrum.md from the spectrum, floor and card-spread runs in build/."""
+
+import argparse
+import glob
+import os
+import re
+import statistics
+import sys
+
+import fft
+
+CORNERS = {"tt": "tt, 1.8 V, 27 C", "ss_cold": "ss, 1.71 V, -40 C, high R and C"}
+AGREE_DB = 2.0
+LIMIT_DB = 66.0
+
+# controlled runs of the in-band floor, 128 codes at tt with the tone in bin 3
+FLOOR_RUNS = [
+    ("base", "as it is: extracted integrator, 10 Ohm supply feed, xtrtol 2, reltol 1e-3"),
+    ("supply", "ideal supplies (1 mOhm in place of the 10 Ohm feed)"),
+    ("numerics", "trtol 1 and reltol 1e-4 in place of xtrtol 2 and reltol 1e-3"),
+    ("schematic", "schematic integrator with estimated wire loads in place of the extracted one"),
+    ("held", "element rotation held still (pointer at zero)"),
+]
+
+
+class ReportError(Exception):
+    pass
+
+
+def user_seconds(path):
+    """User CPU seconds from a GNU time -v file."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError:
+        return None
+    match = re.search(r"User time \(seconds\): ([0-9.]+)", text)
+    if not match:
+        raise ReportError(f"{path} holds no user time")
+    return float(match.group(1))
+
+
+def record(pattern):
+    """The single code record that a glob pattern names, or None when the run is missing."""
+    found = sorted(glob.glob(pattern))
+    if not found:
+        return None
+    if len(found) > 1:
+        raise ReportError(f"{pattern} names {len(found)} records")
+    return found[0]
+
+
+def coherent(path):
+    try:
+        codes = fft.read_codes(path)
+        return fft.spectrum(codes, coherent=True), codes
+    except fft.SpectrumError as error:
+        raise ReportError(str(error))
+
+
+def cpu_words(seconds):
+    return "not recorded" if seconds is None else f"{seconds / 3600:.2f} h ({seconds:.0f} s)"
+
+
+def spectrum_section(root, lines):
+    lines += ["## Transistor records and the model", "",
+              "Each record is the whole circuit (controller RTL through d_cosim, integrator extracted, other cells "
+              "schematic, nominal devices) converting a -1 dBFS tone of exactly 5 periods in 256 valid codes after "
+              "wake-up. The spectrum is coherent with a rectangular window, and the band is bins 1 to 16 (OSR 8). "
+              "The model runs the same tone and wake-up with noise off and the parameters of the model bench at the "
+              "same corner.", "",
+              "| Corner | Transistors SNDR (dB) | SFDR (dB) | Tone bin | Model SNDR (dB) | Model minus transistors (dB) "
+              f"| Within {AGREE_DB:g} dB | Transistor CPU |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner, words in CORNERS.items():
+        path = record(os.path.join(root, "spectrum", corner, "spec", "spectrum", "*", "post.log"))
+        model_path = os.path.join(root, "spectrum", f"model_{corner}.codes")
+        cpu = user_seconds(os.path.join(root, "spectrum", f"{corner}.time"))
+        if path is None:
+            lines.append(f"| {words} | not run | | | | | | |")
+            continue
+        result, _ = coherent(path)
+        if os.path.exists(model_path):
+            model, _ = coherent(model_path)
+            gap = model.sndr_db - result.sndr_db
+            verdict = "met" if abs(gap) <= AGREE_DB else "not met"
+            model_words = f"{model.sndr_db:.1f} | {gap:+.1f} | {verdict}"
+        else:
+            model_words = "not run | | not run"
+        lines.append(f"| {words} | {result.sndr_db:.1f} | {result.sfdr_db:.1f} | {result.tone_bin} | "
+                     f"{model_words} | {cpu_words(cpu)} |")
+    lines += ["", "Commands: `make spectrum-runs` (scripts/spectrum_runs.sh), which runs "
+              "`signoff sim benches/spectrum.toml spectrum --corner CORNER --samples 0 -j 1 --at codes=256 --at bin=5` "
+              "and `signoff sim signoff/volcas.toml model --corner CORNER`, then scripts/model_run.py on the "
+              "parameters. CPU is the user time of the signoff command from GNU time.", ""]
+
+
+def floor_section(root, lines):
+    lines += ["## Controlled runs of the in-band floor", "",
+              "Each run is a 128-code record at tt with the tone in bin 3 (band bins 1 to 8), changed in one way "
+              "from the first row. `make floor` (scripts/floor_runs.sh) runs them.", "",
+              "| Run | Change | SNDR (dB) | SFDR (dB) | CPU |", "|---|---|---|---|---|"]
+    for name, words in FLOOR_RUNS:
+        path = os.path.join(root, "floor", f"{name}.codes")
+        cpu = user_seconds(os.path.join(root, "floor", name, "time.log"))
+        if cpu is None:
+            cpu = user_seconds(os.path.join(root, "floor", f"{name}.time"))
+        if not os.path.exists(path):
+            lines.append(f"| {name} | {words} | not run | | |")
+            continue
+        result, _ = coherent(path)
+        lines.append(f"| {name} | {words} | {result.sndr_db:.1f} | {result.sfdr_db:.1f} | {cpu_words(cpu)} |")
+    lines.append("")
+
+
+def spread_section(root, lines):
+    path = os.path.join(root, "card_spread", "results.txt")
+    lines += ["## Model-card MIM spread", ""]
+    if not os.path.exists(path):
+        lines += ["Not run (`make card-spread`).", ""]
+        return
+    values = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if line.startswith("#") or not line.strip():
+                continue
+            fields = line.split()
+            try:
+                values.append(float(fields[1]))
+            except (IndexError, ValueError):
+                raise ReportError(f"{path} line {number} is not 'seed sndr_db'")
+    if not values:
+        raise ReportError(f"{path} holds no draws")
+    under = sum(1 for value in values if value < LIMIT_DB)
+    lines += [f"The model at tt with noise on, over {len(values)} fixed-seed draws of the kit's model-card spread "
+              "for cap_mim_m3_1 (2.8 % over the square root of W L MF, so 1.4 % for one 2 um x 2 um unit) on every "
+              "CDAC capacitor half, 4096 points, -1 dBFS tone in bin 31. The sign-off benches draw the combined "
+              "model's smaller spread instead.", "",
+              "| Draws | Worst (dB) | Median (dB) | Under 66 dB |", "|---|---|---|---|",
+              f"| {len(values)} | {min(values):.1f} | {statistics.median(values):.1f} | "
+              f"{under} ({100 * under / len(values):.0f} %) |", "",
+              "Command: `make card-spread` (scripts/card_spread.py).", ""]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--build", default="build")
+    parser.add_argument("--out", default="doc/spectrum.md")
+    args = parser.parse_args(argv)
+    lines = ["# Spectrum of the loop", "",
+             "This file is generated by scripts/spectrum_report.py from the runs of `make spectrum`; edit the "
+             "generator, not this file.", ""]
+    try:
+        spectrum_section(args.build, lines)
+        floor_section(args.build, lines)
+        spread_section(args.build, lines)
+    except (ReportError, OSError) as error:
+        print(f"spectrum_report.py: {error}", file=sys.stderr)
+        return 1
+    with open(args.out, "w") as handle:
+        handle.write("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
