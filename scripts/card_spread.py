@@ -44,13 +44,14 @@ def read_params(path):
         raise SpreadError(f"cannot read {path}: {error.strerror}")
     missing = [f"step_{side}_{half}_{cap}" for side in "pn" for half in "sr" for cap in UNITS
                if f"step_{side}_{half}_{cap}" not in params]
-    if missing or "k_in" not in params:
-        raise SpreadError(f"{path} lacks {', '.join(missing[:4] or ['k_in'])}")
+    if missing:
+        raise SpreadError(f"{path} lacks {', '.join(missing[:4])}")
     return params
 
 
 def draw(params, seed):
-    """One draw: every half's step scaled by its own card deviation, and k_in from the new sum."""
+    """One draw: every half's step scaled by its own card deviation. The model takes its input gain
+    from the steps, and the recorded k_in follows them."""
     generator = np.random.default_rng(seed)
     drawn = dict(params)
     total = 0.0
@@ -61,8 +62,9 @@ def draw(params, seed):
                 sigma = CARD_SIGMA / math.sqrt(UNIT_AREA_UM2 * units)
                 drawn[name] = params[name] * (1.0 + sigma * generator.standard_normal())
                 total += drawn[name]
-    drawn["k_in"] = params["k_in"] * total / sum(params[f"step_{side}_{half}_{cap}"]
-                                                  for side in "pn" for half in "sr" for cap in UNITS)
+    if "k_in" in params:
+        drawn["k_in"] = params["k_in"] * total / sum(params[f"step_{side}_{half}_{cap}"]
+                                                      for side in "pn" for half in "sr" for cap in UNITS)
     return drawn
 
 
