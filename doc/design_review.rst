@@ -117,3 +117,49 @@ The element rotation was read against the specification by a reviewer who had no
      - This table.
 
 The reviewer found the sequence, the shaping with separate halves, the pointer arithmetic, the power-down and reset cases and the sampling unchanged, and estimated a DWA tone near 0.76 of full scale at about fs/28 and -74 dBFS. The follower change of this round kept the circuit and changed three sizes, so it was not sent for review.
+
+Review of the model's structure
+-------------------------------
+
+Before the real-number model was built, its plan (the loop equations, the parameters and where they come from) was read against the specification by a reviewer who had no part in it and got only those two documents. The reviewer worked the loop by hand and found the update order right: with ideal parameters it gives the noise transfer (1 - z^-1)^2 and the SAR's own code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The input gain was worded as the sum of every half's step over the reference. Read as both sides over one reference, it is twice the top-plate gain, so the model would reach full scale at half the input and clip a -1 dBFS tone, which a 16-code mean at 0.3 V cannot see. One gain for both sides also drops the term that unequal sides leave at the common mode.
+     - serious
+     - Each side now has its own gain, the sum of that side's steps over 1.5 V, and the sample is the difference of the two sides' moves plus the vref halves' share. The model computes both from the measured steps.
+     - The model tests (the ideal loop's 16-code mean at +0.3 and -0.3 V, and its SNDR with the tone at -1.00 dBFS), and the model bench's signal_dbfs at every corner.
+   * - The gains, transfers and offsets could be read from one operating point, where w / x is not the slope.
+     - serious
+     - Each gain and transfer is the slope between two frames of the same phase whose states lie tens of mV apart (the buffer deck's residue steps), and each offset is the intercept.
+     - The tests of the parameter extraction.
+   * - Gain and transfer might both count the charge that fp and fn share, and the plan named no parameter for the leak.
+     - moderate
+     - They are two events. The gain holds the charge shared when the followers connect to the stacked plates, and the transfer holds the leak and the charge shared when the written capacitor is stacked in the next frame. The model description says so.
+     - The buffer deck's loop gains and stack transfers, which the model bench prints.
+   * - The 16-code mean of the agreement row telescopes, so it hardly sees a wrong gain or comparator offset.
+     - serious
+     - The agreement bench also prints how many of the 16 codes differ by more than 1 LSB, with its own stretch row, and the spectrum records compare the model's in-band SNDR with the transistors'.
+     - Row agree_codes, and the spectrum report.
+   * - The comparator offset was added with the wrong sign for a trip point.
+     - minor
+     - The decision is now (input - v_os > 0), with v_os the input at which it turns.
+     - The model source and the parameter extraction tests.
+   * - A residue recomputed only on DAC changes would decide on the previous sample, and a write read at the start of the window would hide a change during it.
+     - moderate
+     - The residue is a function of the sample and the controller's bits at every instant, and the write takes the stacked sums when the write switches open.
+     - The model tests (ideal loop).
+   * - Buffer noise integrated from 1 Hz would count the followers' flicker noise in band, although the chopping moves it and the offset to fs/2. Comparator noise should be integrated over the integration window, and the sampled noise should come from .noise.
+     - moderate
+     - The buffer noise is the thermal part above the frame rate, and the chopped offset and flicker are in the per-phase offsets. The comparator and sampling noise are .noise estimates, each labelled with its method.
+     - The model bench's printed parameters.
+   * - The reset could lose a refill if it were evaluated after a write on the same edge.
+     - minor
+     - Reset and power-down are level-sensitive, and no write or swap happens while either is high. The controller never raises int_en in the reset state.
+     - The model tests and the agreement bench's wake-up.
