@@ -9,6 +9,7 @@ import sys
 import codes as code_reader
 import model_params
 import model_run
+from power import resolve
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COUNT = 16
@@ -20,23 +21,9 @@ class AgreeError(Exception):
     pass
 
 
-def resolve(path, root=ROOT):
-    """Inline a deck's $ROOT includes, as signoff does for plain decks."""
-    lines = []
-    with open(path) as handle:
-        for line in handle:
-            line = line.replace("$ROOT", root)
-            match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
-            if match and match.group(1).startswith(root):
-                lines.append(resolve(match.group(1), root))
-            else:
-                lines.append(line.rstrip("\n"))
-    return "\n".join(lines)
-
-
 def transistor_deck(header, netlist, vdd, vddd, vdiff):
     """The wake bench's deck with this run's supply and input."""
-    deck = resolve(os.path.join(ROOT, "benches/wake.sp"))
+    deck = resolve(os.path.join(ROOT, "benches/wake.sp"), ROOT)
     title, body = deck.split("\n", 1)
     settings = f".param vdd={vdd}\n.param vddd={vddd}\n.param vdiff={vdiff}\n"
     body = re.sub(r"(?m)^\.end\s*$", settings + ".end", body)
@@ -81,19 +68,14 @@ def compare(model, transistors):
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
-        vdiff = float(os.environ["SIGNOFF_VDIFF"])
-    except (KeyError, ValueError) as error:
-        print(f"agree.py: the signoff environment is incomplete ({error})", file=sys.stderr)
-        return 1
-
-    try:
-        transistors, wanted = transistor_codes(header, netlist, workdir, vdd, vddd, vdiff)
-        params = model_params.measure(header, netlist, workdir, vdd, vddd)
+        run = model_params.signoff_environment()
+        header, netlist, workdir, vdd = run["header"], run["netlist"], run["workdir"], run["vdd"]
+        try:
+            vdiff = float(os.environ["SIGNOFF_VDIFF"])
+        except (KeyError, ValueError) as error:
+            raise AgreeError(f"the signoff environment gives no input level ({error})")
+        transistors, wanted = transistor_codes(header, netlist, workdir, vdd, run["vddd"], vdiff)
+        params = model_params.measure(header, netlist, workdir, vdd, run["vddd"])
         vvp = model_run.build(workdir)
         model = model_run.run(vvp, model_run.quiet(params, set()), workdir, "agree", COUNT,
                               vdiff=vdiff, t_pd_ns=T_PD_NS, vdd=vdd)

@@ -19,18 +19,11 @@ def sndr(vvp, params, workdir, name, vdd):
 
 
 def main():
+    notes = []
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
-    except (KeyError, ValueError) as error:
-        print(f"model_bench.py: the signoff environment is incomplete ({error})", file=sys.stderr)
-        return 1
-
-    try:
-        params = model_params.measure(header, netlist, workdir, vdd, vddd)
+        run = model_params.signoff_environment()
+        workdir, vdd = run["workdir"], run["vdd"]
+        params = model_params.measure(run["header"], run["netlist"], workdir, vdd, run["vddd"], notes)
         model_run.write_params(params, os.path.join(workdir, "model_params.txt"))
         vvp = model_run.build(workdir)
 
@@ -45,6 +38,8 @@ def main():
 
     for name, value in params.items():
         print(f"param_{name} = {value:.6g}")
+    for note in notes:
+        print(f"* {note}")
     for source, spectrum in alone.items():
         print(f"sndr_{source}_only_db = {spectrum.sndr_db:.2f}")
     print(f"sndr_noise_off_db = {silent.sndr_db:.2f}")

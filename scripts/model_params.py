@@ -432,35 +432,12 @@ def measure(header, netlist, workdir, vdd, vddd, notes=None):
     return params
 
 
-def write_params(params, path):
-    with open(path, "w") as handle:
-        for name, value in params.items():
-            handle.write(f"{name} {value:.9g}\n")
-
-
-def main():
+def signoff_environment():
+    """Header, netlist, folder and supplies of the run that signoff gives a command bench."""
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        workdir = os.environ["SIGNOFF_DIR"]
         vdd = float(os.environ["SIGNOFF_VDD"])
-        vddd = float(os.environ.get("SIGNOFF_VDDD", vdd))
+        return {"header": os.environ["SIGNOFF_HEADER"], "netlist": os.environ["SIGNOFF_NETLIST"],
+                "workdir": os.environ["SIGNOFF_DIR"], "vdd": vdd,
+                "vddd": float(os.environ.get("SIGNOFF_VDDD", vdd))}
     except (KeyError, ValueError) as error:
-        print(f"model_params.py: the signoff environment is incomplete ({error})", file=sys.stderr)
-        return 1
-    notes = []
-    try:
-        params = measure(header, netlist, workdir, vdd, vddd, notes)
-        write_params(params, os.path.join(workdir, "model_params.txt"))
-    except (OSError, ParamError) as error:
-        print(f"model_params.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in params.items():
-        print(f"{name} = {value:.9g}")
-    for note in notes:
-        print(f"* {note}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+        raise ParamError(f"the signoff environment is incomplete ({error})")

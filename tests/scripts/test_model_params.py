@@ -298,23 +298,19 @@ def test_deck_text(tmp_path):
         model_params.deck_text(str(deck), "/h.spice", "/n.spice")
 
 
-def test_write_params(tmp_path):
-    path = tmp_path / "model_params.txt"
-    model_params.write_params({"k_in": 0.499959907123, "v_os": -4.735e-05}, str(path))
-    assert path.read_text() == "k_in 0.499959907\nv_os -4.735e-05\n"
-
-
-def test_missing_header(monkeypatch, tmp_path, capsys):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert model_params.main() == 1
-    assert "cannot read" in capsys.readouterr().err
-    assert not (tmp_path / "model_params.txt").exists()
-
-
-def test_environment_missing(monkeypatch, capsys):
+def test_environment_missing(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert model_params.main() == 1
-    assert "environment is incomplete" in capsys.readouterr().err
+    with pytest.raises(ParamError, match="environment is incomplete"):
+        model_params.signoff_environment()
+
+
+def test_environment_garbled_supply(monkeypatch, tmp_path):
+    for name, value in (("HEADER", "h.spice"), ("NETLIST", "n.spice"), ("DIR", str(tmp_path)), ("VDD", "1,8")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    with pytest.raises(ParamError, match="environment is incomplete"):
+        model_params.signoff_environment()
+
+
+def test_missing_header(tmp_path):
+    with pytest.raises(ParamError, match="cannot read"):
+        model_params.measure(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), str(tmp_path), 1.8, 1.8)
