@@ -43,13 +43,14 @@ module volcas_model #(
     // parameters from the block runs
     real step_p_s [12], step_p_r [12], step_n_s [12], step_n_r [12];
     real v_os;
-    real g1 [2], g2 [2], t1 [2], t2 [2], q1 [2], q2 [2];
+    real g1 [2], g2 [2], c1 [2], c2 [2], t1 [2], t2 [2], q1 [2], q2 [2], q1_reset, q2_reset;
     real sigma_ktc, sigma_cmp, sigma_bf1, sigma_bf2;
 
     // analog states, differential volts at the top plates
     real sampled = 0.0;
     real v1 = 0.0, v2 = 0.0;
     real w1 = 0.0, w2 = 0.0;
+    bit written = 1'b0;
 
     // noise generators, one seed a source
     typedef enum int {KTC, CMP, BF1, BF2} source_t;
@@ -99,6 +100,12 @@ module volcas_model #(
                 else if (name == "g1_ph1")    g1[1] = value;
                 else if (name == "g2_ph0")    g2[0] = value;
                 else if (name == "g2_ph1")    g2[1] = value;
+                else if (name == "c1_ph0")    c1[0] = value;
+                else if (name == "c1_ph1")    c1[1] = value;
+                else if (name == "c2_ph0")    c2[0] = value;
+                else if (name == "c2_ph1")    c2[1] = value;
+                else if (name == "q1_reset")  q1_reset = value;
+                else if (name == "q2_reset")  q2_reset = value;
                 else if (name == "t1_ph0")    t1[0] = value;
                 else if (name == "t1_ph1")    t1[1] = value;
                 else if (name == "t2_ph0")    t2[0] = value;
@@ -116,8 +123,8 @@ module volcas_model #(
             end
         end
         $fclose(fd);
-        if (loaded != 4 * 12 + 17)
-            $fatal(1, "volcas_model: %s holds %0d of the %0d model parameters", path, loaded, 4 * 12 + 17);
+        if (loaded != 4 * 12 + 23)
+            $fatal(1, "volcas_model: %s holds %0d of the %0d model parameters", path, loaded, 4 * 12 + 23);
     endtask
 
     initial begin
@@ -174,15 +181,17 @@ module volcas_model #(
     always @(negedge int_en) if (!int_rst && !pd_a) begin
         real r;
         r = residue();
-        w1 = g1[int_ph] * (r + v1) + gauss(BF1, sigma_bf1);
-        w2 = g2[int_ph] * (r + v1 + v2) + gauss(BF2, sigma_bf2);
+        w1 = g1[int_ph] * (r + v1) + c1[int_ph] + gauss(BF1, sigma_bf1);
+        w2 = g2[int_ph] * (r + v1 + v2) + c2[int_ph] + gauss(BF2, sigma_bf2);
+        written = 1'b1;
     end
 
-    // swap and mirror: the written pair is stacked in the new phase
+    // Swap and mirror: the written pair is stacked in the new phase. A pair that was reset
+    // instead had all four plates at vtcm, so it carries no common-mode step into the swap.
     always @(int_ph)
         if (!int_rst && !pd_a) begin
-            v1 = t1[int_ph] * w1 + q1[int_ph];
-            v2 = t2[int_ph] * w2 + q2[int_ph];
+            v1 = written ? t1[int_ph] * w1 + q1[int_ph] : q1_reset;
+            v2 = written ? t2[int_ph] * w2 + q2[int_ph] : q2_reset;
         end
 
     // reset and power-down put every plate at vtcm
@@ -191,6 +200,7 @@ module volcas_model #(
         v2 = 0.0;
         w1 = 0.0;
         w2 = 0.0;
+        written = 1'b0;
     end
 
     // operating range, checked at each wake-up

@@ -214,6 +214,17 @@ def integrator_params(log):
     for buffer in (1, 2):
         for phase in (0, 1):
             params[f"q{buffer}_ph{phase}"] = stack[buffer][f"q{phase}"]
+
+    # The write has its own offset in each phase (the followers' chopped offset and the switch
+    # charge), the intercept of the line through the two frames of that phase.
+    for buffer in (1, 2):
+        for phase in (0, 1):
+            frame = frames[phase]
+            params[f"c{buffer}_ph{phase}"] = frame[f"w{buffer}"] - gains[buffer, phase] * frame[f"in{buffer}"]
+
+    # what the first swap after the reset leaves on the stacked capacitors
+    for buffer in (1, 2):
+        params[f"q{buffer}_reset"] = frames[0][f"s{buffer}"]
     return params
 
 

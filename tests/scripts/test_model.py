@@ -101,3 +101,24 @@ def read_params_raw(name):
     """Parameters as strings, so that a garbled value reaches the model as it is."""
     with open(os.path.join(CASES, name)) as handle:
         return dict(line.split() for line in handle)
+
+
+def test_write_offset_alternates_with_its_sign(vvp, tmp_path):
+    params = read_params("ideal_params.txt")
+    params.update(c1_ph0=2 * TOP_LSB, c1_ph1=-2 * TOP_LSB)
+    plus = model_run.run(vvp, params, str(tmp_path), "plus", 16, vdiff=0.3)
+    params.update(c1_ph0=-2 * TOP_LSB, c1_ph1=2 * TOP_LSB)
+    minus = model_run.run(vvp, params, str(tmp_path), "minus", 16, vdiff=0.3)
+    assert abs(half_rate(plus)) > 1 and half_rate(plus) * half_rate(minus) < 0
+
+
+def test_refill_frames_clear_the_reset_charge(vvp, tmp_path):
+    params = read_params("ideal_params.txt")
+    ideal = model_run.run(vvp, params, str(tmp_path), "ideal", 16, vdiff=0.3)
+    params.update(q1_reset=20.37 * TOP_LSB, q2_reset=-20.61 * TOP_LSB)
+    kicked = model_run.run(vvp, params, str(tmp_path), "kicked", 16, vdiff=0.3)
+    # The ideal loop's noise transfer is a two-tap FIR, so the states after the two refill frames
+    # hold only those frames' quantisation errors, which the kick moves (it is no whole LSB).
+    # The mean of the valid codes still lands on the input.
+    assert kicked != ideal
+    assert abs(mean_error(kicked, 0.3)) < 0.2

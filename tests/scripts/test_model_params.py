@@ -107,7 +107,8 @@ def test_loop_gains_by_phase():
 def test_integrator_params():
     params = model_params.integrator_params(text("buffer_known.log"))
     assert list(params) == ["g1_ph0", "g1_ph1", "g2_ph0", "g2_ph1", "t1_ph0", "t1_ph1", "t2_ph0", "t2_ph1",
-                            "q1_ph0", "q1_ph1", "q2_ph0", "q2_ph1"]
+                            "q1_ph0", "q1_ph1", "q2_ph0", "q2_ph1", "c1_ph0", "c1_ph1", "c2_ph0", "c2_ph1",
+                            "q1_reset", "q2_reset"]
     # int_ph is low in the deck's odd frames
     assert params["g1_ph0"] == 0.884495
     assert params["g1_ph1"] == 0.948649
@@ -116,6 +117,12 @@ def test_integrator_params():
     assert params["t2_ph0"] == pytest.approx(0.99)
     assert params["q1_ph0"] == pytest.approx(0.020)
     assert params["q2_ph1"] == pytest.approx(0.019)
+    # write offset: 28.0 mV written from 21.3 mV at a gain of 0.884495 in frame 1, and the same
+    # from frame 3 (-23.0 mV from -36.36 mV)
+    assert params["c1_ph0"] == pytest.approx(28.0e-3 - 0.884495 * 21.3e-3)
+    assert params["c1_ph0"] == pytest.approx(-23.0e-3 + 0.884495 * 36.36e-3, abs=1e-6)
+    assert params["c1_ph1"] == pytest.approx(-36.0e-3 + 0.948649 * 29.72e-3)
+    assert params["q1_reset"] == pytest.approx(1.3e-3) and params["q2_reset"] == pytest.approx(-2.4e-3)
 
 
 def test_integrator_phase_swapped():

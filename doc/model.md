@@ -10,15 +10,15 @@ The frame starts at the rising clock edge of half cycle 0. The model takes each 
 |---|---|
 | smp_top falling (half 3) | Sample: `s = (sum R_p - sum R_n) - (k_p * vinp - k_n * vinn) + n_ktc`, with n_ktc drawn from N(0, sigma_ktc) |
 | clkc falling (halves 5 to 19) | Decide: `cmp = (r + v1 + v2 - v_os + n_cmp > 0)`, n_cmp from N(0, sigma_cmp) |
-| int_en falling (half 0 of the next frame) | Write the idle capacitors from the stacked sums: `w1 = g1[ph] * (r + v1) + n_bf1`, `w2 = g2[ph] * (r + v1 + v2) + n_bf2` |
-| int_ph toggle (half 2) | Swap the pairs and mirror: `v1 = t1 * w1 + q1[ph']`, `v2 = t2 * w2 + q2[ph']`, where ph' is the new phase |
+| int_en falling (half 0 of the next frame) | Write the idle capacitors from the stacked sums: `w1 = g1[ph] * (r + v1) + c1[ph] + n_bf1`, `w2 = g2[ph] * (r + v1 + v2) + c2[ph] + n_bf2` |
+| int_ph toggle (half 2) | Swap the pairs and mirror: `v1 = t1[ph'] * w1 + q1[ph']`, `v2 = t2[ph'] * w2 + q2[ph']`, where ph' is the new phase; a pair that was reset and not written since gives `v1 = q1_reset`, `v2 = q2_reset` |
 | int_rst or pd_a high | `v1 = v2 = w1 = w2 = 0` (all plates at vtcm), and no write or swap while either is high |
 
 The residue is a function of the sample and the controller's bits at every instant, `r = s + sum_i (up_p[i] * S_p[i] - dn_p[i] * R_p[i]) - sum_i (up_n[i] * S_n[i] - dn_n[i] * R_n[i])`, scaled by vref / 1.5 V, so a decision always sees the present sample. Here S_p[i] and R_p[i] are the top-plate steps of capacitor i on the p side when its vss half is raised (up) and when its vref half is lowered (dn), and S_n, R_n the same on the n side, all positive. The controller raises tp with up_p when cmp is low and lowers it with dn_p when cmp is high, and it moves the n side the other way (up_n = dn_p, dn_n = up_p except the dummy, which is on the p side only), so the four halves of a capacitor are the "as raised" weight S_p + R_n and the "as lowered" weight R_p + S_n. The seven 16-unit elements are addressed through the controller's rotated up and dn bits, so element mismatch is shaped by the rotation exactly as in the circuit.
 
 Each side's bottom plates all follow its input while they track and return to their reset levels at half 4, so that side's top plate moves by `k_p * vinp` (with `k_p = (sum S_p + sum R_p) / 1.5 V`, the top-plate gain of the side) and by the vref halves' share of the reference. With matched sides and a common mode of vref / 2 the two terms cancel.
 
-With ideal parameters (g = 1, t = 1, q = 0, exact weights) the states give the architecture's noise transfer `(1 - z^-1)^2` and the code is the SAR's code. The per-phase gains g[ph] and transfers t are the buffer bench's quantities, so a gain that differs between the two chop phases and the fixed charge q that the swap leaves on a stacked plate (which changes sign with the phase and shows in the codes as the fs/2 alternation) are both carried.
+With ideal parameters (g = 1, t = 1, q = 0, exact weights) the states give the architecture's noise transfer `(1 - z^-1)^2` and the code is the SAR's code. The per-phase gains g[ph] and transfers t are the buffer bench's quantities, so a gain that differs between the two chop phases is carried, and so are the write offset c and the fixed charge q that the swap leaves on a stacked plate. Both change sign with the phase, and together they give the fs/2 alternation of the codes. At tt and 0.3 V the model gives codes 148, 158, 147, 159 where the wake bench gives 147, 159, 148, 158; without c the alternation was half as large.
 
 ## Parameters and where they come from
 
@@ -29,7 +29,9 @@ Every parameter comes from a short block run at the corner (and mismatch sample)
 | S_p[i], R_p[i], S_n[i], R_n[i] (i = 11 to 0) | both CDAC sides, the dac_weights deck | top-plate step of each half, 20 ns apart |
 | g1[ph], g2[ph] (ph = 0, 1) | integrator, the buffer deck | loop gain of each buffer in each phase, the slope of the written state against the stacked sum before the followers connect, from two frames of the same phase with residues tens of mV apart; it holds the charge the followers share with fp and fn when they connect |
 | t1[ph], t2[ph] | the same run | stacking transfer, the slope of the state seen in the next frame against the state written; it holds the leak and the charge that the stacked plate shares with its parasitics |
-| q1[ph], q2[ph] | the same run | the intercept of that line, per phase: the fixed charge that the swap leaves, which the mirroring turns into the fs/2 alternation |
+| c1[ph], c2[ph] | the same run | the intercept of the write line, per phase: the followers' chopped offset and the charge of the write switches |
+| q1[ph], q2[ph] | the same run | the intercept of the stacking line, per phase: the fixed charge that the swap leaves. With c it makes the fs/2 alternation of the codes |
+| q1_reset, q2_reset | the same run | what the first swap after the reset leaves, when all four plates come from vtcm |
 | v_os | comparator, a slow differential ramp with the comparator clocked | input at which the decision turns |
 | sigma_cmp | comparator, .noise | estimate: input-referred noise of the input pair over the integration window before regeneration |
 | sigma_bf1, sigma_bf2 | integrator, .noise with the write path closed | estimate: thermal noise on the written capacitor, integrated above the frame rate, because the chopping moves the followers' flicker noise and offset to fs/2 (they are in q) |
