@@ -43,7 +43,8 @@ module volcas_model #(
     // parameters from the block runs
     real step_p_s [12], step_p_r [12], step_n_s [12], step_n_r [12];
     real v_os;
-    real g1 [2], g2 [2], c1 [2], c2 [2], t1 [2], t2 [2], q1 [2], q2 [2], q1_reset, q2_reset;
+    real g1_r, g1_s1, g2_r, g2_s1, g2_s2, c1 [2], c2 [2];
+    real t1, t2, beta1, beta2, q1 [2], q2 [2], q1_reset, q2_reset;
     real sigma_ktc, sigma_cmp, sigma_bf1, sigma_bf2;
 
     // analog states, differential volts at the top plates
@@ -96,24 +97,25 @@ module volcas_model #(
                 else $fatal(1, "volcas_model: %s has the unknown step %s", path, name);
             end else begin
                 if      (name == "v_os")      v_os = value;
-                else if (name == "g1_ph0")    g1[0] = value;
-                else if (name == "g1_ph1")    g1[1] = value;
-                else if (name == "g2_ph0")    g2[0] = value;
-                else if (name == "g2_ph1")    g2[1] = value;
+                else if (name == "g1_r")      g1_r = value;
+                else if (name == "g1_s1")     g1_s1 = value;
+                else if (name == "g2_r")      g2_r = value;
+                else if (name == "g2_s1")     g2_s1 = value;
+                else if (name == "g2_s2")     g2_s2 = value;
                 else if (name == "c1_ph0")    c1[0] = value;
                 else if (name == "c1_ph1")    c1[1] = value;
                 else if (name == "c2_ph0")    c2[0] = value;
                 else if (name == "c2_ph1")    c2[1] = value;
-                else if (name == "q1_reset")  q1_reset = value;
-                else if (name == "q2_reset")  q2_reset = value;
-                else if (name == "t1_ph0")    t1[0] = value;
-                else if (name == "t1_ph1")    t1[1] = value;
-                else if (name == "t2_ph0")    t2[0] = value;
-                else if (name == "t2_ph1")    t2[1] = value;
+                else if (name == "t1")        t1 = value;
+                else if (name == "t2")        t2 = value;
+                else if (name == "beta1")     beta1 = value;
+                else if (name == "beta2")     beta2 = value;
                 else if (name == "q1_ph0")    q1[0] = value;
                 else if (name == "q1_ph1")    q1[1] = value;
                 else if (name == "q2_ph0")    q2[0] = value;
                 else if (name == "q2_ph1")    q2[1] = value;
+                else if (name == "q1_reset")  q1_reset = value;
+                else if (name == "q2_reset")  q2_reset = value;
                 else if (name == "sigma_ktc") sigma_ktc = value;
                 else if (name == "sigma_cmp") sigma_cmp = value;
                 else if (name == "sigma_bf1") sigma_bf1 = value;
@@ -123,8 +125,8 @@ module volcas_model #(
             end
         end
         $fclose(fd);
-        if (loaded != 4 * 12 + 23)
-            $fatal(1, "volcas_model: %s holds %0d of the %0d model parameters", path, loaded, 4 * 12 + 23);
+        if (loaded != 4 * 12 + 24)
+            $fatal(1, "volcas_model: %s holds %0d of the %0d model parameters", path, loaded, 4 * 12 + 24);
     endtask
 
     initial begin
@@ -173,16 +175,29 @@ module volcas_model #(
     always @(negedge smp_top)
         if (!pd_a) sampled = sample_level() + gauss(KTC, sigma_ktc);
 
+    // The stacked states as the followers and the comparator see them. Each far plate shares
+    // charge with its parasitics, so it passes a share beta of the residue on top of its state.
+    function automatic real seen1(input real r);
+        return v1 + beta1 * r;
+    endfunction
+
+    function automatic real seen2(input real r);
+        return v2 + beta2 * r;
+    endfunction
+
     // decide at the start of each evaluation; v_os is the input at which the decision turns
-    always @(negedge clkc)
-        cmp = (residue() + v1 + v2 - v_os + gauss(CMP, sigma_cmp)) > 0.0;
+    always @(negedge clkc) begin
+        real r;
+        r = residue();
+        cmp = (r + seen1(r) + seen2(r) - v_os + gauss(CMP, sigma_cmp)) > 0.0;
+    end
 
     // write the idle capacitors when the write switches open
     always @(negedge int_en) if (!int_rst && !pd_a) begin
         real r;
         r = residue();
-        w1 = g1[int_ph] * (r + v1) + c1[int_ph] + gauss(BF1, sigma_bf1);
-        w2 = g2[int_ph] * (r + v1 + v2) + c2[int_ph] + gauss(BF2, sigma_bf2);
+        w1 = g1_r * r + g1_s1 * seen1(r) + c1[int_ph] + gauss(BF1, sigma_bf1);
+        w2 = g2_r * r + g2_s1 * seen1(r) + g2_s2 * seen2(r) + c2[int_ph] + gauss(BF2, sigma_bf2);
         written = 1'b1;
     end
 
@@ -190,8 +205,8 @@ module volcas_model #(
     // instead had all four plates at vtcm, so it carries no common-mode step into the swap.
     always @(int_ph)
         if (!int_rst && !pd_a) begin
-            v1 = written ? t1[int_ph] * w1 + q1[int_ph] : q1_reset;
-            v2 = written ? t2[int_ph] * w2 + q2[int_ph] : q2_reset;
+            v1 = written ? t1 * w1 + q1[int_ph] : q1_reset;
+            v2 = written ? t2 * w2 + q2[int_ph] : q2_reset;
         end
 
     // reset and power-down put every plate at vtcm

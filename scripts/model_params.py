@@ -10,6 +10,8 @@ import resource
 import subprocess
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from dac_estimate import WeightError, read_steps  # noqa: E402
 from power import resolve  # noqa: E402
@@ -28,10 +30,8 @@ COMPARATOR_NOISE_FROM = 1e6
 BUFFER_NOISE_BAND = (1e6, 10e9)
 SAMPLING_NOISE_BAND = (1e3, 100e9)
 
-# The buffer deck numbers its frames from 1 and vph falls in the first, so its odd frames
-# (k = 0 and 2 here) have int_ph low.
-ECHO_PHASE = {0: "odd", 1: "even"}
-GAIN_TOLERANCE = 2e-3
+# frames of the integrator deck; vph falls in the first, so even k has int_ph low
+FRAMES = 8
 
 ERROR_LINE = re.compile(r"Error\b|simulation\(s\) aborted|no simulations run")
 
@@ -124,15 +124,15 @@ def cdac_params(steps, caps):
 
 # Integrator
 
-def read_frames(log, source="the buffer deck"):
-    """The buffer deck's per-frame table, frame k = 0 to 3, in volts."""
+def read_frames(log, count=FRAMES, source="the integrator frames deck"):
+    """The deck's per-frame table, frame k = 0 to count - 1, in volts."""
     lines = log.splitlines()
     starts = [index for index, line in enumerate(lines) if re.match(r"\s*frame\s+r\s+in1\s+in2\s", line)]
     if len(starts) != 1:
         raise ParamError(f"{source} prints {len(starts)} frame tables, not one")
     columns = ("r", "in1", "in2", "w1", "w2", "s1", "s2")
     frames = []
-    for k, line in enumerate(lines[starts[0] + 1:starts[0] + 5]):
+    for k, line in enumerate(lines[starts[0] + 1:starts[0] + 1 + count]):
         fields = line.split()
         if len(fields) != 1 + len(columns) or fields[0] != str(k + 1):
             raise ParamError(f"{source} frame table row {k + 1} reads {line.strip()!r}")
@@ -143,89 +143,59 @@ def read_frames(log, source="the buffer deck"):
         if not all(math.isfinite(value) for value in values):
             raise ParamError(f"{source} frame table row {k + 1} is not finite")
         frames.append(dict(zip(columns, values)))
-    if len(frames) != 4:
-        raise ParamError(f"{source} frame table has {len(frames)} rows, not 4")
+    if len(frames) != count:
+        raise ParamError(f"{source} frame table has {len(frames)} rows, not {count}")
     return frames
 
 
-def ratio(top, bottom, what):
-    if abs(bottom) < 1e-3:
-        raise ParamError(f"{what} divides by {bottom * 1e3:.3g} mV, too small a step to read")
-    return top / bottom
-
-
-def stack_params(frames):
-    """Stacking transfer t and fixed offset q[ph] of each buffer from the frame table.
-
-    The state seen in frame k is t * (state written in frame k - 1) + q[ph(k)], with ph(k) = k mod 2.
-    Frames 1 and 3 (int_ph high) give t and q[1], and frame 2 (int_ph low) gives q[0].
-    """
-    params = collections.OrderedDict()
-    for buffer in (1, 2):
-        written = [frame[f"w{buffer}"] for frame in frames]
-        seen = [frame[f"s{buffer}"] for frame in frames]
-        transfer = ratio(seen[3] - seen[1], written[2] - written[0], f"the stacking transfer of buffer {buffer}")
-        params[buffer] = {"t": transfer,
-                          "q0": seen[2] - transfer * written[1],
-                          "q1": seen[1] - transfer * written[0]}
-    return params
-
-
-def loop_gains(frames):
-    """Loop gain of each buffer in each phase, written state over stacked sum, frames of one phase differenced."""
-    gains = {}
-    for buffer in (1, 2):
-        for phase in (0, 1):
-            first, second = frames[phase], frames[phase + 2]
-            gains[buffer, phase] = ratio(second[f"w{buffer}"] - first[f"w{buffer}"],
-                                         second[f"in{buffer}"] - first[f"in{buffer}"],
-                                         f"the loop gain of buffer {buffer} in phase {phase}")
-    return gains
+def least_squares(rows, targets, names, what):
+    """Coefficients of a linear fit, and the rms of what it leaves, refusing a fit the frames cannot tell."""
+    matrix, values = np.array(rows, float), np.array(targets, float)
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1] or matrix.shape[0] <= matrix.shape[1]:
+        raise ParamError(f"the frames cannot tell {', '.join(names)} apart for {what}")
+    solution = np.linalg.lstsq(matrix, values, rcond=None)[0]
+    left = values - matrix @ solution
+    return dict(zip(names, solution)), float(np.sqrt(np.mean(left ** 2)))
 
 
 def integrator_params(log):
+    """Write and stacking coefficients of both integrators from the frames deck.
+
+    Frame k has int_ph = k mod 2. The seen states s1 and s2 are what the stacked capacitors add to
+    the residue r at the followers' inputs, and they carry a share beta of r because the far
+    plates share charge with their parasitics. So s = t * (state written in the last frame) +
+    beta * r + q[ph], and the writes are w1 = g1_r r + g1_s1 s1 + c1[ph] and
+    w2 = g2_r r + g2_s1 s1 + g2_s2 s2 + c2[ph]. Frame 0 follows the reset and gives q_reset.
+    """
     frames = read_frames(log)
-    names = [f"loop_gain_bf{buffer}_{ECHO_PHASE[phase]}" for buffer in (1, 2) for phase in (0, 1)]
-    echoed = figures(log, names + ["stack_transfer_1", "stack_transfer_2"], "the buffer deck")
-    gains = loop_gains(frames)
-    stack = stack_params(frames)
-    for buffer in (1, 2):
-        for phase in (0, 1):
-            name = f"loop_gain_bf{buffer}_{ECHO_PHASE[phase]}"
-            if abs(gains[buffer, phase] - echoed[name]) > GAIN_TOLERANCE * abs(echoed[name]):
-                raise ParamError(f"{name} is {echoed[name]:.5g} in the buffer deck but {gains[buffer, phase]:.5g} "
-                                 f"from its frame table")
-        name = f"stack_transfer_{buffer}"
-        if abs(stack[buffer]["t"] - echoed[name]) > GAIN_TOLERANCE * abs(echoed[name]):
-            raise ParamError(f"{name} is {echoed[name]:.5g} in the buffer deck but {stack[buffer]['t']:.5g} "
-                             f"from its frame table")
-
-    # Frame 0 follows the reset, so its swap starts from four plates at vtcm instead of two
-    # written ones, and it carries another charge (1.3 mV against 20 mV for q1[0] at tt). We
-    # leave it out of q, and since no second int_ph low frame follows a write, both phases get
-    # the transfer of frames 1 and 3.
+    phase = [k % 2 for k in range(len(frames))]
     params = collections.OrderedDict()
+    residuals = collections.OrderedDict()
     for buffer in (1, 2):
-        for phase in (0, 1):
-            params[f"g{buffer}_ph{phase}"] = echoed[f"loop_gain_bf{buffer}_{ECHO_PHASE[phase]}"]
-    for buffer in (1, 2):
-        for phase in (0, 1):
-            params[f"t{buffer}_ph{phase}"] = stack[buffer]["t"]
-    for buffer in (1, 2):
-        for phase in (0, 1):
-            params[f"q{buffer}_ph{phase}"] = stack[buffer][f"q{phase}"]
+        rows = [[frames[k - 1][f"w{buffer}"], frames[k]["r"], phase[k] == 0, phase[k] == 1]
+                for k in range(1, len(frames))]
+        fitted, left = least_squares(rows, [frames[k][f"s{buffer}"] for k in range(1, len(frames))],
+                                     ["t", "beta", "q0", "q1"], f"the stacking of integrator {buffer}")
+        params[f"t{buffer}"] = fitted["t"]
+        params[f"beta{buffer}"] = fitted["beta"]
+        params[f"q{buffer}_ph0"] = fitted["q0"]
+        params[f"q{buffer}_ph1"] = fitted["q1"]
+        params[f"q{buffer}_reset"] = frames[0][f"s{buffer}"] - fitted["beta"] * frames[0]["r"]
+        residuals[f"stack{buffer}"] = left
 
-    # The write has its own offset in each phase (the followers' chopped offset and the switch
-    # charge), the intercept of the line through the two frames of that phase.
+    inputs = {1: ("r", "s1"), 2: ("r", "s1", "s2")}
     for buffer in (1, 2):
-        for phase in (0, 1):
-            frame = frames[phase]
-            params[f"c{buffer}_ph{phase}"] = frame[f"w{buffer}"] - gains[buffer, phase] * frame[f"in{buffer}"]
-
-    # what the first swap after the reset leaves on the stacked capacitors
-    for buffer in (1, 2):
-        params[f"q{buffer}_reset"] = frames[0][f"s{buffer}"]
-    return params
+        rows = [[frame[name] for name in inputs[buffer]] + [phase[k] == 0, phase[k] == 1]
+                for k, frame in enumerate(frames)]
+        names = [f"g{buffer}_{name}" for name in inputs[buffer]]
+        fitted, left = least_squares(rows, [frame[f"w{buffer}"] for frame in frames], names + ["c0", "c1"],
+                                     f"the write of integrator {buffer}")
+        for name in names:
+            params[name] = fitted[name]
+        params[f"c{buffer}_ph0"] = fitted["c0"]
+        params[f"c{buffer}_ph1"] = fitted["c1"]
+        residuals[f"write{buffer}"] = left
+    return params, residuals
 
 
 # Comparator
@@ -380,8 +350,12 @@ def measure(header, netlist, workdir, vdd, vddd, notes=None):
         raise ParamError(str(error))
 
     # integrator gains and stacking
-    log = runner.run("buffer", deck_text(os.path.join(ROOT, "benches/buffer.sp"), header, netlist))
-    params.update(integrator_params(log))
+    log = runner.run("integrator_frames", deck_text(os.path.join(ROOT, "benches/model/integrator_frames.sp"),
+                                                    header, netlist))
+    integrator, residuals = integrator_params(log)
+    params.update(integrator)
+    for name, left in residuals.items():
+        notes.append(f"{name} fit leaves {left * 1e3:.3f} mV rms over the frames")
 
     # comparator offset, coarse then fine
     offset_deck = os.path.join(ROOT, "benches/model/comparator_offset.sp")

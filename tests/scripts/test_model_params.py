@@ -61,88 +61,53 @@ def test_cdac_wrong_count():
 
 # Integrator
 
+# frames_known.log is exact linear data from these coefficients (r = 20, -40, 0, 30, -10, 0, 50, -30 mV)
+KNOWN = {"t1": 0.95, "beta1": -0.03, "q1_ph0": 0.018, "q1_ph1": -0.017, "q1_reset": 0.0013,
+         "t2": 0.97, "beta2": -0.02, "q2_ph0": -0.016, "q2_ph1": 0.019, "q2_reset": -0.0024,
+         "g1_r": 0.90, "g1_s1": 0.86, "c1_ph0": 0.008, "c1_ph1": -0.007,
+         "g2_r": 0.88, "g2_s1": 0.85, "g2_s2": 0.92, "c2_ph0": 0.004, "c2_ph1": -0.005}
+
+
 def test_frame_table():
-    frames = model_params.read_frames(text("buffer_known.log"))
-    assert len(frames) == 4
+    frames = model_params.read_frames(text("frames_known.log"))
+    assert len(frames) == 8
     assert frames[0]["r"] == pytest.approx(0.020)
-    assert frames[3]["w2"] == pytest.approx(-0.008)
-    assert frames[2]["s1"] == pytest.approx(-0.01636)
+    assert frames[6]["r"] == pytest.approx(0.050)
 
 
-def test_stacking_known():
-    stack = model_params.stack_params(model_params.read_frames(text("buffer_known.log")))
-    assert stack[1] == {"t": pytest.approx(1.01), "q0": pytest.approx(0.020), "q1": pytest.approx(-0.018)}
-    assert stack[2] == {"t": pytest.approx(0.99), "q0": pytest.approx(-0.017), "q1": pytest.approx(0.019)}
+def test_integrator_known():
+    params, residuals = model_params.integrator_params(text("frames_known.log"))
+    assert set(params) == set(KNOWN)
+    for name, value in KNOWN.items():
+        assert params[name] == pytest.approx(value, abs=1e-5), name
+    assert max(residuals.values()) < 1e-6
 
 
-def test_stacking_frames_swapped():
-    frames = model_params.read_frames(text("buffer_known.log"))
-    frames[1], frames[3] = frames[3], frames[1]
-    stack = model_params.stack_params(frames)
-    assert stack[1]["t"] == pytest.approx(-1.01)
-    assert stack[1]["q1"] != pytest.approx(-0.018, abs=1e-3)
+def test_integrator_phases_swapped():
+    log = text("frames_known.log")
+    lines = log.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("frame"))
+    rows = lines[start + 1:start + 9]
+    # one frame later in the phase pattern: the intercepts trade places and the fit no longer closes
+    shifted = [f"{k + 1}  " + "  ".join(row.split()[1:]) for k, row in enumerate(rows[1:] + rows[:1])]
+    params, residuals = model_params.integrator_params("\n".join(lines[:start + 1] + shifted))
+    assert params["c1_ph0"] != pytest.approx(KNOWN["c1_ph0"], abs=1e-3)
+    assert max(residuals.values()) > 1e-4
 
 
-def test_stacking_ignores_frame_zero_seen():
-    frames = model_params.read_frames(text("buffer_known.log"))
-    frames[0]["s1"] += 0.005
-    assert model_params.stack_params(frames)[1]["q0"] == pytest.approx(0.020)
-
-
-def test_stacking_flat_write():
-    frames = model_params.read_frames(text("buffer_known.log"))
-    frames[2]["w1"] = frames[0]["w1"] + 0.0002
-    with pytest.raises(ParamError, match="stacking transfer of buffer 1 divides by 0.2 mV"):
-        model_params.stack_params(frames)
-
-
-def test_loop_gains_by_phase():
-    gains = model_params.loop_gains(model_params.read_frames(text("buffer_known.log")))
-    assert gains[1, 0] == pytest.approx(0.884495, rel=1e-5)
-    assert gains[1, 1] == pytest.approx(0.948649, rel=1e-5)
-    assert gains[2, 0] == pytest.approx(0.878477, rel=1e-5)
-    assert gains[2, 1] == pytest.approx(1.09991, rel=1e-5)
-
-
-def test_integrator_params():
-    params = model_params.integrator_params(text("buffer_known.log"))
-    assert list(params) == ["g1_ph0", "g1_ph1", "g2_ph0", "g2_ph1", "t1_ph0", "t1_ph1", "t2_ph0", "t2_ph1",
-                            "q1_ph0", "q1_ph1", "q2_ph0", "q2_ph1", "c1_ph0", "c1_ph1", "c2_ph0", "c2_ph1",
-                            "q1_reset", "q2_reset"]
-    # int_ph is low in the deck's odd frames
-    assert params["g1_ph0"] == 0.884495
-    assert params["g1_ph1"] == 0.948649
-    assert params["g2_ph1"] == 1.09991
-    assert params["t1_ph0"] == params["t1_ph1"] == pytest.approx(1.01)
-    assert params["t2_ph0"] == pytest.approx(0.99)
-    assert params["q1_ph0"] == pytest.approx(0.020)
-    assert params["q2_ph1"] == pytest.approx(0.019)
-    # write offset: 28.0 mV written from 21.3 mV at a gain of 0.884495 in frame 1, and the same
-    # from frame 3 (-23.0 mV from -36.36 mV)
-    assert params["c1_ph0"] == pytest.approx(28.0e-3 - 0.884495 * 21.3e-3)
-    assert params["c1_ph0"] == pytest.approx(-23.0e-3 + 0.884495 * 36.36e-3, abs=1e-6)
-    assert params["c1_ph1"] == pytest.approx(-36.0e-3 + 0.948649 * 29.72e-3)
-    assert params["q1_reset"] == pytest.approx(1.3e-3) and params["q2_reset"] == pytest.approx(-2.4e-3)
-
-
-def test_integrator_phase_swapped():
-    with pytest.raises(ParamError, match="loop_gain_bf1_odd is 0.94865 in the buffer deck but 0.8845"):
-        model_params.integrator_params(text("buffer_phase_swapped.log"))
-
-
-def test_integrator_missing_echo():
-    with pytest.raises(ParamError, match="prints no stack_transfer_2"):
-        model_params.integrator_params(text("buffer_missing_echo.log"))
+def test_integrator_residue_free_frames_fail():
+    with pytest.raises(ParamError, match="cannot tell"):
+        model_params.integrator_params(text("frames_no_residue.log"))
 
 
 def test_frame_table_missing_row():
-    with pytest.raises(ParamError, match="row 4 reads 'gain = 0.969049'"):
-        model_params.read_frames(text("buffer_missing_row.log"))
+    with pytest.raises(ParamError, match="row 8 reads 'Note: Simulation executed"):
+        model_params.read_frames(text("frames_missing_row.log"))
 
 
 def test_frame_table_garbled():
     with pytest.raises(ParamError, match="row 3 is not numeric"):
-        model_params.read_frames(text("buffer_garbled.log"))
+        model_params.read_frames(text("frames_garbled.log"))
 
 
 def test_frame_table_absent():
@@ -279,8 +244,8 @@ def test_ngspice_error():
 
 def test_ngspice_exit():
     with pytest.raises(ParamError, match="exit 1"):
-        model_params.check_log("buffer", text("buffer_known.log"), 1)
-    model_params.check_log("buffer", text("buffer_known.log"), 0)
+        model_params.check_log("integrator_frames", text("frames_known.log"), 1)
+    model_params.check_log("integrator_frames", text("frames_known.log"), 0)
 
 
 def test_figures():

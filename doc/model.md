@@ -9,16 +9,18 @@ The frame starts at the rising clock edge of half cycle 0. The model takes each 
 | Edge | Step |
 |---|---|
 | smp_top falling (half 3) | Sample: `s = (sum R_p - sum R_n) - (k_p * vinp - k_n * vinn) + n_ktc`, with n_ktc drawn from N(0, sigma_ktc) |
-| clkc falling (halves 5 to 19) | Decide: `cmp = (r + v1 + v2 - v_os + n_cmp > 0)`, n_cmp from N(0, sigma_cmp) |
-| int_en falling (half 0 of the next frame) | Write the idle capacitors from the stacked sums: `w1 = g1[ph] * (r + v1) + c1[ph] + n_bf1`, `w2 = g2[ph] * (r + v1 + v2) + c2[ph] + n_bf2` |
-| int_ph toggle (half 2) | Swap the pairs and mirror: `v1 = t1[ph'] * w1 + q1[ph']`, `v2 = t2[ph'] * w2 + q2[ph']`, where ph' is the new phase; a pair that was reset and not written since gives `v1 = q1_reset`, `v2 = q2_reset` |
+| clkc falling (halves 5 to 19) | Decide: `cmp = (r + s1 + s2 - v_os + n_cmp > 0)`, n_cmp from N(0, sigma_cmp) |
+| int_en falling (half 0 of the next frame) | Write the idle capacitors: `w1 = g1_r r + g1_s1 s1 + c1[ph] + n_bf1`, `w2 = g2_r r + g2_s1 s1 + g2_s2 s2 + c2[ph] + n_bf2` |
+| int_ph toggle (half 2) | Swap the pairs and mirror: `v1 = t1 w1 + q1[ph']`, `v2 = t2 w2 + q2[ph']`, where ph' is the new phase; a pair that was reset and not written since gives `v1 = q1_reset`, `v2 = q2_reset` |
 | int_rst or pd_a high | `v1 = v2 = w1 = w2 = 0` (all plates at vtcm), and no write or swap while either is high |
+
+The states that the followers and the comparator see are `s1 = v1 + beta1 r` and `s2 = v2 + beta2 r`. Each far plate floats on its top plate and shares charge with its own parasitics, so it follows the residue by a little less than one, and beta (about -0.03) is that shortfall. The followers load the floating plates when they connect, so the written state weighs the residue and the stacked states apart (g1_r and g1_s1 differ by about 0.04), and BF2's write also sees the first state.
 
 The residue is a function of the sample and the controller's bits at every instant, `r = s + sum_i (up_p[i] * S_p[i] - dn_p[i] * R_p[i]) - sum_i (up_n[i] * S_n[i] - dn_n[i] * R_n[i])`, scaled by vref / 1.5 V, so a decision always sees the present sample. Here S_p[i] and R_p[i] are the top-plate steps of capacitor i on the p side when its vss half is raised (up) and when its vref half is lowered (dn), and S_n, R_n the same on the n side, all positive. The controller raises tp with up_p when cmp is low and lowers it with dn_p when cmp is high, and it moves the n side the other way (up_n = dn_p, dn_n = up_p except the dummy, which is on the p side only), so the four halves of a capacitor are the "as raised" weight S_p + R_n and the "as lowered" weight R_p + S_n. The seven 16-unit elements are addressed through the controller's rotated up and dn bits, so element mismatch is shaped by the rotation exactly as in the circuit.
 
 Each side's bottom plates all follow its input while they track and return to their reset levels at half 4, so that side's top plate moves by `k_p * vinp` (with `k_p = (sum S_p + sum R_p) / 1.5 V`, the top-plate gain of the side) and by the vref halves' share of the reference. With matched sides and a common mode of vref / 2 the two terms cancel.
 
-With ideal parameters (g = 1, t = 1, q = 0, exact weights) the states give the architecture's noise transfer `(1 - z^-1)^2` and the code is the SAR's code. The per-phase gains g[ph] and transfers t are the buffer bench's quantities, so a gain that differs between the two chop phases is carried, and so are the write offset c and the fixed charge q that the swap leaves on a stacked plate. Both change sign with the phase, and together they give the fs/2 alternation of the codes. At tt and 0.3 V the model gives codes 148, 158, 147, 159 where the wake bench gives 147, 159, 148, 158; without c the alternation was half as large.
+With ideal parameters (every g and t 1, beta, c and q 0, exact weights) the states give the architecture's noise transfer `(1 - z^-1)^2` and the code is the SAR's code. The write offset c (the followers' chopped offset and the charge of the write switches) and the fixed charge q that the swap leaves on a stacked plate both change sign with the phase, and together they give the fs/2 alternation of the codes. At tt and 0.3 V the model with noise off gives 148, 159, 147, 158 and a 16-code mean 0.025 LSB above the input, where the wake bench gives 147, 159, 148, 158 and 0.025 LSB.
 
 ## Parameters and where they come from
 
@@ -27,20 +29,17 @@ Every parameter comes from a short block run at the corner (and mismatch sample)
 | Parameter | Block run | Method |
 |---|---|---|
 | S_p[i], R_p[i], S_n[i], R_n[i] (i = 11 to 0) | both CDAC sides, the dac_weights deck | top-plate step of each half, 20 ns apart |
-| g1[ph], g2[ph] (ph = 0, 1) | integrator, the buffer deck | loop gain of each buffer in each phase, the slope of the written state against the stacked sum before the followers connect, from two frames of the same phase with residues tens of mV apart; it holds the charge the followers share with fp and fn when they connect |
-| t1[ph], t2[ph] | the same run | stacking transfer, the slope of the state seen in the next frame against the state written; it holds the leak and the charge that the stacked plate shares with its parasitics |
-| c1[ph], c2[ph] | the same run | the intercept of the write line, per phase: the followers' chopped offset and the charge of the write switches |
-| q1[ph], q2[ph] | the same run | the intercept of the stacking line, per phase: the fixed charge that the swap leaves. With c it makes the fs/2 alternation of the codes |
-| q1_reset, q2_reset | the same run | what the first swap after the reset leaves, when all four plates come from vtcm |
+| t1, t2, beta1, beta2, q1[ph], q2[ph], q1_reset, q2_reset | integrator, an eight-frame deck (benches/model/integrator_frames.sp) with residues from -40 to +50 mV and one zero-residue frame in each phase | least-squares fit of the seen state against the state written in the last frame, the residue and one intercept a phase; frame 0, which follows the reset, gives q_reset |
+| g1_r, g1_s1, g2_r, g2_s1, g2_s2, c1[ph], c2[ph] | the same run | least-squares fit of each written state against the residue and the seen states, with one intercept a phase |
 | v_os | comparator, a slow differential ramp with the comparator clocked | input at which the decision turns |
 | sigma_cmp | comparator, .noise | estimate: input-referred noise of the input pair over the integration window before regeneration |
-| sigma_bf1, sigma_bf2 | integrator, .noise with the write path closed | estimate: thermal noise on the written capacitor, integrated above the frame rate, because the chopping moves the followers' flicker noise and offset to fs/2 (they are in q) |
+| sigma_bf1, sigma_bf2 | integrator, .noise with the write path closed | estimate: thermal noise on the written capacitor, integrated above the frame rate, because the chopping moves the followers' flicker noise and offset to fs/2 (the offset is in c) |
 | sigma_ktc | CDAC, .noise with the top plate held at vtcm | estimate: sampled noise of the top plates |
 
-Noise is drawn from seeded generators (one seed a source, from the bench's seed) and every source can be turned off, which the agreement bench does.
+Noise is drawn from seeded generators, one a source, all from the plusarg model_seed (1 in every bench), and every source can be turned off (+model_noise=0), which the agreement bench does.
 
 ## What is left out
 
 The agreement bench compares the 16-code mean, which the loop's noise transfer makes almost blind to the zeros and the comparator offset: the mean of 16 codes of `s - (u[n] - 2 u[n-1] + u[n-2])` telescopes, so a wrong gain or offset moves it by a few hundredths of an LSB. The bench therefore also prints how many of the 16 codes differ by more than 1 LSB, and the spectrum records compare the in-band SNDR of the model with that of the transistors.
 
-The model takes its parameters at one input level, so nothing that depends on the input level (switch and follower nonlinearity, the signal-dependent part of the swap charge) is in it. Timing is ideal, so a DAC step that has not settled at a decision is not modelled. The block runs show settled steps at 20 ns (settle_uv in the dac_weights deck).
+The model is linear in its states. At tt the fits leave 0.36 mV rms in BF1's write, 0.07 mV in BF2's and 0.16 and 0.30 mV in the two stacking lines, over frames whose states reach 50 mV, and that part (switch and follower nonlinearity, the level-dependent part of the swap charge) is not in the model. In the running loop the states stay within a few mV of their offsets, so the part left out is smaller there. Timing is ideal, so a DAC step that has not settled at a decision is not modelled. The block runs show settled steps at 20 ns (settle_uv in the dac_weights deck).
