@@ -59,6 +59,30 @@ def coherent(path):
         raise ReportError(str(error))
 
 
+def read_spread(path):
+    """least, median and greatest SNDR from a record_spread.py output, or None when it is missing."""
+    if not os.path.exists(path):
+        return None
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = re.match(r"(records|least_db|median_db|greatest_db) = (\S+)$", line.strip())
+            if match:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise ReportError(f"{path} gives {match.group(1)} as {match.group(2)!r}")
+    if len(found) != 4:
+        raise ReportError(f"{path} lacks {', '.join(sorted({'records', 'least_db', 'median_db', 'greatest_db'} - set(found)))}")
+    return found
+
+
+def spread_words(found):
+    if found is None:
+        return "not run"
+    return f"{found['least_db']:.1f} / {found['median_db']:.1f} / {found['greatest_db']:.1f}"
+
+
 def cpu_words(seconds):
     return "not recorded" if seconds is None else f"{seconds / 3600:.2f} h ({seconds:.0f} s)"
 
@@ -71,14 +95,15 @@ def spectrum_section(root, lines):
               "The model runs the same tone and wake-up with noise off and the parameters of the model bench at the "
               "same corner.", "",
               "| Corner | Transistors SNDR (dB) | SFDR (dB) | Tone bin | Model SNDR (dB) | Model minus transistors (dB) "
-              f"| Within {AGREE_DB:g} dB | Transistor CPU |",
-              "|---|---|---|---|---|---|---|---|"]
+              f"| Within {AGREE_DB:g} dB | Model over 24 wake-up instants, least / median / greatest (dB) | Transistor CPU |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for corner, words in CORNERS.items():
         path = record(os.path.join(root, "spectrum", corner, "spec", "spectrum", "*", "post.log"))
         model_path = os.path.join(root, "spectrum", f"model_{corner}.codes")
         cpu = user_seconds(os.path.join(root, "spectrum", f"{corner}.time"))
+        spread = spread_words(read_spread(os.path.join(root, "spectrum", f"spread_{corner}.txt")))
         if path is None:
-            lines.append(f"| {words} | not run | | | | | | |")
+            lines.append(f"| {words} | not run | | | | | | {spread} | |")
             continue
         result, _ = coherent(path)
         if os.path.exists(model_path):
@@ -89,7 +114,13 @@ def spectrum_section(root, lines):
         else:
             model_words = "not run | | not run"
         lines.append(f"| {words} | {result.sndr_db:.1f} | {result.sfdr_db:.1f} | {result.tone_bin} | "
-                     f"{model_words} | {cpu_words(cpu)} |")
+                     f"{model_words} | {spread} | {cpu_words(cpu)} |")
+    ideal = read_spread(os.path.join(root, "spectrum", "spread_ideal.txt"))
+    lines += ["", "One record of 256 codes holds only 15 noise bins in the band, and the loop's in-band error is not "
+              "white, so the figure of one record depends on where the tone meets the frames. The architecture's "
+              f"ideal loop over the same record and 24 wake-up instants one clock apart gives {spread_words(ideal)} dB "
+              "(least / median / greatest), which is the scale against which one transistor record is read. The "
+              "model bench's 4096-point figure is the one the specification judges."]
     lines += ["", "Commands: `make spectrum-runs` (scripts/spectrum_runs.sh), which runs "
               "`signoff sim benches/spectrum.toml spectrum --corner CORNER --samples 0 -j 1 --at codes=256 --at bin=5` "
               "and `signoff sim signoff/volcas.toml model --corner CORNER`, then scripts/model_run.py on the "

@@ -16,9 +16,12 @@ for corner in tt ss_cold; do
 done
 wait
 
-# the model with noise off, from the same wake-up
+# the model with noise off, from the same wake-up, and over 24 wake-up instants
 for corner in tt ss_cold; do
     params=$(find "$out/model_$corner/spec/model" -name model_params.txt | head -1)
     [ -n "$params" ] || { echo "spectrum_runs: the model bench at $corner wrote no parameters" >&2; exit 1; }
     python3 scripts/model_run.py "$params" --codes 256 --bin 5 --out "$out/model_$corner.codes" > /dev/null
+    python3 scripts/record_spread.py "$params" --codes 256 --bin 5 --out "$out/spread_$corner" \
+        > "$out/spread_$corner.txt"
 done
+python3 scripts/record_spread.py ideal --codes 256 --bin 5 --out "$out/spread_ideal" > "$out/spread_ideal.txt"

@@ -122,3 +122,7 @@ def test_refill_frames_clear_the_reset_charge(vvp, tmp_path):
     # The mean of the valid codes still lands on the input.
     assert kicked != ideal
     assert abs(mean_error(kicked, 0.3)) < 0.2
+
+
+def test_ideal_params_match_the_case_file():
+    assert model_run.ideal_params() == pytest.approx(read_params("ideal_params.txt"))

@@ -53,7 +53,8 @@ def test_known_records(tmp_path):
     assert float(cells[3]) == 5
     assert float(cells[4]) == pytest.approx(28.9, abs=0.3)
     assert cells[6] == "met"
-    assert "2.50 h" in cells[7]
+    assert cells[7] == "not run"
+    assert "2.50 h" in cells[8]
     assert float(row(text, "| base ")[2]) == pytest.approx(24.4, abs=0.3)
     assert "not run" in row(text, "| ss, 1.71 V")[1]
     assert "not run" in row(text, "| supply ")[2]
@@ -74,7 +75,19 @@ def test_card_spread_figures(tmp_path):
     assert [cell.strip(" |") for cell in cells] == ["4", "64.0", "69.0", "1 (25 %)"]
 
 
-@pytest.mark.parametrize("damage", ["time", "record", "spread"])
+def test_record_spread_figures(tmp_path):
+    build = tmp_path / "build"
+    build_tree(str(build), 3.6)
+    write(str(build / "spectrum/spread_tt.txt"),
+          "sndr_db: 70.1 80.2 75.3\nrecords = 3\nleast_db = 70.10\nmedian_db = 75.30\ngreatest_db = 80.20\n")
+    write(str(build / "spectrum/spread_ideal.txt"),
+          "records = 2\nleast_db = 71.00\nmedian_db = 77.50\ngreatest_db = 84.00\n")
+    text = report(tmp_path)
+    assert row(text, "| tt,")[7] == "70.1 / 75.3 / 80.2"
+    assert "gives 71.0 / 77.5 / 84.0 dB" in text
+
+
+@pytest.mark.parametrize("damage", ["time", "record", "spread", "record spread"])
 def test_garbled_input_fails(tmp_path, damage):
     build = tmp_path / "build"
     build_tree(str(build), 3.6)
@@ -82,6 +95,8 @@ def test_garbled_input_fails(tmp_path, damage):
         write(str(build / "spectrum/tt.time"), "Command being timed: signoff\n")
     elif damage == "record":
         write(str(build / "spectrum/model_tt.codes"), "codes: 12 13 x4\n")
-    else:
+    elif damage == "spread":
         write(str(build / "card_spread/results.txt"), "1 70.0\n2\n")
+    else:
+        write(str(build / "spectrum/spread_tt.txt"), "records = 3\nleast_db = 70.10\nmedian_db = x\n")
     assert spectrum_report.main(["--build", str(build), "--out", str(tmp_path / "out.md")]) == 1
