@@ -11,8 +11,10 @@ VOLCAS comparator offset: decisions on a slow differential ramp at the top-plate
 .csparam t_firstc = {t_first}
 .csparam decisionsc = {decisions}
 
-* clkc as the controller drives it, but evaluating in every low half
-vclkc clkc_src 0 pulse({vddd} 0 {t_first - 50p} 100p 100p {h - 100p} {tclk})
+* clkc as the controller drives it, but evaluating in every low half. Two evaluations at the
+* ramp's first input come before the recorded ones, because the first decision after the
+* operating point came out wrong at ff_hot (the latch starts from no decision).
+vclkc clkc_src 0 pulse({vddd} 0 {t_first - 2*tclk - 50p} 100p 100p {h - 100p} {tclk})
 rclkc clkc_src clkc 500
 
 * The stacked integration capacitors in series with the top plate load each input with about
