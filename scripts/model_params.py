@@ -22,8 +22,9 @@ HALVES = (("p", "s"), ("p", "r"), ("n", "s"), ("n", "r"))
 VREF = 1.5
 
 # comparator ramp: a coarse pass finds the decision change, a fine one resolves it
-COARSE_SPAN = 48e-3
-COARSE_DECISIONS = 24
+# a mismatch sample at ff_hot put the trip point beyond -48 mV, so the coarse pass spans 200 mV
+COARSE_SPAN = 200e-3
+COARSE_DECISIONS = 40
 FINE_MARGIN = 0.5e-3
 FINE_DECISIONS = 48
 COMPARATOR_NOISE_FROM = 1e6
