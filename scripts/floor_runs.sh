@@ -1,61 +1,81 @@
 #!/usr/bin/env bash
-# Controlled records for the in-band floor: the 128-code tt record of
-# benches/spectrum.toml (bin 3), once as it is and once with each single change.
-# Every run takes one ngspice thread; all of them start at once.
+# Controlled records for the in-band floor: the 128-code tt record of benches/spectrum.toml
+# (tone in bin 3), each with one change from the circuit without its vdda decoupling, which is
+# the circuit the floor was found on. Every run takes one ngspice thread; all start at once.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=${1:-build/floor}
 config=benches/spectrum.toml
-point="--corner tt --samples 0 -j 1 --at codes=128 --at bin=3"
 mkdir -p "$out"
 
-# as it is, and with the schematic integrator, through signoff
-signoff sim $config spectrum $point --out "$out/base" > "$out/base.log" 2>&1 &
-signoff sim $config spectrum $point --schematic --out "$out/schematic" > "$out/schematic.log" 2>&1 &
-
-# the other changes are edits of a copy of the base run's deck
-base="$out/base/spec/spectrum/tt_bin_3.0_codes_128.0"
-for wait in $(seq 120); do
-    [ -s "$base/run.sp" ] && [ -s "$base/cells.spice" ] && break
-    sleep 1
+# Decks: a one-code run of each netlist gives signoff's deck and cells, which the runs copy
+# with the record set to 128 codes.
+for netlist in extracted schematic; do
+    option=""
+    [ $netlist = schematic ] && option="--schematic"
+    signoff sim $config spectrum --corner tt --samples 0 -j 1 --at codes=1 --at bin=3 $option \
+        --out "$out/deck_$netlist" > "$out/deck_$netlist.log" 2>&1
 done
-[ -s "$base/run.sp" ] || { echo "floor_runs: signoff wrote no deck in $base" >&2; exit 1; }
 
 copy() {
-    local name=$1
-    rm -rf "$out/$name"
+    local name=$1 netlist=$2 source
+    source=$(dirname "$(find "$out/deck_$netlist/spec" -name run.sp | head -1)")
+    [ -s "$source/run.sp" ] || { echo "floor_runs: signoff wrote no deck in $out/deck_$netlist" >&2; exit 1; }
+    rm -rf "${out:?}/$name"
     mkdir -p "$out/$name"
-    cp "$base/run.sp" "$base/cells.spice" "$out/base/spice/.spiceinit" "$out/$name/"
-    ln -s "$(readlink -f "$base"/cosim*)" "$out/$name/$(basename "$base"/cosim*)"
+    cp "$source/run.sp" "$source/cells.spice" "$out/deck_$netlist/spice/.spiceinit" "$out/$name/"
+    ln -s "$(readlink -f "$source"/cosim*)" "$out/$name/$(basename "$source"/cosim*)"
+    sed -i -E 's/^\.param codes=1\.0$/.param codes=128.0/' "$out/$name/run.sp"
+    if grep -q '^\.param codes=1\.0$' "$out/$name/run.sp" || ! grep -q '^\.param codes=128\.0$' "$out/$name/run.sp"; then
+        echo "floor_runs: $name keeps no record length" >&2
+        exit 1
+    fi
 }
 
+undecouple() {
+    sed -i '/^xdecap vdda vss volcas_decap$/d' "$out/$1/run.sp"
+    ! grep -q '^xdecap ' "$out/$1/run.sp" || { echo "floor_runs: $1 keeps its decoupling" >&2; exit 1; }
+}
+
+# the circuit as it is, with its decoupling
+copy decap extracted
+
+# without the decoupling, as the floor was found
+copy base extracted
+undecouple base
+
 # ideal supplies: 1 mOhm in place of the 10 Ohm feed
-copy supply
+copy supply extracted
+undecouple supply
 sed -i -E 's/^(rsup_vdd[ad] \S+ \S+) 10$/\1 1m/' "$out/supply/run.sp"
 [ "$(grep -cE '^rsup_vdd[ad] \S+ \S+ 1m$' "$out/supply/run.sp")" = 2 ] || { echo "floor_runs: supply edit missed" >&2; exit 1; }
 
 # numerics: trtol 1 (no xtrtol) and reltol 1e-4
-copy numerics
+copy numerics extracted
+undecouple numerics
 sed -i -E 's/^\.option xtrtol=2$/.option reltol=1e-4/' "$out/numerics/run.sp"
 grep -q '^\.option reltol=1e-4$' "$out/numerics/run.sp" || { echo "floor_runs: numerics edit missed" >&2; exit 1; }
 
+# schematic integrator with its estimated wire loads
+copy schematic schematic
+undecouple schematic
+
 # element rotation held still: a patched copy of the controller
-copy held
-rm -rf "$out/held/rtl"
+copy held extracted
+undecouple held
 mkdir -p "$out/held/rtl"
 cp rtl/volcas_ctrl.sv spice/volcas_ctrl_cosim.sv "$out/held/rtl/"
 patch -s "$out/held/rtl/volcas_ctrl.sv" < benches/floor/rotation_held.patch
 iverilog -g2012 -o "$out/held/volcas_ctrl_held.vvp" "$out/held/rtl/volcas_ctrl_cosim.sv" "$out/held/rtl/volcas_ctrl.sv"
-ln -sfn "$(readlink -f "$out/held/volcas_ctrl_held.vvp")" "$out/held/$(basename "$base"/cosim*)"
+ln -sfn "$(readlink -f "$out/held/volcas_ctrl_held.vvp")" "$out/held/$(basename "$out"/held/cosim*)"
 
-for name in supply numerics held; do
+for name in decap base supply numerics schematic held; do
     (cd "$out/$name" && SPICE_USERINIT_DIR=. /usr/bin/time -v ngspice -b run.sp > run.log 2> time.log) &
 done
 wait
 
 # codes of every run
-for name in base schematic supply numerics held; do
-    folder=$out/$name
-    [ -d "$out/$name/spec" ] && folder=$(dirname "$(find "$out/$name/spec" -name codes.txt | head -1)")
-    python3 scripts/codes.py spectrum --codes 128 --record "$folder/codes.txt" > "$out/$name.codes" || echo "floor_runs: $name gave no codes" >&2
+for name in decap base supply numerics schematic held; do
+    python3 scripts/codes.py spectrum --codes 128 --record "$out/$name/codes.txt" > "$out/$name.codes" \
+        || echo "floor_runs: $name gave no codes" >&2
 done

@@ -16,7 +16,9 @@ LIMIT_DB = 66.0
 
 # controlled runs of the in-band floor, 128 codes at tt with the tone in bin 3
 FLOOR_RUNS = [
-    ("base", "as it is: extracted integrator, 10 Ohm supply feed, xtrtol 2, reltol 1e-3"),
+    ("base", "the circuit without its vdda decoupling: extracted integrator, 10 Ohm supply feed, xtrtol 2, "
+             "reltol 1e-3"),
+    ("decap", "the circuit as it is, with about 450 pF of on-macro vdda decoupling (volcas_decap)"),
     ("supply", "ideal supplies (1 mOhm in place of the 10 Ohm feed)"),
     ("numerics", "trtol 1 and reltol 1e-4 in place of xtrtol 2 and reltol 1e-3"),
     ("schematic", "schematic integrator with estimated wire loads in place of the extracted one"),
@@ -83,6 +85,17 @@ def spread_words(found):
     return f"{found['least_db']:.1f} / {found['median_db']:.1f} / {found['greatest_db']:.1f}"
 
 
+def decoupling_words(post_log):
+    """Whether the record's deck holds the on-macro vdda decoupling."""
+    deck = os.path.join(os.path.dirname(post_log), "run.sp")
+    try:
+        with open(deck) as handle:
+            held = any(line.startswith("xdecap ") for line in handle)
+    except OSError as error:
+        raise ReportError(f"cannot read {deck}: {error.strerror}")
+    return "with" if held else "without"
+
+
 def cpu_words(seconds):
     return "not recorded" if seconds is None else f"{seconds / 3600:.2f} h ({seconds:.0f} s)"
 
@@ -94,16 +107,16 @@ def spectrum_section(root, lines):
               "wake-up. The spectrum is coherent with a rectangular window, and the band is bins 1 to 16 (OSR 8). "
               "The model runs the same tone and wake-up with noise off and the parameters of the model bench at the "
               "same corner.", "",
-              "| Corner | Transistors SNDR (dB) | SFDR (dB) | Tone bin | Model SNDR (dB) | Model minus transistors (dB) "
+              "| Corner | vdda decoupling | Transistors SNDR (dB) | SFDR (dB) | Tone bin | Model SNDR (dB) | Model minus transistors (dB) "
               f"| Within {AGREE_DB:g} dB | Model over 24 wake-up instants, least / median / greatest (dB) | Transistor CPU |",
-              "|---|---|---|---|---|---|---|---|---|"]
+              "|---|---|---|---|---|---|---|---|---|---|"]
     for corner, words in CORNERS.items():
         path = record(os.path.join(root, "spectrum", corner, "spec", "spectrum", "*", "post.log"))
         model_path = os.path.join(root, "spectrum", f"model_{corner}.codes")
         cpu = user_seconds(os.path.join(root, "spectrum", f"{corner}.time"))
         spread = spread_words(read_spread(os.path.join(root, "spectrum", f"spread_{corner}.txt")))
         if path is None:
-            lines.append(f"| {words} | not run | | | | | | {spread} | |")
+            lines.append(f"| {words} | no record | not run | | | | | | {spread} | |")
             continue
         result, _ = coherent(path)
         if os.path.exists(model_path):
@@ -113,7 +126,7 @@ def spectrum_section(root, lines):
             model_words = f"{model.sndr_db:.1f} | {gap:+.1f} | {verdict}"
         else:
             model_words = "not run | | not run"
-        lines.append(f"| {words} | {result.sndr_db:.1f} | {result.sfdr_db:.1f} | {result.tone_bin} | "
+        lines.append(f"| {words} | {decoupling_words(path)} | {result.sndr_db:.1f} | {result.sfdr_db:.1f} | {result.tone_bin} | "
                      f"{model_words} | {spread} | {cpu_words(cpu)} |")
     ideal = read_spread(os.path.join(root, "spectrum", "spread_ideal.txt"))
     lines += ["", "One record of 256 codes holds only 15 noise bins in the band, and the loop's in-band error is not "
@@ -130,7 +143,8 @@ def spectrum_section(root, lines):
 def floor_section(root, lines):
     lines += ["## Controlled runs of the in-band floor", "",
               "Each run is a 128-code record at tt with the tone in bin 3 (band bins 1 to 8), changed in one way "
-              "from the first row. `make floor` (scripts/floor_runs.sh) runs them.", "",
+              "from the first row. `make floor` (scripts/floor_runs.sh) runs them. The design note on the in-band "
+              "floor reads them.", "",
               "| Run | Change | SNDR (dB) | SFDR (dB) | CPU |", "|---|---|---|---|---|"]
     for name, words in FLOOR_RUNS:
         path = os.path.join(root, "floor", f"{name}.codes")

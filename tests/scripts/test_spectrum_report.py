@@ -25,6 +25,8 @@ def write(path, text):
 
 
 def build_tree(root, model_spur):
+    write(os.path.join(root, "spectrum/tt/spec/spectrum/tt_bin_5.0_codes_256.0/run.sp"),
+          "VOLCAS spectrum record\nxdecap vdda vss volcas_decap\n.end\n")
     write(os.path.join(root, "spectrum/tt/spec/spectrum/tt_bin_5.0_codes_256.0/post.log"),
           "codes: " + " ".join(map(str, tone_record(256, 5, 3.0, 11))) + "\nhalf_rate_lsb = 0.1\n")
     write(os.path.join(root, "spectrum/model_tt.codes"),
@@ -48,15 +50,16 @@ def test_known_records(tmp_path):
     build_tree(str(tmp_path / "build"), 3.6)
     text = report(tmp_path)
     cells = row(text, "| tt,")
+    assert cells[1] == "with"
     # 20 log(100 / 3) = 30.5 dB and 20 log(100 / 3.6) = 28.9 dB, rounding noise aside
-    assert float(cells[1]) == pytest.approx(30.5, abs=0.3)
-    assert float(cells[3]) == 5
-    assert float(cells[4]) == pytest.approx(28.9, abs=0.3)
-    assert cells[6] == "met"
-    assert cells[7] == "not run"
-    assert "2.50 h" in cells[8]
+    assert float(cells[2]) == pytest.approx(30.5, abs=0.3)
+    assert float(cells[4]) == 5
+    assert float(cells[5]) == pytest.approx(28.9, abs=0.3)
+    assert cells[7] == "met"
+    assert cells[8] == "not run"
+    assert "2.50 h" in cells[9]
     assert float(row(text, "| base ")[2]) == pytest.approx(24.4, abs=0.3)
-    assert "not run" in row(text, "| ss, 1.71 V")[1]
+    assert "not run" in row(text, "| ss, 1.71 V")[2]
     assert "not run" in row(text, "| supply ")[2]
     assert "Not run (`make card-spread`)" in text
 
@@ -64,8 +67,8 @@ def test_known_records(tmp_path):
 def test_model_far_below_is_not_met(tmp_path):
     build_tree(str(tmp_path / "build"), 6.0)
     cells = row(report(tmp_path), "| tt,")
-    assert float(cells[5]) == pytest.approx(-6.0, abs=0.4)
-    assert cells[6] == "not met"
+    assert float(cells[6]) == pytest.approx(-6.0, abs=0.4)
+    assert cells[7] == "not met"
 
 
 def test_card_spread_figures(tmp_path):
@@ -83,8 +86,15 @@ def test_record_spread_figures(tmp_path):
     write(str(build / "spectrum/spread_ideal.txt"),
           "records = 2\nleast_db = 71.00\nmedian_db = 77.50\ngreatest_db = 84.00\n")
     text = report(tmp_path)
-    assert row(text, "| tt,")[7] == "70.1 / 75.3 / 80.2"
+    assert row(text, "| tt,")[8] == "70.1 / 75.3 / 80.2"
     assert "gives 71.0 / 77.5 / 84.0 dB" in text
+
+
+def test_deck_without_decoupling(tmp_path):
+    build = tmp_path / "build"
+    build_tree(str(build), 3.6)
+    write(str(build / "spectrum/tt/spec/spectrum/tt_bin_5.0_codes_256.0/run.sp"), "VOLCAS spectrum record\n.end\n")
+    assert row(report(tmp_path), "| tt,")[1] == "without"
 
 
 @pytest.mark.parametrize("damage", ["time", "record", "spread", "record spread"])

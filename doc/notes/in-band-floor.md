@@ -1,0 +1,30 @@
+# The in-band floor of a 256-code record
+
+A 256-code transistor record of a -1 dBFS tone (bin 5, coherent, rectangular window, bins 1 to 16 as the band) had given 70.5 dB in band at tt, against 82.8 dB quoted for an ideal second-order loop over the same record, with 72.1 to 77.3 dB at other corners, circuits and mismatch samples. It looked like an unshaped error floor 7 to 12 dB above the ideal loop.
+
+## What one record can tell
+
+The real-number model runs the same record in a fraction of a second, so we ran it over 24 wake-up instants one clock cycle apart (pd falling at 30 ns plus k times 41.67 ns), which moves the tone's phase against the frames and nothing else. The ideal loop (exact weights, unit gains, no offsets, no noise) gave these in-band SNDRs for that one kind of record:
+
+| Loop, record | Least | Median | Greatest | Records under 77 dB |
+|---|---|---|---|---|
+| ideal, 256 codes, bin 5 | 70.3 | 80.0 | 84.4 | 7 of 24 |
+| model at tt, noise off, 256 codes, bin 5 | 69.9 | 76.7 | 81.6 | |
+| ideal, 128 codes, bin 3 | 67.5 | 79.5 | 82.1 | |
+| model at tt, noise off, 128 codes, bin 3 | 69.9 | 74.7 | 81.9 | |
+
+Commands: `python3 scripts/record_spread.py ideal --codes 256 --bin 5` and the same with the model bench's tt parameter file (model, noise off), on the parameters of `signoff sim signoff/volcas.toml model --corner tt`. The seven low records of the ideal loop all lie between 70.3 and 72.0 dB, so the low figures are one recurring pattern of the deterministic loop, not noise. With 15 noise bins in the band and an error that is far from white, one record places the loop's SNDR only to within about 14 dB.
+
+So 70.5 dB from one transistor record is what the ideal loop itself gives for some wake-up instants, and it does not show a floor. A 4096-code record is steadier: over 8 wake-up instants the ideal loop gave 79.1 to 82.2 dB and the model at tt with noise off 79.1 to 80.5 dB (`python3 scripts/record_spread.py ideal --codes 4096 --bin 31 --records 8`, coherent). The model bench takes such a record with a windowed FFT, and that is the figure the specification judges.
+
+## Controlled runs
+
+Each run is the same 128-code record at tt (tone in bin 3, band bins 1 to 8) with one change, started together by `make floor` (scripts/floor_runs.sh), one ngspice thread each. doc/spectrum.md has the table that the report generator writes from these runs, with the CPU time of each.
+
+RESULTS
+
+## Where the model differs from the ideal loop
+
+The model's own loss against the ideal loop is real and is in the model. Over 4096 points at tt with noise off it gives 80.7 dB against 82.2 dB for the ideal loop (model bench, sndr_noise_off_db). Most of that came from writes that weigh the residue and the stacked states differently (the followers load the floating far plates when they connect) and from the residue share beta of the stacked states, which move the noise transfer's zeros apart. The estimated noise sources take it to 78.9 dB (sndr_db).
+
+An earlier form of the model read the write gain of each phase from two frames of the buffer deck and gave 0.90 and 0.95 for BF1 and 0.88 and 0.98 for BF2. Those were not phase effects. The four-frame deck could not tell the residue's share of the stacked states from the swap charge, and its 16-code mean at 0.3 V came out 0.29 LSB low against the transistors' 0.025 LSB high. The eight-frame deck with zero-residue frames in each phase and a least-squares fit gives phase-independent slopes, and the same mean as the transistors (0.025 LSB at tt and ss_cold).
