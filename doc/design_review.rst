@@ -163,3 +163,35 @@ Before the real-number model was built, its plan (the loop equations, the parame
      - minor
      - Reset and power-down are level-sensitive, and no write or swap happens while either is high. The controller never raises int_en in the reset state.
      - The model tests and the agreement bench's wake-up.
+
+Faults found while building the model and the spectrum records
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - One 256-code transistor record at tt gave 70.5 dB in band, which read as an unshaped floor 7 to 12 dB above the ideal loop. Controlled 128-code records at tt gave 65.4 dB for the circuit as it was and 77.1 dB with ideal supplies in place of the 10 Ohm feed, with a flat floor of -72 to -76 dBc over the band against -83 to -107 dBc. The macro had no vdda decoupling of its own, so the code-dependent current pulses moved the rail inside every conversion.
+     - serious
+     - volcas_decap, about 450 pF of gate-oxide decoupling across vdda and vss inside the macro. DECAP_RESULT. One record is a weak figure on its own: the ideal loop over 24 wake-up instants gives 70.3 to 84.4 dB for the same 256-code record, so the records are read beside that spread (design note on the in-band floor).
+     - `make floor` and `make spectrum`, whose report is doc/spectrum.md.
+   * - The first model read a write gain for each chop phase from two frames of the four-frame buffer deck (0.90 and 0.95 for BF1), and its 16-code mean at 0.3 V came out 0.29 LSB low where the transistors are 0.025 LSB high, which would have failed the agreement row. The four frames could not tell the residue's share of the stacked states from the swap charge.
+     - serious
+     - An eight-frame integrator deck with a zero-residue frame in each phase, and least-squares fits of the stacking and the writes with the residue as its own term. The model's mean then matched the transistors' at tt and ss_cold (0.025 LSB each).
+     - The agreement row at every corner, and the fit residuals that the model bench prints.
+   * - Without a write offset for each chop phase, the model's codes alternated half as much as the transistors' (half_rate_lsb -2.6 against -5.5 at tt).
+     - moderate
+     - The write offsets c1 and c2 for each phase are taken from the same fit.
+     - The agreement bench's codes, printed beside the transistors'.
+   * - The comparator's first decision after the operating point came out wrong at ff_hot, so the trip-point search stopped with an error.
+     - minor
+     - Two evaluations at the ramp's first input come before the recorded ones.
+     - The model bench at ff_hot.
+   * - In one mismatch sample at ff_hot the comparator's trip point lay beyond -48 mV, outside the first search window (it was -49.1 mV).
+     - minor
+     - The coarse search spans 200 mV either way. The offset sits inside the loop and is shaped, so the sample still gave 76.9 dB.
+     - Row sndr_mismatch.
