@@ -27,21 +27,10 @@ class SpreadError(Exception):
 
 
 def read_params(path):
-    params = {}
     try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, start=1):
-                fields = line.split()
-                if not fields:
-                    continue
-                if len(fields) != 2:
-                    raise SpreadError(f"{path} line {number} is not 'name value'")
-                try:
-                    params[fields[0]] = float(fields[1])
-                except ValueError:
-                    raise SpreadError(f"{path} line {number} has no number")
-    except OSError as error:
-        raise SpreadError(f"cannot read {path}: {error.strerror}")
+        params = model_run.read_params(path)
+    except model_run.ModelError as error:
+        raise SpreadError(str(error))
     missing = [f"step_{side}_{half}_{cap}" for side in "pn" for half in "sr" for cap in UNITS
                if f"step_{side}_{half}_{cap}" not in params]
     if missing:

@@ -45,6 +45,26 @@ def quiet(params, keep):
             for name, value in params.items()}
 
 
+def read_params(path):
+    """A parameter file of 'name value' lines, as the model bench writes it."""
+    params = {}
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, start=1):
+                fields = line.split()
+                if not fields:
+                    continue
+                if len(fields) != 2:
+                    raise ModelError(f"{path} line {number} is not 'name value'")
+                try:
+                    params[fields[0]] = float(fields[1])
+                except ValueError:
+                    raise ModelError(f"{path} line {number} has no number")
+    except OSError as error:
+        raise ModelError(f"cannot read {path}: {error.strerror}")
+    return params
+
+
 def write_params(params, path):
     with open(path, "w") as handle:
         for name, value in params.items():
@@ -93,19 +113,13 @@ def main(argv=None):
     workdir = os.path.dirname(os.path.abspath(args.out))
     name = os.path.splitext(os.path.basename(args.out))[0]
     try:
-        params = {}
-        with open(args.params) as handle:
-            for number, line in enumerate(handle, start=1):
-                fields = line.split()
-                if len(fields) != 2:
-                    raise ModelError(f"{args.params} line {number} is not 'name value'")
-                params[fields[0]] = float(fields[1])
+        params = read_params(args.params)
         if not args.noise:
             params = quiet(params, set())
         os.makedirs(workdir, exist_ok=True)
         codes = run(build(workdir), params, workdir, name, args.codes, amplitude=AMPLITUDE,
                     tone_bin=args.bin, points=args.codes, t_pd_ns=args.t_pd_ns)
-    except (ModelError, OSError, ValueError) as error:
+    except (ModelError, OSError) as error:
         print(f"model_run.py: {error}", file=sys.stderr)
         return 1
     print("codes: " + " ".join(map(str, codes)))

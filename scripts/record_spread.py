@@ -18,19 +18,10 @@ class SpreadError(Exception):
 
 
 def read_params(path):
-    params = {}
     try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, start=1):
-                fields = line.split()
-                if len(fields) != 2:
-                    raise SpreadError(f"{path} line {number} is not 'name value'")
-                params[fields[0]] = float(fields[1])
-    except OSError as error:
-        raise SpreadError(f"cannot read {path}: {error.strerror}")
-    except ValueError:
-        raise SpreadError(f"{path} holds a value that is not a number")
-    return params
+        return model_run.read_params(path)
+    except model_run.ModelError as error:
+        raise SpreadError(str(error))
 
 
 def wake_instants(count, first_ns=30.0):
