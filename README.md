@@ -17,7 +17,7 @@ The loop filter is a capacitor-stacking-and-buffering integrator with no amplifi
 
 ## Results
 
-The integrator is drawn in Magic and every row that holds it simulates its extracted netlist (capacitance only). The other analog cells are still schematics with estimated wire loads, and the real-number model is not built yet, so there is no model figure. Every figure below is from one `signoff run` of each configuration in signoff/ by `.ci/run` on a clean clone of commit dc527d6, at the typical corner unless a corner is named.
+The integrator is drawn in Magic and every row that holds it simulates its extracted netlist (capacitance only). The other analog cells are still schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench measures at each corner from short runs of those same netlists. Every figure below is from one `signoff run` of each configuration in signoff/ by `.ci/run` on a clean clone of commit dc527d6, at the typical corner unless a corner is named.
 
 | Row (limit) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
@@ -49,7 +49,13 @@ The code stream alternates from frame to frame. The fixed charge that each swap 
 
 The untrimmed offset over the five mismatch samples had a mean of -0.050 LSB and a spread of 0.500 LSB (largest minus smallest), which is two steps of the 4-code mean's quarter-LSB resolution. The comparator offset sits inside the loop and is shaped, so what remains comes from the sampling and the DAC.
 
-The DAC's top three bits are seven equal 16-unit elements that the controller picks by data-weighted averaging, so their MIM mismatch is shaped out of band. The kit's combined models, which the benches simulate, draw 0.22 % for each MIM instance whatever its size; the model card gives 1.4 % for a 2 um x 2 um unit, and under that figure an ideal-loop numpy estimate gives 73.2 dB for the worst of 40 draws (design note on CDAC matching).
+The DAC's top three bits are seven equal 16-unit elements that the controller picks by data-weighted averaging, so their MIM mismatch is shaped out of band. The kit's combined models, which the benches simulate, draw 0.22 % for each MIM instance whatever its size. The model card gives 1.4 % for a 2 um x 2 um unit, and [doc/spectrum.md](doc/spectrum.md) gives the model's SNDR over 128 draws of that spread.
+
+### Model and spectrum
+
+The real-number model ([doc/model.md](doc/model.md)) runs the controller RTL around the loop's equations, with the CDAC steps, the integrators' write and stacking coefficients, the comparator's trip point and the .noise estimates of the comparator, follower and sampling noise taken from block runs at the corner. With noise off it reproduces the transistors' codes after wake-up: at tt and 0.3 V both give 147 to 159 with the same fs/2 alternation and a 16-code mean 0.025 LSB above the input. The SNDR rows are the model's 4096-point windowed figure. The model bench also prints the SNDR with each noise source alone and with none, which puts the largest single loss in the first buffer's thermal noise.
+
+A transistor record is too long for CI, so `make spectrum` runs 256 codes of a -1 dBFS tone at tt and ss_cold (about 3 hours of CPU each), the model over the same records, controlled 128-code records that look for an in-band floor, and the card-spread draws, and writes [doc/spectrum.md](doc/spectrum.md). One short record places the loop's SNDR only to within about 14 dB, because its 15 in-band bins hold an error that is far from white (the ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same record). The controlled records did find a real floor: with the 10 Ohm supply feed and no decoupling on the macro, the code-dependent current pulses moved vdda inside every conversion, and a 128-code record gave 65.4 dB against 77.1 dB with ideal supplies. The macro now carries about 450 pF of vdda decoupling (volcas_decap). The design note on the in-band floor has every run.
 
 Only `SIGNOFF PASS` from the `signoff` command is a sign-off. Today `signoff run signoff/volcas.toml` ends `SIGNOFF OPEN`: every row that is not met yet, and every part not built yet, is listed with its reason in [signoff/pending](signoff/pending), which CI prints. The crossing runs of the ranges are outside CI; `make crossings` runs them and writes [doc/crossings.md](doc/crossings.md).
 
@@ -57,7 +63,7 @@ That CI job took 27 min 29 s of wall time and 11,787 s of user CPU (196 CPU-minu
 
 ## Using it
 
-The project needs the machine image's open EDA tools (ngspice 45 with d_cosim and Icarus Verilog's libvvp, xschem, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout with its Python module), the SKY130 PDK under `$PDK_ROOT` (`/opt/pdk` by default), Python 3 with pytest for the script tests, and `signoff`, the sign-off command of this design flow. `signoff` judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+The project needs the machine image's open EDA tools (ngspice 45 with d_cosim and Icarus Verilog's libvvp, xschem, Icarus Verilog, Yosys with read_slang, Magic, Netgen and KLayout with its Python module), the SKY130 PDK under `$PDK_ROOT` (`/opt/pdk` by default), Python 3 with pytest and numpy for the script tests and the model benches, and `signoff`, the sign-off command of this design flow. `signoff` judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 Main job, the whole circuit on transistors converting a -1 dBFS sine at tt and printing its codes and the rms error figure:
 
@@ -69,7 +75,9 @@ Tests, which CI runs through `.ci/run`:
 
 `make test` builds the netlists, the controller and its kit-cell netlist and the integrator layout, runs the controller testbench in Icarus, the script tests and the schematic check, and then `signoff run` on both configurations in signoff/ over every corner: signoff/integrator.toml for the drawn core alone and signoff/volcas.toml for the macro.
 
-Other targets: `make layout-png` renders doc/img/volcas_integrator_layout.png from the built layout, and `make crossings` runs the crossing corners outside CI.
+Other targets: `make layout-png` renders doc/img/volcas_integrator_layout.png from the built layout, `make crossings` runs the crossing corners outside CI, and `make spectrum` runs the spectrum records (`make spectrum-runs`, `make floor` and `make card-spread` run its parts) and writes doc/spectrum.md.
+
+The model for a chip simulation is model/volcas_model.sv with rtl/volcas_ctrl.sv, compiled with `iverilog -g2012` (`make model` builds it with its bench). Its analog pins are real-valued ports in volts (ibias in amperes), and it reads its parameters from a file of `name value` lines, which the model bench writes to model_params.txt in its run folder for the corner it was given (`signoff sim signoff/volcas.toml model --corner tt`). Plusargs: `+model_params=FILE`, `+model_noise=0` to turn every noise source off, and `+model_seed=N`.
 
 ## Pins
 
@@ -122,13 +130,14 @@ Each row drops its pins into a channel of metal3 tracks, one for each net, and m
 
 | Folder | Contents |
 |---|---|
-| cells | leaf cells as xschem schematics, written by the generators in cells/gen |
+| cells | leaf cells as xschem schematics, written by the generators in cells/gen (bias, bootstrap, CDAC, comparator, vdda decoupling, integrator) |
 | layout | volcas_integrator.tcl, the Magic script that draws the integrator |
 | spice | volcas_core and volcas, the levels above the leaf cells, and the controller's cosimulation wrapper |
 | rtl | volcas_ctrl.sv, the controller |
+| model | volcas_model.sv, the real-number model of the whole converter, and its bench |
 | flow | Yosys script that maps the controller to sky130_fd_sc_hd cells |
 | benches | ngspice testbenches, with shared sources in benches/include |
-| scripts | code readers, the power, power-down and DAC weight measurements used by the benches, the crossing report and the layout picture |
+| scripts | code readers, the power and power-down measurements used by the benches, the model's parameter extraction, model and agreement benches, the FFT, the spectrum, floor and card-spread runs with their report, the crossing report and the layout picture |
 | signoff | the sign-off configuration, its locked limits and the pending list |
 | tests | controller testbench, script tests with their cases, the planted faults and the schematic check |
-| doc | design review table, crossing report, design notes and the layout picture |
+| doc | design review table, model description, spectrum and crossing reports, design notes and the layout picture |
