@@ -31,7 +31,7 @@ def ideal_params(k=0.5):
 
 def build(workdir):
     """Compile the model bench into workdir and return the vvp file."""
-    target = os.path.join(workdir, "volcas_model.vvp")
+    target = os.path.join(os.path.abspath(workdir), "volcas_model.vvp")
     command = ["iverilog", "-g2012", "-o", target, *(os.path.join(ROOT, source) for source in SOURCES)]
     done = subprocess.run(command, capture_output=True, text=True)
     if done.returncode != 0 or not os.path.exists(target):
@@ -74,6 +74,7 @@ def write_params(params, path):
 def run(vvp, params, workdir, name, codes, vdiff=0.0, amplitude=0.0, tone_bin=0, points=4096,
         t_pd_ns=30.0, vdd=1.8, seed=1):
     """Run the model once and return its codes. Noise is off unless params carry a sigma."""
+    workdir = os.path.abspath(workdir)
     param_file = os.path.join(workdir, f"{name}.params")
     code_file = os.path.join(workdir, f"{name}.codes")
     write_params(params, param_file)

@@ -126,3 +126,10 @@ def test_refill_frames_clear_the_reset_charge(vvp, tmp_path):
 
 def test_ideal_params_match_the_case_file():
     assert model_run.ideal_params() == pytest.approx(read_params("ideal_params.txt"))
+
+
+def test_relative_folder(vvp, tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    os.makedirs("runs")
+    codes = model_run.run(model_run.build("runs"), read_params("ideal_params.txt"), "runs", "relative", 16, vdiff=0.3)
+    assert abs(mean_error(codes, 0.3)) < 0.05
