@@ -31,6 +31,7 @@ class Spectrum:
     points: int
     signal_power: float
     noise_power: float
+    band_dbc: dict
 
 
 def parse_code(token, path, number):
@@ -148,6 +149,7 @@ def spectrum(codes, coherent=False, points=None, osr=DEFAULT_OSR):
         points=points,
         signal_power=signal_power,
         noise_power=noise_power,
+        band_dbc={int(index): decibels(float(power[index]), signal_power) for index in np.flatnonzero(noise)},
     )
 
 
@@ -170,6 +172,7 @@ def main(argv=None):
     parser.add_argument("--points", type=count_argument, default=None,
                         help=f"last codes to analyse ({DEFAULT_POINTS}, or the whole record with --coherent)")
     parser.add_argument("--osr", type=count_argument, default=DEFAULT_OSR)
+    parser.add_argument("--bins", action="store_true", help="also each in-band noise bin against the tone")
     args = parser.parse_args(argv)
 
     try:
@@ -188,6 +191,9 @@ def main(argv=None):
     print(f"tone_bin = {result.tone_bin}")
     print(f"signal_dbfs = {result.signal_dbfs:.2f}")
     print(f"points = {result.points}")
+    if args.bins:
+        for index, level in result.band_dbc.items():
+            print(f"bin_{index}_dbc = {level:.2f}")
     return 0
 
 

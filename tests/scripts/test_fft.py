@@ -192,3 +192,13 @@ def test_doubled_noise(count, cycles, coherent):
 
 if __name__ == "__main__":
     write_cases()
+
+
+def test_band_bins_against_the_tone(capsys):
+    # a 100 LSB tone in bin 5 and a 3 LSB spur in bin 11: 20 log(3 / 100) = -30.46 dBc
+    codes = [127.5 + 100 * math.sin(2 * math.pi * 5 * n / 256) + 3 * math.sin(2 * math.pi * 11 * n / 256)
+             for n in range(256)]
+    result = fft.spectrum(codes, coherent=True)
+    assert sorted(result.band_dbc) == [index for index in range(1, 17) if index != 5]
+    assert result.band_dbc[11] == pytest.approx(-30.46, abs=0.01)
+    assert max(level for index, level in result.band_dbc.items() if index != 11) < -200

@@ -19,9 +19,23 @@ So 70.5 dB from one transistor record is what the ideal loop itself gives for so
 
 ## Controlled runs
 
-Each run is the same 128-code record at tt (tone in bin 3, band bins 1 to 8) with one change, started together by `make floor` (scripts/floor_runs.sh), one ngspice thread each. doc/spectrum.md has the table that the report generator writes from these runs, with the CPU time of each.
+Each run is the same 128-code record at tt (tone in bin 3, band bins 1 to 8) with one change, started together by `make floor` (scripts/floor_runs.sh), one ngspice thread each. doc/spectrum.md has the table that the report generator writes from these runs, with the CPU time of each. The figures below are `python3 scripts/fft.py --coherent --bins` on each run's codes, and the model row is `python3 scripts/model_run.py` on the tt parameters of the model bench over the same record.
 
-RESULTS
+| Run | Change | SNDR (dB) | SFDR (dB) | In-band noise bins (dBc) |
+|---|---|---|---|---|
+| base | none: the extracted integrator, 10 Ohm supply feed, no vdda decoupling on the macro, xtrtol 2 | 65.4 | 72.4 | -72 to -76 |
+| supply | 1 mOhm in place of the 10 Ohm feed | 77.1 | 82.7 | -83 to -107 |
+| schematic | schematic integrator with estimated wire loads | 70.5 | 75.6 | -76 to -85 |
+| held | element rotation held at zero | 65.4 | 72.4 | the same codes as base |
+| numerics | trtol 1 and reltol 1e-4 | NUMERICS | | |
+| decap | about 450 pF of vdda decoupling on the macro (volcas_decap), the circuit as it is now | DECAP | | |
+| model | the model at tt, noise off, on the same record | 74.5 | 79.3 | -79 to -85 |
+
+The base record's in-band bins lie flat at -72 to -76 dBc, 5 to 9 dB above the model's on the same record and above every one of the 24 records of the ideal loop (67.5 dB at the least), so this time one record does show a floor. With ideal supplies the floor is gone and the record lands inside the model's spread. So the cause is the supply. The macro had no decoupling of its own on vdda, and the bench feeds it through 10 Ohm of pad, bond wire and rail, so the current pulses of the plate drivers, the comparator and the bootstrap circuits (near 1 mA for a few ns) moved the rail by several mV inside each conversion, by an amount that follows the codes. The extracted integrator is more sensitive to it than the schematic, whose record sits between the two.
+
+The rotation held still gave exactly the base record's codes. With nominal devices the seven elements are equal, so which of them is raised makes no difference, and the rotation cannot be the cause of a floor in a nominal run.
+
+The mend is decoupling on the macro. volcas_decap is about 450 pF of thin gate oxide (900 NMOS units of 8 um x 8 um, gate on vdda), which with the 10 Ohm feed puts the rail's corner near 35 MHz and holds a 1 pC pulse to about 2 mV. Gate oxide was taken over MIM because MIM gives about 2 fF/um2 against about 8 fF/um2. The kit's models give the oxide no gate current, so the power-down row cannot show it, and it must be checked against the kit's measured oxide leakage before the macro is taped out.
 
 ## Where the model differs from the ideal loop
 
