@@ -148,12 +148,12 @@ def floor_section(root, lines):
               "| Run | Change | SNDR (dB) | SFDR (dB) | CPU |", "|---|---|---|---|---|"]
     for name, words in FLOOR_RUNS:
         path = os.path.join(root, "floor", f"{name}.codes")
+        if not os.path.exists(path):
+            lines.append(f"| {name} | {words} | no record | | |")
+            continue
         cpu = user_seconds(os.path.join(root, "floor", name, "time.log"))
         if cpu is None:
             cpu = user_seconds(os.path.join(root, "floor", f"{name}.time"))
-        if not os.path.exists(path):
-            lines.append(f"| {name} | {words} | not run | | |")
-            continue
         result, _ = coherent(path)
         lines.append(f"| {name} | {words} | {result.sndr_db:.1f} | {result.sfdr_db:.1f} | {cpu_words(cpu)} |")
     lines.append("")

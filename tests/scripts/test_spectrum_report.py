@@ -60,7 +60,7 @@ def test_known_records(tmp_path):
     assert "2.50 h" in cells[9]
     assert float(row(text, "| base ")[2]) == pytest.approx(24.4, abs=0.3)
     assert "not run" in row(text, "| ss, 1.71 V")[2]
-    assert "not run" in row(text, "| supply ")[2]
+    assert "no record" in row(text, "| supply ")[2]
     assert "Not run (`make card-spread`)" in text
 
 

@@ -40,6 +40,8 @@ Noise is drawn from seeded generators, one a source, all from the plusarg model_
 
 ## What is left out
 
+The model has ideal supplies. The transistor records show that the bench's 10 Ohm vdda feed puts an unshaped floor into the loop which the on-macro decoupling lowers but does not remove yet (design note on the in-band floor), and the model does not carry it, so its SNDR holds for a stiff vdda.
+
 The agreement bench compares the 16-code mean, which the loop's noise transfer makes almost blind to the zeros and the comparator offset: the mean of 16 codes of `s - (u[n] - 2 u[n-1] + u[n-2])` telescopes, so a wrong gain or offset moves it by a few hundredths of an LSB. The bench therefore also prints how many of the 16 codes differ by more than 1 LSB, and the spectrum records compare the in-band SNDR of the model with that of the transistors.
 
 The model is linear in its states. At tt the fits leave 0.36 mV rms in BF1's write, 0.07 mV in BF2's and 0.16 and 0.30 mV in the two stacking lines, over frames whose states reach 50 mV, and that part (switch and follower nonlinearity, the level-dependent part of the swap charge) is not in the model. In the running loop the states stay within a few mV of their offsets, so the part left out is smaller there. Timing is ideal, so a DAC step that has not settled at a decision is not modelled. The block runs show settled steps at 20 ns (settle_uv in the dac_weights deck).

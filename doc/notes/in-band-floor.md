@@ -27,15 +27,21 @@ Each run is the same 128-code record at tt (tone in bin 3, band bins 1 to 8) wit
 | supply | 1 mOhm in place of the 10 Ohm feed | 77.1 | 82.7 | -83 to -107 |
 | schematic | schematic integrator with estimated wire loads | 70.5 | 75.6 | -76 to -85 |
 | held | element rotation held at zero | 65.4 | 72.4 | the same codes as base |
-| numerics | trtol 1 and reltol 1e-4 | NUMERICS | | |
-| decap | about 450 pF of vdda decoupling on the macro (volcas_decap), the circuit as it is now | DECAP | | |
+| numerics | trtol 1 and reltol 1e-4 | still running when this note was written | | |
+| decap | about 450 pF of vdda decoupling on the macro (volcas_decap), the circuit as it is now | 68.0 | 73.1 | -73 to -80 |
 | model | the model at tt, noise off, on the same record | 74.5 | 79.3 | -79 to -85 |
 
 The base record's in-band bins lie flat at -72 to -76 dBc, 5 to 9 dB above the model's on the same record and above every one of the 24 records of the ideal loop (67.5 dB at the least), so this time one record does show a floor. With ideal supplies the floor is gone and the record lands inside the model's spread. So the cause is the supply. The macro had no decoupling of its own on vdda, and the bench feeds it through 10 Ohm of pad, bond wire and rail, so the current pulses of the plate drivers, the comparator and the bootstrap circuits (near 1 mA for a few ns) moved the rail by several mV inside each conversion, by an amount that follows the codes. The extracted integrator is more sensitive to it than the schematic, whose record sits between the two.
 
 The rotation held still gave exactly the base record's codes. With nominal devices the seven elements are equal, so which of them is raised makes no difference, and the rotation cannot be the cause of a floor in a nominal run.
 
-The mend is decoupling on the macro. volcas_decap is about 450 pF of thin gate oxide (900 NMOS units of 8 um x 8 um, gate on vdda), which with the 10 Ohm feed puts the rail's corner near 35 MHz and holds a 1 pC pulse to about 2 mV. Gate oxide was taken over MIM because MIM gives about 2 fF/um2 against about 8 fF/um2. The kit's models give the oxide no gate current, so the power-down row cannot show it, and it must be checked against the kit's measured oxide leakage before the macro is taped out.
+## Mending it
+
+The first attempt is decoupling on the macro. volcas_decap is about 450 pF of thin gate oxide (900 NMOS units of 8 um x 8 um, gate on vdda), which with the 10 Ohm feed puts the rail's corner near 35 MHz and holds a 1 pC pulse to about 2 mV. Gate oxide was taken over MIM because MIM gives about 2 fF/um2 against about 8 fF/um2. With it the same record gave 68.0 dB and in-band bins of -73 to -80 dBc, against 65.4 dB without it and 77.1 dB with ideal supplies. The floor came down by a few dB but is still there, so this attempt does not mend it, and the decoupling stays in because it does no harm and is the first half of any mend.
+
+The next attempts are more decoupling (the ideal-supply run is what a stiff rail gives, and the trend suggests nF rather than hundreds of pF) and, cheaper in area, finding the path by which the bounce reaches the writes: the extracted integrator is more sensitive than the schematic, which points at wiring that couples vdda or the follower sources unequally to the two sides of a write. Each attempt costs a 128-code record, about 1.4 hours of CPU, and none was left in this round.
+
+The 256-code records at tt and ss_cold in doc/spectrum.md were run before the decoupling went in. They gave 70.5 and 75.3 dB, against 79.7 and 78.2 dB for the model on the same records, so the spectrum agreement of 2 dB is not met at either corner. The model does not carry the supply's floor. Its SNDR rows (about 77 to 79 dB) therefore hold for a stiff vdda, and with the bench's 10 Ohm feed the transistors may sit several dB lower. From the decoupled 128-code record, the excess in-band power over the model's on the same record corresponds to an unshaped error of about 0.08 LSB rms at the input; carried as white noise, it would bring the model's 4096-point figure near 68 dB at tt. This stays an open item until a mend is shown. The kit's models give the oxide no gate current, so the power-down row cannot show it, and it must be checked against the kit's measured oxide leakage before the macro is taped out.
 
 ## Where the model differs from the ideal loop
 
