@@ -41,7 +41,7 @@ The first attempt is decoupling on the macro. volcas_decap is about 450 pF of th
 
 The next attempts are more decoupling (the ideal-supply run is what a stiff rail gives, and the trend suggests nF rather than hundreds of pF) and, cheaper in area, finding the path by which the bounce reaches the writes: the extracted integrator is more sensitive than the schematic, which points at wiring that couples vdda or the follower sources unequally to the two sides of a write. Each attempt costs a 128-code record, about 1.4 hours of CPU, and none was left in this round.
 
-The 256-code records at tt and ss_cold in doc/spectrum.md were run before the decoupling went in. They gave 70.5 and 75.3 dB, against 79.7 and 78.2 dB for the model on the same records, so the spectrum agreement of 2 dB is not met at either corner. The model does not carry the supply's floor. Its SNDR rows (about 77 to 79 dB) therefore hold for a stiff vdda, and with the bench's 10 Ohm feed the transistors may sit several dB lower. From the decoupled 128-code record, the excess in-band power over the model's on the same record corresponds to an unshaped error of about 0.08 LSB rms at the input; carried as white noise, it would bring the model's 4096-point figure near 68 dB at tt. This stays an open item until a mend is shown. The kit's models give the oxide no gate current, so the power-down row cannot show it, and it must be checked against the kit's measured oxide leakage before the macro is taped out.
+The 256-code records at tt and ss_cold in doc/spectrum.md were run before the decoupling went in. They gave 70.5 and 75.3 dB, against 79.7 and 78.2 dB for the model on the same records, so the spectrum agreement of 2 dB is not met at either corner. The model does not carry the supply's floor. Its SNDR rows (about 77 to 79 dB) therefore hold for a stiff vdda, and with the bench's 10 Ohm feed the transistors may sit several dB lower. The decoupled 128-code record holds 8.1e-4 LSB2 more in-band power than the model on the same record (68.0 against 74.5 dB), which as white noise at the input is 0.080 LSB rms, or 0.47 mV at the top plates. We put it into the model's sampling noise (sigma_ktc raised from 0.052 to 0.474 mV in the tt parameter file of the model bench) and ran `python3 scripts/record_spread.py FILE --noise --codes 4096 --bin 31 --records 4`: 68.0 to 68.4 dB, against 77.6 to 78.5 dB with the parameters as measured. So with the bench's supply feed the circuit is likely near 68 dB at tt, above the 66 dB row but not above the 72 dB stretch row. This stays an open item until a mend is shown. The kit's models give the oxide no gate current, so the power-down row cannot show it, and it must be checked against the kit's measured oxide leakage before the macro is taped out.
 
 ## Where the model differs from the ideal loop
 
