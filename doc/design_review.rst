@@ -175,9 +175,9 @@ Faults found while building the model and the spectrum records
      - Severity
      - Fix, or reason for none
      - Covered by
-   * - One 256-code transistor record at tt gave 70.5 dB in band, which read as an unshaped floor 7 to 12 dB above the ideal loop. Controlled 128-code records at tt gave 65.4 dB for the circuit as it was and 77.1 dB with ideal supplies in place of the 10 Ohm feed, with a flat floor of -72 to -76 dBc over the band against -83 to -107 dBc. The macro had no vdda decoupling of its own, so the code-dependent current pulses moved the rail inside every conversion.
+   * - One 256-code transistor record at tt gave 70.5 dB in band, which read as an unshaped floor 7 to 12 dB above the ideal loop. Controlled 128-code records at tt gave 65.4 dB for the circuit as it was, with a flat floor of -72 to -76 dBc over the band, and 77.1 dB with ideal supplies in place of the 10 Ohm feed.
      - serious
-     - volcas_decap, about 450 pF of gate-oxide decoupling across vdda and vss inside the macro. It lowered the floor but did not remove it: the same 128-code record gave 68.0 dB with in-band bins of -73 to -80 dBc. The case stays open on the pending list, with more decoupling or a quieter write path as the next attempts. One record is a weak figure on its own: the ideal loop over 24 wake-up instants gives 70.3 to 84.4 dB for the same 256-code record, so the records are read beside that spread (design note on the in-band floor).
+     - The floor is the simulator's: with trtol 1 and reltol 1e-4 and nothing else changed the same record gave 77.2 dB (bins -81 to -100 dBc). While the supply was the suspect, volcas_decap (about 450 pF of gate oxide on vdda) went into the macro; at the usual numerics it brought the record to 68.0 dB, and it is not needed for the floor. One record is a weak figure on its own: the ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same 256-code record (design note on the in-band floor). The 256-code records still have to be rerun at reltol 1e-4, which stands on the pending list.
      - `make floor` and `make spectrum`, whose report is doc/spectrum.md.
    * - The first model read a write gain for each chop phase from two frames of the four-frame buffer deck (0.90 and 0.95 for BF1), and its 16-code mean at 0.3 V came out 0.29 LSB low where the transistors are 0.025 LSB high, which would have failed the agreement row. The four frames could not tell the residue's share of the stacked states from the swap charge.
      - serious

@@ -55,7 +55,7 @@ The DAC's top three bits are seven equal 16-unit elements that the controller pi
 
 The real-number model ([doc/model.md](doc/model.md)) runs the controller RTL around the loop's equations, with the CDAC steps, the integrators' write and stacking coefficients, the comparator's trip point and the .noise estimates of the comparator, follower and sampling noise taken from block runs at the corner. With noise off it reproduces the transistors' codes after wake-up: at tt and 0.3 V both give 147 to 159 with the same fs/2 alternation and a 16-code mean 0.025 LSB above the input. The SNDR rows are the model's 4096-point windowed figure. The model bench also prints the SNDR with each noise source alone and with none, which puts the largest single loss in the first buffer's thermal noise.
 
-A transistor record is too long for CI, so `make spectrum` runs 256 codes of a -1 dBFS tone at tt and ss_cold (about 3 hours of CPU each), the model over the same records, controlled 128-code records that look for an in-band floor, and the card-spread draws, and writes [doc/spectrum.md](doc/spectrum.md). One short record places the loop's SNDR only to within about 14 dB, because its 15 in-band bins hold an error that is far from white (the ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same record). The controlled records did find a real floor: with the 10 Ohm supply feed and no decoupling on the macro, the code-dependent current pulses moved vdda inside every conversion, and a 128-code record gave 65.4 dB against 77.1 dB with ideal supplies. The macro now carries about 450 pF of vdda decoupling (volcas_decap), which brought the same record to 68.0 dB, so the floor is lower but not gone. The model does not carry it, and the 256-code records (run before the decoupling) gave 70.5 dB at tt and 75.3 dB at ss_cold against 79.7 and 78.2 dB for the model on the same records. Until the floor is mended, the model's SNDR holds for a stiff vdda, and the open item stands on the pending list. The design note on the in-band floor has every run.
+A transistor record is too long for CI, so `make spectrum` runs 256 codes of a -1 dBFS tone at tt and ss_cold (about 3 hours of CPU each), the model over the same records, controlled 128-code records that look for an in-band floor, and the card-spread draws, and writes [doc/spectrum.md](doc/spectrum.md). One short record places the loop's SNDR only to within about 14 dB, because its 15 in-band bins hold an error that is far from white (the ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same record). The controlled records did find a floor in the first records, and it is the simulator's: a 128-code record at tt gave 65.4 dB with the macro's usual numerics (xtrtol 2, reltol 1e-3) and the 10 Ohm supply feed, and 77.2 dB with trtol 1 and reltol 1e-4 and nothing else changed (77.1 dB with ideal supplies instead). The 256-code records in doc/spectrum.md, 70.5 dB at tt and 75.3 dB at ss_cold against 79.7 and 78.2 dB for the model on the same records, were run with the usual numerics, so the spectrum agreement is not shown yet; the rerun at reltol 1e-4 (about 6 hours of CPU each) stands on the pending list. The about 450 pF of vdda decoupling that went into the macro (volcas_decap) while the supply was the suspect lowered that record's floor to 68.0 dB and is not needed for it. The design note on the in-band floor has every run.
 
 Only `SIGNOFF PASS` from the `signoff` command is a sign-off. Today `signoff run signoff/volcas.toml` ends `SIGNOFF OPEN`: every row that is not met yet, and every part not built yet, is listed with its reason in [signoff/pending](signoff/pending), which CI prints. The crossing runs of the ranges are outside CI; `make crossings` runs them and writes [doc/crossings.md](doc/crossings.md).
 

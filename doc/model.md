@@ -40,7 +40,7 @@ Noise is drawn from seeded generators, one a source, all from the plusarg model_
 
 ## What is left out
 
-The model has ideal supplies. The transistor records show that the bench's 10 Ohm vdda feed puts an unshaped floor into the loop which the on-macro decoupling lowers but does not remove yet (design note on the in-band floor), and the model does not carry it, so its SNDR holds for a stiff vdda.
+The model has ideal supplies. The in-band floor that the first transistor records showed came from the simulator's tolerances, not from the circuit (design note on the in-band floor), so the model leaves it out.
 
 The agreement bench compares the 16-code mean, which the loop's noise transfer makes almost blind to the zeros and the comparator offset: the mean of 16 codes of `s - (u[n] - 2 u[n-1] + u[n-2])` telescopes, so a wrong gain or offset moves it by a few hundredths of an LSB. The bench therefore also prints how many of the 16 codes differ by more than 1 LSB, and the spectrum records compare the in-band SNDR of the model with that of the transistors.
 

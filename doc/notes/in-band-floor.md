@@ -27,21 +27,21 @@ Each run is the same 128-code record at tt (tone in bin 3, band bins 1 to 8) wit
 | supply | 1 mOhm in place of the 10 Ohm feed | 77.1 | 82.7 | -83 to -107 |
 | schematic | schematic integrator with estimated wire loads | 70.5 | 75.6 | -76 to -85 |
 | held | element rotation held at zero | 65.4 | 72.4 | the same codes as base |
-| numerics | trtol 1 and reltol 1e-4 | still running when this note was written | | |
+| numerics | trtol 1 and reltol 1e-4 in place of xtrtol 2 and reltol 1e-3 | 77.2 | 81.2 | -81 to -100 |
 | decap | about 450 pF of vdda decoupling on the macro (volcas_decap), the circuit as it is now | 68.0 | 73.1 | -73 to -80 |
 | model | the model at tt, noise off, on the same record | 74.5 | 79.3 | -79 to -85 |
 
-The base record's in-band bins lie flat at -72 to -76 dBc, 5 to 9 dB above the model's on the same record and above every one of the 24 records of the ideal loop (67.5 dB at the least), so this time one record does show a floor. With ideal supplies the floor is gone and the record lands inside the model's spread. So the cause is the supply. The macro had no decoupling of its own on vdda, and the bench feeds it through 10 Ohm of pad, bond wire and rail, so the current pulses of the plate drivers, the comparator and the bootstrap circuits (near 1 mA for a few ns) moved the rail by several mV inside each conversion, by an amount that follows the codes. The extracted integrator is more sensitive to it than the schematic, whose record sits between the two.
+The base record's in-band bins lie flat at -72 to -76 dBc, 5 to 9 dB above the model's on the same record and above every one of the 24 records of the ideal loop (67.5 dB at the least), so this time one record does show a floor. Two single changes remove it: ideal supplies (77.1 dB) and tighter numerics (77.2 dB, with the 10 Ohm feed and no decoupling on the macro). A physical supply bounce would survive the tighter numerics, so the floor is the simulator's. With reltol 1e-3 and xtrtol 2, ngspice may leave an error of the order of a millivolt on a node near 1.8 V at each step, and the 10 Ohm feed lets vdda float enough to carry it into the circuit. Every stacked node is floating while it holds a state, so what such an error leaves there is never corrected and reaches the writes unshaped. With the supply pinned, or with reltol 1e-4, the error is too small to show. The extracted integrator, with about 960 wiring capacitors, many of them between nets, is more sensitive than the schematic, whose record sits between the two.
 
 The rotation held still gave exactly the base record's codes. With nominal devices the seven elements are equal, so which of them is raised makes no difference, and the rotation cannot be the cause of a floor in a nominal run.
 
-## Mending it
+## What was done about it
 
-The first attempt is decoupling on the macro. volcas_decap is about 450 pF of thin gate oxide (900 NMOS units of 8 um x 8 um, gate on vdda), which with the 10 Ohm feed puts the rail's corner near 35 MHz and holds a 1 pC pulse to about 2 mV. Gate oxide was taken over MIM because MIM gives about 2 fF/um2 against about 8 fF/um2. With it the same record gave 68.0 dB and in-band bins of -73 to -80 dBc, against 65.4 dB without it and 77.1 dB with ideal supplies. The floor came down by a few dB but is still there, so this attempt does not mend it, and the decoupling stays in because it does no harm and is the first half of any mend.
+The supply was suspected first, because its run ended before the numerics run (which took 3.3 hours of CPU at reltol 1e-4), and volcas_decap went into the macro: about 450 pF of thin gate oxide (900 NMOS units of 8 um x 8 um, gate on vdda), which with the 10 Ohm feed puts the rail's corner near 35 MHz. With it, at the macro's usual numerics, the same record gave 68.0 dB and in-band bins of -73 to -80 dBc, a stiffer rail and so a smaller numerical error, but not the 77 dB of the other two runs. The numerics run then showed that the circuit without the decoupling has no floor. The decoupling is therefore not needed for the in-band floor. It stays in this round, because every sign-off run of this round was made with it, and it costs no power; taking it out again (0.06 mm2 of gate oxide) is the first step of the next round. The kit's models give the oxide no gate current, so while it stays the power-down row cannot show that current, and it would have to be checked against the kit's measured oxide leakage before tape-out.
 
-The next attempts are more decoupling (the ideal-supply run is what a stiff rail gives, and the trend suggests nF rather than hundreds of pF) and, cheaper in area, finding the path by which the bounce reaches the writes: the extracted integrator is more sensitive than the schematic, which points at wiring that couples vdda or the follower sources unequally to the two sides of a write. Each attempt costs a 128-code record, about 1.4 hours of CPU, and none was left in this round.
+So the transistor spectrum at tt gives 77.2 dB over a 128-code record when it is simulated accurately enough, and the 77 dB that the floor had been measured against is met there. The sign-off benches keep xtrtol 2 and reltol 1e-3: their rows are 16-code means, on which an unshaped error of 0.07 LSB rms moves the mean by about 0.02 LSB (0.07 over the square root of 16).
 
-The 256-code records at tt and ss_cold in doc/spectrum.md were run before the decoupling went in. They gave 70.5 and 75.3 dB, against 79.7 and 78.2 dB for the model on the same records, so the spectrum agreement of 2 dB is not met at either corner. The model does not carry the supply's floor. Its SNDR rows (about 77 to 79 dB) therefore hold for a stiff vdda, and with the bench's 10 Ohm feed the transistors may sit several dB lower. The decoupled 128-code record holds 8.1e-4 LSB2 more in-band power than the model on the same record (68.0 against 74.5 dB), which as white noise at the input is 0.080 LSB rms, or 0.47 mV at the top plates. We put it into the model's sampling noise (sigma_ktc raised from 0.052 to 0.474 mV in the tt parameter file of the model bench) and ran `python3 scripts/record_spread.py FILE --noise --codes 4096 --bin 31 --records 4`: 68.0 to 68.4 dB, against 77.6 to 78.5 dB with the parameters as measured. So with the bench's supply feed the circuit is likely near 68 dB at tt, above the 66 dB row but not above the 72 dB stretch row. This stays an open item until a mend is shown. The kit's models give the oxide no gate current, so the power-down row cannot show it, and it must be checked against the kit's measured oxide leakage before the macro is taped out.
+The 256-code records at tt and ss_cold in doc/spectrum.md were run with the macro's numerics (xtrtol 2, reltol 1e-3) and without the decoupling. They gave 70.5 and 75.3 dB against 79.7 and 78.2 dB for the model on the same records, so the spectrum agreement of 2 dB is not shown at either corner. The 128-code record at tt shows what accurate numerics give: 77.2 dB for the transistors against 74.5 dB for the model on the same record, which is inside the 24-record spread of either. A 256-code record at reltol 1e-4 takes about 6 hours of CPU, and it is the next run of `make spectrum`; benches/spectrum.sp then needs trtol 1 and reltol 1e-4 after its include of the macro deck. Until that run is made the spectrum agreement stays an open item on the pending list.
 
 ## Where the model differs from the ideal loop
 
