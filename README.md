@@ -17,7 +17,7 @@ The loop filter is a capacitor-stacking-and-buffering integrator with no amplifi
 
 ## Results
 
-The integrator is drawn in Magic and every row that holds it simulates its extracted netlist (capacitance only). The other analog cells are still schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench measures at each corner from short runs of those same netlists. Every figure below is from one `signoff run` of each configuration in signoff/ by `.ci/run` on a clean clone of commit dc527d6, at the typical corner unless a corner is named.
+The integrator is drawn in Magic and every row that holds it simulates its extracted netlist (capacitance only). The other analog cells are still schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench measures at each corner from short runs of those same netlists. Every figure below is from one `signoff run` of each configuration in signoff/ by `.ci/run` on a clean clone of commit eb2fd3a, at the typical corner unless a corner is named.
 
 | Row (limit) | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
@@ -25,41 +25,41 @@ The integrator is drawn in Magic and every row that holds it simulates its extra
 | Integrator buffer gain (0.93 to 0.99) | 0.969 | 0.969 | 0.969 | extracted integrator, buffer bench |
 | Buffer gain under mismatch, 20 samples a corner (0.93 to 0.99) | 0.953 to 0.975 over all 60 samples | | | extracted integrator, buffer bench |
 | Buffer settling 40 ns after a one-LSB step (at most 100 uV) | 67.9 uV | 41.0 uV | 84.4 uV | extracted integrator, settle bench |
-| Mean of 16 codes after wake-up minus the input, vdiff 0.3 V (within 0.5 LSB) | 0.025 LSB | 0.025 LSB | 0.088 LSB | transistors, wake bench |
+| Mean of 16 codes after wake-up minus the input, vdiff 0.3 V (within 0.5 LSB) | 0.025 LSB | 0.025 LSB | 0.025 LSB | transistors, wake bench |
 | Wake-up, pd falling to the first valid code (at most 2000 ns) | 1818 ns | 1818 ns | 1818 ns | transistors, wake bench |
-| 16-code mean error at vdiff -1.35 and +1.35 V (within 1 LSB) | 0.075, 0.050 LSB | 0.013, -0.013 LSB | 0.013, -0.075 LSB | transistors, wake bench |
-| -1 dBFS sine, rms error of the 8-code average (at most 0.5 LSB) | 0.207 LSB | | | transistors, sine bench |
+| 16-code mean error at vdiff -1.35 and +1.35 V (within 1 LSB) | 0.013, -0.013 LSB | -0.050, -0.013 LSB | 0.075, -0.013 LSB | transistors, wake bench |
+| -1 dBFS sine, rms error of the 8-code average (at most 0.5 LSB) | 0.189 LSB | | | transistors, sine bench |
 | Power-down current, vdda, ibias and vref (at most 1 uA) | 0.0021 uA | 0.0007 uA | 0.2276 uA | transistors, pd bench |
 | Active power at 2 MS/s, reference included (at most 300 uW, stretch 250 uW) | 157.2 uW | | | transistors, power bench |
 | Unknown controller outputs after reset (none) | 0 | | | RTL, logic bench |
-| Untrimmed offset, 4-code mean at vdiff 0 V, 5 mismatch samples (own row, within 1 LSB) | -0.250 to 0.250 LSB | | | transistors, offset bench |
-| Largest DAC weight error, 8 mismatch samples (own row, at most 0.1 LSB) | 0.073 LSB | 0.070 LSB | | schematic, dac_weights bench |
-| SNDR estimate of an ideal loop around the measured DAC weights, 8 samples (own row, at least 69 dB) | 78.4 dB worst, 80.3 median | 78.1 dB worst, 80.2 median | | estimate, dac_weights bench |
+| Untrimmed offset, 4-code mean at vdiff 0 V, 5 mismatch samples (own row, within 1 LSB) | -0.250 to 0 LSB | | | transistors, offset bench |
 | Stack error after each swap, 16-frame mean (own row, within 1.4 mV) | 0.377 mV | 0.551 mV | 0.148 mV | extracted integrator, stack bench |
 | Stack error change with int_en and int_ph skewed by 200 ps (own row, at most 0.5 mV) | | 0.022 mV | 0.0023 mV | extracted integrator, stack_skew bench |
 | Macro nodes off every rail in power-down (own row, none) | 0 | 0 | 0 | transistors, pd bench |
 | Integrator area (reported) | 80261 um2 | | | layout bounding box |
-| SNDR at OSR 8, -1 dBFS (at least 66 dB, stretch 72 dB) | not built | | | model |
-| Model against transistors, 16-code mean (within 0.25 LSB) | not built | | | model |
+| SNDR at OSR 8, -1 dBFS, 4096 points (at least 66 dB, stretch 72 dB) | 78.99 dB | 78.90 dB | 77.18 dB | model, model bench |
+| SNDR under mismatch, 8 samples (own row, at least 66 dB) | | | 76.42 to 77.35 dB | model, model bench |
+| Model against transistors, 16-code mean at 0.3 V (within 0.25 LSB) | 0.000 LSB | 0.000 LSB | 0.000 LSB | model and transistors, agree bench |
+| Codes of those 16 that differ by more than 1 LSB (own stretch row, none) | 0 | 0 | 5 | model and transistors, agree bench |
 | Controller bench around the model, routed slack and violations | not built | | | logic, flow |
 
 Each buffer figure is the one of its four gains (two buffers, two chop phases) that lies farthest from 0.96, the middle of the window; over the 60 mismatch samples the four gains ranged from 0.951 to 0.975. "Transistors" means the whole circuit with the extracted integrator, the other cells as schematics and the RTL controller. The active power splits into 82.0 uW from vdda, 18.0 uW from the ibias pin, 11.8 uW from vref and 45.4 uW from vddd for the controller; the controller is simulated as kit cells with estimated pin loads but without its clock tree or routing. The drawn core's own configuration (signoff/integrator.toml) passes DRC in Magic and in the kit's KLayout deck, LVS, extraction and its LEF check, with its planted layout fault caught.
 
-The code stream alternates from frame to frame. The fixed charge that each swap leaves on the stacked plates changes sign with the chop phase and lands at fs/2, as intended, but it takes code range: the wake bench prints half the difference between the means of odd and even codes as half_rate_lsb, which was -6.19 to -5.31 LSB over the nine wake runs (codes such as 147, 159, 148, 158 at vdiff 0.3 V, tt). At vdiff -1.35 and +1.35 V, which is 0.9 of full scale and slightly more than a -1 dBFS tone, the codes stayed between 5 and 250 at every corner, so that tone with the shaped quantisation noise still fits the 0 to 255 range, with 5 codes to spare at each end. The 16-code mean is unaffected, because an even count cancels the alternation.
+The code stream alternates from frame to frame. The fixed charge that each swap leaves on the stacked plates changes sign with the chop phase and lands at fs/2, as intended, but it takes code range: the wake bench prints half the difference between the means of odd and even codes as half_rate_lsb, which was -5.94 to -4.63 LSB over the nine wake runs (codes such as 147, 159, 148, 158 at vdiff 0.3 V, tt). At vdiff -1.35 and +1.35 V, which is 0.9 of full scale and slightly more than a -1 dBFS tone, the codes stayed between 5 and 249 at every corner, so that tone with the shaped quantisation noise still fits the 0 to 255 range, with 5 codes to spare at the low end and 6 at the high end. The 16-code mean is unaffected, because an even count cancels the alternation.
 
-The untrimmed offset over the five mismatch samples had a mean of -0.050 LSB and a spread of 0.500 LSB (largest minus smallest), which is two steps of the 4-code mean's quarter-LSB resolution. The comparator offset sits inside the loop and is shaped, so what remains comes from the sampling and the DAC.
+The untrimmed offset over the five mismatch samples had a mean of -0.050 LSB and a spread of 0.250 LSB (largest minus smallest), which is one step of the 4-code mean's quarter-LSB resolution. The comparator offset sits inside the loop and is shaped, so what remains comes from the sampling and the DAC.
 
 The DAC's top three bits are seven equal 16-unit elements that the controller picks by data-weighted averaging, so their MIM mismatch is shaped out of band. The kit's combined models, which the benches simulate, draw 0.22 % for each MIM instance whatever its size. The model card gives 1.4 % for a 2 um x 2 um unit, and [doc/spectrum.md](doc/spectrum.md) gives the model's SNDR over 128 draws of that spread.
 
 ### Model and spectrum
 
-The real-number model ([doc/model.md](doc/model.md)) runs the controller RTL around the loop's equations, with the CDAC steps, the integrators' write and stacking coefficients, the comparator's trip point and the .noise estimates of the comparator, follower and sampling noise taken from block runs at the corner. With noise off it reproduces the transistors' codes after wake-up: at tt and 0.3 V both give 147 to 159 with the same fs/2 alternation and a 16-code mean 0.025 LSB above the input. The SNDR rows are the model's 4096-point windowed figure. The model bench also prints the SNDR with each noise source alone and with none, which puts the largest single loss in the first buffer's thermal noise.
+The real-number model ([doc/model.md](doc/model.md)) runs the controller RTL around the loop's equations, with the CDAC steps, the integrators' write and stacking coefficients, the comparator's trip point and the .noise estimates of the comparator, follower and sampling noise taken from block runs at the corner. With noise off it reproduces the transistors' codes after wake-up: at tt and 0.3 V both give 147 to 159 with the same fs/2 alternation and a 16-code mean 0.025 LSB above the input. The SNDR rows are the model's 4096-point windowed figure. The model bench also prints the SNDR with each noise source alone and with none: without noise the model gives 80.5 to 81.7 dB over the three corners, and the sampling, comparator and first-buffer noise estimates each take about 1 to 3 dB of that alone.
 
 A transistor record is too long for CI, so `make spectrum` runs 256 codes of a -1 dBFS tone at tt and ss_cold (about 3 hours of CPU each), the model over the same records, controlled 128-code records that look for an in-band floor, and the card-spread draws, and writes [doc/spectrum.md](doc/spectrum.md). One short record places the loop's SNDR only to within about 14 dB, because its 15 in-band bins hold an error that is far from white (the ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same record). The controlled records did find a floor in the first records, and it is the simulator's: a 128-code record at tt gave 65.4 dB with the macro's usual numerics (xtrtol 2, reltol 1e-3) and the 10 Ohm supply feed, and 77.2 dB with trtol 1 and reltol 1e-4 and nothing else changed (77.1 dB with ideal supplies instead). The 256-code records in doc/spectrum.md, 70.5 dB at tt and 75.3 dB at ss_cold against 79.7 and 78.2 dB for the model on the same records, were run with the usual numerics, so the spectrum agreement is not shown yet; the rerun at reltol 1e-4 (about 6 hours of CPU each) stands on the pending list. The about 450 pF of vdda decoupling that went into the macro (volcas_decap) while the supply was the suspect lowered that record's floor to 68.0 dB and is not needed for it. The design note on the in-band floor has every run.
 
 Only `SIGNOFF PASS` from the `signoff` command is a sign-off. Today `signoff run signoff/volcas.toml` ends `SIGNOFF OPEN`: every row that is not met yet, and every part not built yet, is listed with its reason in [signoff/pending](signoff/pending), which CI prints. The crossing runs of the ranges are outside CI; `make crossings` runs them and writes [doc/crossings.md](doc/crossings.md).
 
-That CI job took 27 min 29 s of wall time and 11,787 s of user CPU (196 CPU-minutes) on an otherwise idle 8-core machine (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone with the shared lock beside it). The macro's spec and fault checks took 27 min 17 s of it: the 63 buffer runs the first 3.6 minutes, then the nine wake runs, 11 to 12 minutes each with eight runs sharing the machine, with the sine, pd, power, stack and offset runs around them; the last two wake runs could start only when the first three ended, so two wake runs in a row set the length of the job. The drawn core's sign-off ran beside it and took under 2 minutes. The same job on a clean clone with nothing beside it, where signoff finds no shared lock and marks the lock check not applicable, took 28 min 47 s and 12,475 s of user CPU right after, with the same verdicts. The time moves from run to run on this machine: the same benches with a 5 ns buffer step (commit a0f7b82) took 23 min 3 s and 10,102 s of user CPU an hour earlier. The design note on whole-circuit run time gives the cost of each bench and the numerical settings that bring the job under 30 minutes.
+That CI job took 46 min 17 s of wall time and 19,607 s of user CPU (327 CPU-minutes), exit 0, on an 8-core machine (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clean clone with the shared lock beside it); for its first 25 minutes one more ngspice run of the floor work shared the machine. The macro's spec check took 2607 s and its faults 138 s, and the drawn core's sign-off ran beside it. The job is over the 30 minutes it aims at. Against the last run (27 min 29 s, 196 CPU-minutes) it adds the agreement bench's three whole-circuit runs (16 to 17 minutes each here) and fourteen model bench runs (about 3.5 minutes each: three corners, eight mismatch samples and the planted CDAC fault at three corners), and because signoff starts the model and agreement rows first, the 63 buffer runs took 14 minutes instead of 4. The design note on whole-circuit run time gives the cost of each bench.
 
 ## Using it
 

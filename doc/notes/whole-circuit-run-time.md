@@ -73,3 +73,7 @@ With xtrtol = 2 the wake bench at ss_cold (`signoff sim signoff/volcas.toml wake
 With these changes and the 5 ns buffer step the clean-clone CI job of commit a0f7b82 (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`, the shared lock beside the clone, otherwise idle 8-core machine) took 23 min 3 s of wall time and 10,102 s of user CPU, against 41 min 18 s and 17,526 s for commit d060f18 on the same machine. In the macro's run the 63 buffer runs took 181 s (18 to 41 s each, eight at a time, against 48 to 155 s before), the nine wake runs 561 to 592 s each (775 to 888 s before), the five offset runs about 225 s each (310 to 341 s), the two stack_skew runs 96 and 98 s (476 and 529 s), and the spec check as a whole 1347 s. Some of the earlier run's slowness, above all the 130 to 155 s buffer runs of its first four minutes, is not explained by these changes and may have come from other work on the machine at the time; the CI service timed the earlier commit at 34 min 15 s. The same job on a clean clone with nothing beside it (no shared lock, which signoff marks not applicable), started right after on the same machine, took 27 min 59 s and 12,094 s of user CPU for the same runs (wake runs 686 to 783 s each), ending SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn core. The same runs took a fifth more CPU, so the machine ran slower during that job, and the margin under 30 minutes was two minutes in the slowest state seen here.
 
 On the final state of these changes (buffer step back at 1 ns) the clean-clone CI job of commit dc527d6, with the shared lock beside it, took 27 min 29 s of wall time and 11,787 s of user CPU, exit 0. The buffer runs took the first 218 s, the nine wake runs 656 to 734 s each, the five offset runs 268 to 280 s, the two stack_skew runs 145 and 131 s, and the spec check 1587 s. In signoff's order the last two wake runs (ff_hot at -1.35 and +1.35 V) start only when the first three wake runs end, at 875 s, and end at 1581 s, while six of the eight slots stand idle for their last two minutes. So the job's length is now the buffer phase plus two wake runs in a row, about 1600 s on this machine, and the next cut has to come from the cost of a wake run itself; more parallel work would not shorten it. The same commit on a clean clone with nothing beside it, started right after, took 28 min 47 s and 12,475 s of user CPU, exit 0: its buffer phase took 322 s (30 to 65 s a run) and its wake runs 669 to 705 s, so the machine ran slower again, and the margin under 30 minutes was 73 s. The truncation-error setting xtrtol = 3 would take about a tenth off each wake run, at twice the state error of xtrtol = 2 (0.57 against 0.35 mV); it was not taken.
+
+## The model and agreement benches
+
+The clean-clone CI job of commit eb2fd3a, which first held the model and agreement benches, took 46 min 17 s of wall time and 19,607 s of user CPU on the 8-core machine, with one more ngspice run beside it for its first 25 minutes. The agreement bench's whole-circuit run is the wake deck at 0.3 V, and in that job each took 16 to 17 minutes of wall time, the longest single runs of the job; the wake runs took 12 to 15 minutes. A model bench run took about 3.5 minutes, most of it in the eight-frame integrator deck (77 s of CPU alone at tt, 92 s beside five other runs) and the CDAC deck (about 22 s). A 2 ns largest step in the integrator deck moved its fitted coefficients by under 2e-4 but took longer (88 s against 77 s), so the deck keeps 1 ns. The job now costs about 327 CPU-minutes, so on a machine with 2 cores it would take well over the 120 minutes that CI has there; the agreement runs (three whole-circuit runs that no other bench can share) and the model runs under mismatch are the new part of that cost.
