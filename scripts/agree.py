@@ -75,7 +75,7 @@ def main():
         except (KeyError, ValueError) as error:
             raise AgreeError(f"the signoff environment gives no input level ({error})")
         transistors, wanted = transistor_codes(header, netlist, workdir, vdd, run["vddd"], vdiff)
-        params = model_params.measure(header, netlist, workdir, vdd, run["vddd"])
+        params = model_params.measure(header, netlist, workdir, vdd, run["vddd"], noise=False)
         vvp = model_run.build(workdir)
         model = model_run.run(vvp, model_run.quiet(params, set()), workdir, "agree", COUNT,
                               vdiff=vdiff, t_pd_ns=T_PD_NS, vdd=vdd)

@@ -16,7 +16,7 @@ import model_run
 # cap_mim_m3_1 model card: 2.8 % over sqrt(W L MF), W = L = 2 um for one unit
 CARD_SIGMA = 0.028
 UNIT_AREA_UM2 = 4.0
-UNITS = {**{cap: 16 for cap in range(11, 4, -1)}, 4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
+UNITS = model_run.UNITS
 POINTS = 4096
 TONE_BIN = 31
 LIMIT_DB = 66.0

@@ -1,7 +1,6 @@
 #!/usr/bin/env bash
 # Controlled records for the in-band floor: the 128-code tt record of benches/spectrum.toml
-# (tone in bin 3), each with one change from the circuit without its vdda decoupling, which is
-# the circuit the floor was found on. Every run takes one ngspice thread; all start at once.
+# (tone in bin 3), each with one change from the circuit as it is. Every run takes one ngspice thread; all start at once.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=${1:-build/floor}
@@ -32,50 +31,37 @@ copy() {
     fi
 }
 
-undecouple() {
-    sed -i '/^xdecap vdda vss volcas_decap$/d' "$out/$1/run.sp"
-    ! grep -q '^xdecap ' "$out/$1/run.sp" || { echo "floor_runs: $1 keeps its decoupling" >&2; exit 1; }
-}
-
-# the circuit as it is, with its decoupling
-copy decap extracted
-
-# without the decoupling, as the floor was found
+# the circuit as it is
 copy base extracted
-undecouple base
 
 # ideal supplies: 1 mOhm in place of the 10 Ohm feed
 copy supply extracted
-undecouple supply
 sed -i -E 's/^(rsup_vdd[ad] \S+ \S+) 10$/\1 1m/' "$out/supply/run.sp"
 [ "$(grep -cE '^rsup_vdd[ad] \S+ \S+ 1m$' "$out/supply/run.sp")" = 2 ] || { echo "floor_runs: supply edit missed" >&2; exit 1; }
 
 # numerics: trtol 1 (no xtrtol) and reltol 1e-4
 copy numerics extracted
-undecouple numerics
 sed -i -E 's/^\.option xtrtol=2$/.option reltol=1e-4/' "$out/numerics/run.sp"
 grep -q '^\.option reltol=1e-4$' "$out/numerics/run.sp" || { echo "floor_runs: numerics edit missed" >&2; exit 1; }
 
 # schematic integrator with its estimated wire loads
 copy schematic schematic
-undecouple schematic
 
 # element rotation held still: a patched copy of the controller
 copy held extracted
-undecouple held
 mkdir -p "$out/held/rtl"
 cp rtl/volcas_ctrl.sv spice/volcas_ctrl_cosim.sv "$out/held/rtl/"
 patch -s "$out/held/rtl/volcas_ctrl.sv" < benches/floor/rotation_held.patch
 iverilog -g2012 -o "$out/held/volcas_ctrl_held.vvp" "$out/held/rtl/volcas_ctrl_cosim.sv" "$out/held/rtl/volcas_ctrl.sv"
 ln -sfn "$(readlink -f "$out/held/volcas_ctrl_held.vvp")" "$out/held/$(basename "$out"/held/cosim*)"
 
-for name in decap base supply numerics schematic held; do
+for name in base supply numerics schematic held; do
     (cd "$out/$name" && SPICE_USERINIT_DIR=. /usr/bin/time -v ngspice -b run.sp > run.log 2> time.log) &
 done
 wait
 
 # codes of every run
-for name in decap base supply numerics schematic held; do
+for name in base supply numerics schematic held; do
     python3 scripts/codes.py spectrum --codes 128 --record "$out/$name/codes.txt" > "$out/$name.codes" \
         || echo "floor_runs: $name gave no codes" >&2
 done

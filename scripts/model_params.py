@@ -331,8 +331,9 @@ def integrate_noise(spectrum, low, high):
 
 # All blocks
 
-def measure(header, netlist, workdir, vdd, vddd, notes=None):
-    """Every model parameter at the corner and sample of header, in the model's order."""
+def measure(header, netlist, workdir, vdd, vddd, notes=None, noise=True):
+    """Every model parameter at the corner and sample of header, in the model's order.
+    With noise false the three .noise decks are not run and every sigma is zero."""
     notes = [] if notes is None else notes
     runner = Runner(workdir)
     try:
@@ -377,6 +378,14 @@ def measure(header, netlist, workdir, vdd, vddd, notes=None):
     integration = figures(log, ["integration_s"], "the comparator offset deck")["integration_s"]
     if not 0 < integration < 1 / 48e6:
         raise ParamError(f"the comparator integrates for {integration:.3g} s, outside an evaluation half")
+
+    if not noise:
+        for name in ("sigma_cmp", "sigma_bf1", "sigma_bf2", "sigma_ktc"):
+            params[name] = 0.0
+        notes.append("noise decks not run, every sigma set to zero")
+        for name, seconds in runner.cpu.items():
+            notes.append(f"{name} deck, {seconds:.1f} s of CPU")
+        return params
 
     # comparator noise
     noise_deck = os.path.join(ROOT, "benches/model/comparator_noise.sp")

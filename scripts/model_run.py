@@ -16,11 +16,14 @@ class ModelError(Exception):
     pass
 
 
+# CDAC capacitors in units, top element first
+UNITS = {**{cap: 16 for cap in range(11, 4, -1)}, 4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
+
+
 def ideal_params(k=0.5):
     """Exact weights, unit gains and transfers, no offsets and no noise: the architecture's loop."""
-    units = {**{cap: 16 for cap in range(11, 4, -1)}, 4: 8, 3: 4, 2: 2, 1: 1, 0: 1}
     half_unit = 3 * k / 256 / 2
-    params = {f"step_{side}_{half}_{cap}": units[cap] * half_unit
+    params = {f"step_{side}_{half}_{cap}": UNITS[cap] * half_unit
               for side in "pn" for half in "sr" for cap in range(11, -1, -1)}
     params.update({name: 1.0 for name in ("g1_r", "g1_s1", "g2_r", "g2_s1", "g2_s2", "t1", "t2")})
     params.update({name: 0.0 for name in ("beta1", "beta2", "c1_ph0", "c1_ph1", "c2_ph0", "c2_ph1", "q1_ph0",

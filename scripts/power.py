@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Active power at 2 MS/s: the analog pins from the whole circuit with the RTL
-controller, and vddd from the controller alone as kit cells with its pin loads."""
+"""Active power at 2 MS/s: the analog pins and each analog block's vdda share from
+the whole circuit with the RTL controller, and vddd from the controller alone as kit
+cells with its pin loads."""
 
 import argparse
 import os
@@ -21,6 +22,16 @@ WINDOW = (2.25e-6, 3.25e-6)
 LOGIC_WINDOW = (1.0e-6, 1.5e-6)
 
 
+# analog blocks by instance in volcas_core, for the vdda shares
+BLOCKS = {
+    "bias": ["xbias"],
+    "bootstrap": ["xboot_p", "xboot_n"],
+    "cdac_drivers": ["xdac_p", "xdac_n"],
+    "comparator": ["xcmp"],
+    "followers": ["xint"],
+}
+
+
 class PowerError(Exception):
     pass
 
@@ -39,11 +50,43 @@ def resolve(path, root=ROOT):
     return "\n".join(lines)
 
 
+def metered_core(deck):
+    """Give every block of volcas_core its own vdda ammeter, vamm_<instance>."""
+    lines = deck.split("\n")
+    try:
+        start = next(n for n, line in enumerate(lines) if line.lower().startswith(".subckt volcas_core "))
+        end = next(n for n in range(start, len(lines)) if lines[n].lower().startswith(".ends"))
+    except StopIteration:
+        raise PowerError("the macro deck holds no volcas_core subcircuit")
+    wanted = {name for names in BLOCKS.values() for name in names}
+    found = set()
+    for n in range(start + 1, end):
+        words = lines[n].split()
+        if words and words[0] in wanted:
+            if words.count("vdda") != 1:
+                raise PowerError(f"{words[0]} in volcas_core has {words.count('vdda')} vdda pins, not one")
+            lines[n] = " ".join(f"vdda_{words[0]}" if word == "vdda" else word for word in words)
+            lines[n] += f"\nvamm_{words[0]} vdda vdda_{words[0]} 0"
+            found.add(words[0])
+    if found != wanted:
+        raise PowerError(f"volcas_core lacks {', '.join(sorted(wanted - found))}")
+    return "\n".join(lines)
+
+
+def block_saves():
+    return " ".join(f"i(v.xdut.xcore.vamm_{name})" for names in BLOCKS.values() for name in names)
+
+
+def block_measures():
+    return "\n".join(f"meas tran {name}_a avg i(v.xdut.xcore.vamm_{name}) from={WINDOW[0]} to={WINDOW[1]}"
+                      for names in BLOCKS.values() for name in names)
+
+
 def analog_deck(header, netlist, vddd):
     return f"""VOLCAS active power, analog pins
 .include {header}
 .include {netlist}
-{resolve(os.path.join(ROOT, "benches/include/macro.sp"))}
+{metered_core(resolve(os.path.join(ROOT, "benches/include/macro.sp")))}
 
 vinp vinp_src 0 0.9
 vinn vinn_src 0 0.6
@@ -52,12 +95,13 @@ vrst rst_n 0 pwl(0 0 20n 0 21n {{vddd}})
 
 .control
 set num_threads=1
-save i(vvdda) i(vvbias) i(vamm_vref) v(valid)
+save i(vvdda) i(vvbias) i(vamm_vref) v(valid) {block_saves()}
 tran 2n {WINDOW[1]}
 meas tran valid_at when v(valid)={vddd / 2} rise=1
 meas tran vdda_a avg i(vvdda) from={WINDOW[0]} to={WINDOW[1]}
 meas tran ibias_a avg i(vvbias) from={WINDOW[0]} to={WINDOW[1]}
 meas tran vref_a avg i(vamm_vref) from={WINDOW[0]} to={WINDOW[1]}
+{block_measures()}
 .endc
 .end
 """
@@ -147,8 +191,9 @@ def main(argv=None):
         for path in (args.cells, args.library):
             if not os.path.exists(path):
                 raise PowerError(f"{path} does not exist")
+        instances = [name for names in BLOCKS.values() for name in names]
         analog = measures(simulate(analog_deck(header, netlist, vddd), "analog", workdir),
-                          ["valid_at", "vdda_a", "ibias_a", "vref_a"])
+                          ["valid_at", "vdda_a", "ibias_a", "vref_a"] + [f"{name}_a" for name in instances])
         logic = measures(simulate(logic_deck(header, args.cells, args.library, vddd), "logic", workdir),
                          ["running_at", "vddd_a"], LOGIC_WINDOW[0])
     except (OSError, PowerError) as error:
@@ -165,6 +210,12 @@ def main(argv=None):
     for name, value in parts.items():
         print(f"{name} = {value:.2f}")
     print(f"total_uw = {sum(parts.values()):.2f}")
+
+    # vdda by block; the ammeters carry the current into each block
+    shares = {block: sum(analog[f"{name}_a"] for name in names) * vdd * 1e6 for block, names in BLOCKS.items()}
+    for block, value in shares.items():
+        print(f"{block}_vdda_uw = {value:.2f}")
+    print(f"other_vdda_uw = {parts['vdda_uw'] - sum(shares.values()):.2f}")
     return 0
 
 

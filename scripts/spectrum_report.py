@@ -16,9 +16,7 @@ LIMIT_DB = 66.0
 
 # controlled runs of the in-band floor, 128 codes at tt with the tone in bin 3
 FLOOR_RUNS = [
-    ("base", "the circuit without its vdda decoupling: extracted integrator, 10 Ohm supply feed, xtrtol 2, "
-             "reltol 1e-3"),
-    ("decap", "the circuit as it is, with about 450 pF of on-macro vdda decoupling (volcas_decap)"),
+    ("base", "the circuit as it is: extracted integrator, 10 Ohm supply feed, xtrtol 2, reltol 1e-3"),
     ("supply", "ideal supplies (1 mOhm in place of the 10 Ohm feed)"),
     ("numerics", "trtol 1 and reltol 1e-4 in place of xtrtol 2 and reltol 1e-3"),
     ("schematic", "schematic integrator with estimated wire loads in place of the extracted one"),

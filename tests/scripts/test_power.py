@@ -40,3 +40,40 @@ def test_environment_missing(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert power.main([]) == 1
     assert "environment is incomplete" in capsys.readouterr().err
+
+
+CORE = """* core
+.subckt volcas_core vinp vref vdda vss
+xbias ibias vbp vtcm pd_a vdda vss volcas_bias
+xboot_p vinp gate_p smp_in pd_a vdda vss volcas_bootstrap
+xdac_p vinp gate_p tp vtcm vref vdda vss volcas_cdac
+xboot_n vinn gate_n smp_in pd_a vdda vss volcas_bootstrap
+xdac_n vinn gate_n tn vtcm vref vdda vss volcas_cdac
+xint tp tn fp fn vbp vtcm pd_a vdda vss volcas_integrator
+xcmp fp fn clkc cmp vdda vss volcas_comparator
+.ends volcas_core
+xdut vinp vref vdda vss volcas
+"""
+
+
+def test_metered_core():
+    deck = power.metered_core(CORE)
+    assert "xcmp fp fn clkc cmp vdda_xcmp vss volcas_comparator\nvamm_xcmp vdda vdda_xcmp 0" in deck
+    assert deck.count("\nvamm_") == 7
+    # the top level keeps its own vdda
+    assert "xdut vinp vref vdda vss volcas" in deck
+
+
+def test_metered_core_missing_block():
+    with pytest.raises(power.PowerError, match="lacks xcmp"):
+        power.metered_core(CORE.replace("xcmp fp", "xcomparator fp"))
+
+
+def test_metered_core_two_supplies():
+    with pytest.raises(power.PowerError, match="xint in volcas_core has 2 vdda pins"):
+        power.metered_core(CORE.replace("pd_a vdda vss volcas_integrator", "vdda vdda vss volcas_integrator"))
+
+
+def test_metered_core_no_core():
+    with pytest.raises(power.PowerError, match="no volcas_core"):
+        power.metered_core("xdut a b volcas\n")
