@@ -59,6 +59,15 @@ build/rtl/volcas_ctrl_tb: tests/rtl/volcas_ctrl_tb.sv rtl/volcas_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# controller bench around the model, on the ideal loop's parameters
+build/rtl/volcas_loop_tb: tests/rtl/volcas_loop_tb.sv model/volcas_model.sv rtl/volcas_ctrl.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+build/rtl/ideal_params.txt: scripts/model_run.py
+	@mkdir -p $(@D)
+	$(PYTHON) -c 'import sys; sys.path.insert(0, "scripts"); import model_run; model_run.write_params(model_run.ideal_params(), sys.argv[1])' $@
+
 # controller as kit cells, for the power bench
 synth: build/synth/volcas_ctrl_cells.spice
 
@@ -73,10 +82,13 @@ build/synth/volcas_ctrl_cells.spice: build/synth/volcas_ctrl.json scripts/cells_
 # tests
 test: test-rtl test-scripts signoff
 
-test-rtl: build/rtl/volcas_ctrl_tb
-	vvp -n $< | tee build/rtl/volcas_ctrl_tb.log
-	@grep -q '^check_failures = 0$$' build/rtl/volcas_ctrl_tb.log
-	@grep -q '^reset_unknown = 0$$' build/rtl/volcas_ctrl_tb.log
+# Both controller benches; failures and reset_unknown are their sums. Under signoff the target
+# exits 0 once the figures are printed, because signoff reads no figure from a failed command.
+test-rtl: build/rtl/volcas_ctrl_tb build/rtl/volcas_loop_tb build/rtl/ideal_params.txt
+	@vvp -n build/rtl/volcas_ctrl_tb > build/rtl/volcas_ctrl_tb.log 2>&1; \
+	vvp -n build/rtl/volcas_loop_tb +model_params=build/rtl/ideal_params.txt +model_noise=0 \
+	  > build/rtl/volcas_loop_tb.log 2>&1; \
+	bash tests/rtl/figures.sh build/rtl/volcas_ctrl_tb.log build/rtl/volcas_loop_tb.log || test -n "$$SIGNOFF_CORNER"
 
 test-scripts:
 	$(PYTHON) -m pytest -q tests/scripts
@@ -124,3 +136,16 @@ card-spread: all
 	signoff sim signoff/volcas.toml model --corner tt --samples 0 -j 1 --out build/card_spread/params
 	$(PYTHON) scripts/card_spread.py $$(find build/card_spread/params -name model_params.txt | head -1) \
 	  --out build/card_spread
+
+# Datasheet plots, outside CI: doc/img/volcas_{sndr_level,spectrum_model,spectrum_records,card_spread,wake}.png
+# are committed and generated here by scripts/datasheet_plots.py (matplotlib from doc/requirements.txt).
+# They need the records of `make spectrum-runs` and `make card-spread`; scripts/plots_runs.sh runs (or finds
+# in build/plots) the model bench at tt, ss_cold and ff_hot and a wake run at tt, about 25 CPU-minutes on
+# two cores, and scripts/level_sweep.py writes build/plots/sndr_level.txt.
+.PHONY: plots
+plots: all
+	$(PYTHON) scripts/datasheet_plots.py --check
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r doc/requirements.txt
+	bash scripts/plots_runs.sh build/plots
+	$(PYTHON) scripts/level_sweep.py --runs build/plots --out build/plots --jobs 2
+	$(PYTHON) scripts/datasheet_plots.py --build build --plots build/plots --out doc/img

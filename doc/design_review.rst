@@ -195,3 +195,11 @@ Faults found while building the model and the spectrum records
      - minor
      - The coarse search spans 200 mV either way. The offset sits inside the loop and is shaped, so the sample still gave 76.9 dB.
      - Row sndr_mismatch.
+   * - A pd pulse that spans exactly one rising clock edge could leave a runt pulse on valid: valid_q was cleared on the same edge as the synchroniser's mask came back to zero (8 ns pulse across an edge, one-cycle pulse in half 9; controller bench around the model).
+     - moderate
+     - valid is masked by one register, pd_seen, that is set by pd at any edge and falls only once valid_q is low, so the two inputs never move on one edge (design note on valid after a short pd pulse).
+     - `make test-rtl`, row logic_bench.
+   * - A sine of 1.25 times full scale drove the model's codes to the wrong rail after each overload (code 0 at +137 to +154 LSB), because the integrators kept adding the large residue of a pinned SAR.
+     - serious
+     - A frame whose code is 0 or 255 skips its write and the next frame its swap, so the integrators hold their states through an overload (design note on the overload hold). In range nothing changes.
+     - `make test-rtl`, row logic_bench; the datasheet's SNDR against input level.

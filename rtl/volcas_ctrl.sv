@@ -7,7 +7,9 @@
 // chosen by data-weighted averaging so that their mismatch is shaped out of
 // band. It also owns power-down and wake-up: pd is synchronised, the
 // integrators are held in reset for six cycles and then refilled by two frames,
-// and valid rises only with the third frame's code.
+// and valid rises only with the third frame's code. A frame whose code is
+// full scale (0 or 255) skips its write and its swap, so the integrators hold
+// their states through an overload instead of winding up.
 //
 // Outputs that change on a falling clock edge are the AND of a falling-edge
 // and a rising-edge register, so only one input of each gate moves on any edge.
@@ -46,6 +48,8 @@ module volcas_ctrl (
     logic [3:0] cycle;
     logic [1:0] frames;
     logic       valid_q;
+    logic       pd_seen;
+    logic       held;
 
     // pd synchroniser
     always_ff @(posedge clk or negedge rst_n)
@@ -116,12 +120,13 @@ module volcas_ctrl (
             int_p    <= run_next && (cycle_next >= 10);
             eval_en  <= run_next && (cycle_next >= 2) && (cycle_next <= 9);
             if (!run_next) int_ph <= 1'b0;
-            else if (run && cycle == 0) int_ph <= ~int_ph;
+            else if (run && cycle == 0 && !held) int_ph <= ~int_ph;
         end
     end
 
     // falling-edge halves of the frame
     logic smp_top_n, smp_in_n, bias_n, int_n;
+    wire  full_scale;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -133,7 +138,7 @@ module volcas_ctrl (
             smp_top_n <= run && (cycle == 0);
             smp_in_n  <= run && (cycle <= 1);
             bias_n    <= run && (cycle >= 9);
-            int_n     <= run && (cycle >= 10);
+            int_n     <= run && (cycle >= 10) && !full_scale;
         end
     end
 
@@ -235,12 +240,29 @@ module volcas_ctrl (
             valid_q <= 1'b0;
         end else if (run && cycle == 10) begin
             code    <= {raised, up_p[4:0]};
-            valid_q <= (frames == FILL_FRAMES);
+            valid_q <= (frames == FILL_FRAMES) && !pd_seen;
+        end else if (pd_seen) begin
+            valid_q <= 1'b0;
         end
     end
 
-    // pd drops valid at once, and it stays low until the synchroniser has
-    // seen the pulse end, so a pulse shorter than a frame gives one clean drop.
-    assign valid = valid_q & ~pd & ~|pd_sync;
+    // Overload hold. The eighth decision completes the code at the start of
+    // half 20 and the write starts at half 21, so a full-scale code can still
+    // cancel the write, and held keeps the pair from swapping in the next frame.
+    assign full_scale = ({raised, up_p[4:0]} == 8'd0) || ({raised, up_p[4:0]} == 8'd255);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)                  held <= 1'b0;
+        else if (!run_next)          held <= 1'b0;
+        else if (run && cycle == 10) held <= full_scale;
+
+    // pd drops valid at once. pd_seen, set by any pd seen at an edge, keeps
+    // it low until valid_q has been cleared, so the two never move together
+    // and a pulse shorter than a frame gives one clean drop.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) pd_seen <= 1'b1;
+        else        pd_seen <= pd | (pd_seen & valid_q);
+
+    assign valid = valid_q & ~pd & ~pd_seen;
 
 endmodule

@@ -60,6 +60,8 @@ module volcas_ctrl_tb;
     int half = -1;
     int frame = 0;
     logic ph_at_h1;
+    logic full_scale = 1'b0;
+    logic held = 1'b0;
     logic [7:0] code_before;
 
     // element pointer as the rotation should leave it, and the elements raised in this frame
@@ -78,6 +80,8 @@ module volcas_ctrl_tb;
             half = -1;
             frame = 0;
             pointer = 0;
+            full_scale = 1'b0;
+            held = 1'b0;
         end else if (half < 0 && smp_top === 1'b1) begin
             half = 1;
         end
@@ -94,10 +98,14 @@ module volcas_ctrl_tb;
         if (smp_in !== (h >= 1 && h <= 3)) fail($sformatf("smp_in=%b in h%0d", smp_in, h));
         if (clkc !== !(h % 2 == 1 && h >= 5 && h <= 19)) fail($sformatf("clkc=%b in h%0d", clkc, h));
         if (bias_en !== (h >= 19)) fail($sformatf("bias_en=%b in h%0d", bias_en, h));
-        if (int_en !== (h >= 21)) fail($sformatf("int_en=%b in h%0d", int_en, h));
+        // a full-scale code skips its frame's write and the next frame's swap
+        if (h == 21) full_scale = (up_p == 12'hfff || dn_p == 12'hfff);
+        if (int_en !== (h >= 21 && !full_scale)) fail($sformatf("int_en=%b in h%0d", int_en, h));
         if (int_rst !== 1'b0) fail($sformatf("int_rst in h%0d", h));
         if (h == 1) ph_at_h1 = int_ph;
-        if (h == 2 && int_ph === ph_at_h1) fail("int_ph did not toggle at h2");
+        if (h == 2 && !held && int_ph === ph_at_h1) fail("int_ph did not toggle at h2");
+        if (h == 2 && held && int_ph !== ph_at_h1) fail("int_ph toggled after a full-scale code");
+        if (h == 23) held = full_scale;
         if (h != 22 && frame > 1 && code !== code_before) fail($sformatf("code moved in h%0d", h));
         code_before = code;
         if (h == 23 && frame >= 3 && code !== expected_code())
@@ -105,7 +113,8 @@ module volcas_ctrl_tb;
         decisions = (h < 6 && h >= 2) ? 0 : (h >= 6 && h <= 21) ? (h - 4) / 2 : -1;
         if (decisions >= 0) begin
             if ($countones(up_p | dn_p) !== moved(decisions))
-                fail($sformatf("%0d capacitors moved after %0d decisions in h%0d", $countones(up_p | dn_p), decisions, h));
+                fail($sformatf("%0d capacitors moved after %0d decisions in h%0d (up_p %b dn_p %b)",
+                               $countones(up_p | dn_p), decisions, h, up_p, dn_p));
             if ((up_p & dn_p) !== 12'd0) fail("up and dn both set");
             if (up_n !== {dn_p[11:1], 1'b0} || dn_n !== {up_p[11:1], 1'b0}) fail("n side is not the mirror of p");
         end

@@ -1,0 +1,7 @@
+# Integrators wound up under overload
+
+With a sine of 1.25 times full scale (160 LSB, 48 frames a period) the model's codes went to the wrong rail after each overload: code 0 while the input was at +137 to +154 LSB and code 255 at -137 to -160 LSB (controller bench around the model, ideal parameters, noise off). While the SAR is pinned, the residue it leaves is far larger than half an LSB, and the integrators kept adding it every frame. When the input came back into range the wound-up states carried the loop across to the other rail, and it took several frames to settle. A step from 12 codes at +136 LSB back to 0 rang for about five frames and gave a code of 0 on the way. A DC input beyond full scale on its own gave the right rail, because the loop never had to come back.
+
+The controller now holds the integrators through an overload. A frame whose code is 0 or 255 skips its write (int_en stays low in halves 21 to 23) and the next frame skips its swap (int_ph does not toggle), so the pair that was stacked stays stacked and both states keep their last in-range values. The code is complete when the eighth decision is taken at the start of half 20 and the write starts at half 21, so the decision costs no time. In range the controller is unchanged: the sign-off benches never reach code 0 or 255 (the wake bench at plus and minus 0.9 of full scale gave codes 5 to 249), so their figures do not move.
+
+With the hold, the 1.25 times full-scale sine gives 255 or 0 at the right rail and tracks the input again as soon as it comes back, and DC inputs of plus and minus 136 and 300 LSB stay pinned (`make test-rtl`, volcas_loop_tb). Skipping a write leaves that frame's quantisation error unshaped, so near full scale the SNDR falls faster than the shaped noise alone would give; the datasheet's SNDR against input level, from the model, shows where.
