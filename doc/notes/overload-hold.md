@@ -5,3 +5,5 @@ With a sine of 1.25 times full scale (160 LSB, 48 frames a period) the model's c
 The controller now holds the integrators through an overload. A frame whose code is 0 or 255 skips its write (int_en stays low in halves 21 to 23) and the next frame skips its swap (int_ph does not toggle), so the pair that was stacked stays stacked and both states keep their last in-range values. The code is complete when the eighth decision is taken at the start of half 20 and the write starts at half 21, so the decision costs no time. In range the controller is unchanged: the sign-off benches never reach code 0 or 255 (the wake bench at plus and minus 0.9 of full scale gave codes 5 to 249), so their figures do not move.
 
 With the hold, the 1.25 times full-scale sine gives 255 or 0 at the right rail and tracks the input again as soon as it comes back, and DC inputs of plus and minus 136 and 300 LSB stay pinned (`make test-rtl`, volcas_loop_tb). Skipping a write leaves that frame's quantisation error unshaped, so near full scale the SNDR falls faster than the shaped noise alone would give; the datasheet's SNDR against input level, from the model, shows where.
+
+On transistors, the wake bench with 1.6 V at the input (136.5 LSB, beyond the 128 LSB of full scale) gave sixteen valid codes of 255 after a wake-up of 1818 ns at tt (`signoff sim signoff/volcas.toml wake --corner tt --at vdiff=1.6`, extracted integrator, other cells schematic). The return from an overload was run in the model only.
