@@ -140,8 +140,9 @@ card-spread: all
 # Datasheet plots, outside CI: doc/img/volcas_{sndr_level,spectrum_model,spectrum_records,card_spread,wake}.png
 # are committed and generated here by scripts/datasheet_plots.py (matplotlib from doc/requirements.txt).
 # They need the records of `make spectrum-runs` and `make card-spread`; scripts/plots_runs.sh runs (or finds
-# in build/plots) the model bench at tt, ss_cold and ff_hot and a wake run at tt, about 25 CPU-minutes on
-# two cores, and scripts/level_sweep.py writes build/plots/sndr_level.txt.
+# in build/plots) the model bench at tt, ss_cold and ff_hot and a wake run at tt (about 15 CPU-minutes), and
+# scripts/level_sweep.py writes build/plots/sndr_level.txt (159 model runs, about 10 CPU-minutes); about
+# 15 minutes on two cores in all.
 .PHONY: plots
 plots: all
 	$(PYTHON) scripts/datasheet_plots.py --check

@@ -58,8 +58,8 @@ def sndr_level(plt, table, out):
         figures = summary[corner]
         where = "none" if figures["break_dbfs"] is None else f"{figures['break_dbfs']:.2f} dBFS"
         label = f"{corner_words(corner)}: peak {figures['peak_db']:.1f} dB, 3 dB below trend at {where}"
-        for axes in (whole, top):
-            axes.plot(levels, sndr, "o-", color=COLOURS.get(corner), markersize=3, linewidth=1.2,
+        for axes, size in ((whole, 3), (top, 2)):
+            axes.plot(levels, sndr, "o-", color=COLOURS.get(corner), markersize=size, linewidth=1.1,
                       label=label if axes is whole else None)
         trend = np.array([min(levels), 0.0])
         top.plot(trend, trend + figures["trend_offset_db"], ":", color=COLOURS.get(corner), linewidth=1)
@@ -71,8 +71,8 @@ def sndr_level(plt, table, out):
     whole.set_title("Model, 4096 points, noise on, seed 1", fontsize=10)
     whole.grid(True, alpha=0.3)
 
-    top.set_xlim(-6.2, 0.2)
-    low = min(value for levels, sndr in curves.values() for level, value in zip(levels, sndr) if level >= -6)
+    top.set_xlim(-3.1, 0.1)
+    low = min(value for levels, sndr in curves.values() for level, value in zip(levels, sndr) if level >= -3)
     top.set_ylim(max(low - 3, 0), max(figures["peak_db"] for figures in summary.values()) + 3)
     top.set_xlabel("Input level (dBFS)")
     top.set_ylabel("SNDR (dB)")

@@ -49,13 +49,20 @@ def amplitude(level, vref=VREF):
     return vref * 10.0 ** (level / 20.0)
 
 
-def sweep_levels(low=-60.0, coarse=3.0, fine_from=-6.0, fine=0.5, finest_from=-3.0, finest=0.25):
-    """Levels from `low` to 0 dBFS: coarse steps up to fine_from, then fine, then finest near the top."""
-    if not low < fine_from < finest_from < 0:
-        raise PlotDataError(f"levels {low}, {fine_from}, {finest_from} must rise towards 0 dBFS")
-    levels = list(np.arange(low, fine_from, coarse)) + list(np.arange(fine_from, finest_from, fine)) \
-        + list(np.arange(finest_from, 0.0 + finest / 2, finest))
-    return [round(float(level), 4) for level in levels]
+def sweep_levels(low=-60.0, steps=((-6.0, 3.0), (-3.0, 0.5), (-1.0, 0.25), (0.0, 0.05))):
+    """Levels from `low` up to 0 dBFS: each (up_to, step) pair steps up to its level, so the steps
+    can grow finer towards full scale, where the loop breaks."""
+    levels, start = [], low
+    for up_to, step in steps:
+        if not start < up_to or not step > 0:
+            raise PlotDataError(f"levels from {start} to {up_to} dBFS in steps of {step} do not rise")
+        count = int(round((up_to - start) / step))
+        if abs(start + count * step - up_to) > 1e-9:
+            raise PlotDataError(f"steps of {step} dB do not reach {up_to} dBFS from {start} dBFS")
+        levels += [start + index * step for index in range(count)]
+        start = up_to
+    levels.append(start)
+    return [round(level, 4) for level in levels]
 
 
 def _curve(levels, sndr):

@@ -41,11 +41,16 @@ def test_sweep_levels_run_from_minus_60_to_full_scale_finer_near_the_top():
     levels = plot_data.sweep_levels()
     assert levels[0] == -60.0 and levels[-1] == 0.0
     assert all(later > earlier for earlier, later in zip(levels, levels[1:]))
-    top = [level for level in levels if level >= -6.0]
-    assert max(np.diff(top)) <= 0.5
-    assert {-6.0, -5.5, -3.0, -1.0, -0.5, -0.25}.issubset(top)
+    assert max(np.diff([level for level in levels if level >= -6.0])) <= 0.5
+    assert max(np.diff([level for level in levels if level >= -1.0])) <= 0.05 + 1e-9
+    assert {-9.0, -6.0, -5.5, -3.0, -2.75, -1.0, -0.95, -0.5, -0.05}.issubset(levels)
+    assert plot_data.sweep_levels(-10.0, ((0.0, 5.0),)) == [-10.0, -5.0, 0.0]
+
+
+@pytest.mark.parametrize("low,steps", [(-2.0, ((-6.0, 1.0),)), (-10.0, ((0.0, -1.0),)), (-10.0, ((0.0, 3.0),))])
+def test_sweep_levels_that_do_not_rise_to_their_ends_fail(low, steps):
     with pytest.raises(plot_data.PlotDataError):
-        plot_data.sweep_levels(low=-2.0)
+        plot_data.sweep_levels(low, steps)
 
 
 # ---- trend, peak and break level -----------------------------------------------------------------
