@@ -201,5 +201,5 @@ Faults found while building the model and the spectrum records
      - `make test-rtl`, row logic_bench.
    * - A sine of 1.25 times full scale drove the model's codes to the wrong rail after each overload (code 0 at +137 to +154 LSB), because the integrators kept adding the large residue of a pinned SAR.
      - serious
-     - A frame whose code is 0 or 255 skips its write and the next frame its swap, so the integrators hold their states through an overload (design note on the overload hold). In range nothing changes.
+     - A frame whose code is at the same rail as the last one skips its write and the next frame its swap, so the integrators hold their states through an overload (design note on the overload hold). Holding on every full-scale code moved the model's break from about -0.3 to -0.55 dBFS, because the fs/2 alternation reaches a rail every other frame near full scale, so the hold waits for the second code in a row. In range nothing changes.
      - `make test-rtl`, row logic_bench; the datasheet's SNDR against input level.

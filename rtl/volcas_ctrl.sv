@@ -8,8 +8,9 @@
 // band. It also owns power-down and wake-up: pd is synchronised, the
 // integrators are held in reset for six cycles and then refilled by two frames,
 // and valid rises only with the third frame's code. A frame whose code is
-// full scale (0 or 255) skips its write and its swap, so the integrators hold
-// their states through an overload instead of winding up.
+// full scale (0 or 255) for the second frame in a row skips its write and the
+// next swap, so the integrators hold their states through an overload instead
+// of winding up.
 //
 // Outputs that change on a falling clock edge are the AND of a falling-edge
 // and a rising-edge register, so only one input of each gate moves on any edge.
@@ -50,6 +51,7 @@ module volcas_ctrl (
     logic       valid_q;
     logic       pd_seen;
     logic       held;
+    logic       last_top, last_bottom;
 
     // pd synchroniser
     always_ff @(posedge clk or negedge rst_n)
@@ -126,7 +128,7 @@ module volcas_ctrl (
 
     // falling-edge halves of the frame
     logic smp_top_n, smp_in_n, bias_n, int_n;
-    wire  full_scale;
+    wire  hold_write;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -138,7 +140,7 @@ module volcas_ctrl (
             smp_top_n <= run && (cycle == 0);
             smp_in_n  <= run && (cycle <= 1);
             bias_n    <= run && (cycle >= 9);
-            int_n     <= run && (cycle >= 10) && !full_scale;
+            int_n     <= run && ((cycle == 10 && !hold_write) || (cycle == 11 && int_n));
         end
     end
 
@@ -247,14 +249,29 @@ module volcas_ctrl (
     end
 
     // Overload hold. The eighth decision completes the code at the start of
-    // half 20 and the write starts at half 21, so a full-scale code can still
-    // cancel the write, and held keeps the pair from swapping in the next frame.
-    assign full_scale = ({raised, up_p[4:0]} == 8'd0) || ({raised, up_p[4:0]} == 8'd255);
+    // half 20 and the write starts at half 21, so a code at the same rail as
+    // the last one can still cancel the write, and held keeps the pair from
+    // swapping in the next frame. One full-scale code alone is written as
+    // usual: near full scale the fs/2 alternation reaches a rail every other
+    // frame, and holding those frames would leave their error unshaped.
+    wire top = ({raised, up_p[4:0]} == 8'd255);
+    wire bottom = ({raised, up_p[4:0]} == 8'd0);
+    assign hold_write = (top && last_top) || (bottom && last_bottom);
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)                  held <= 1'b0;
-        else if (!run_next)          held <= 1'b0;
-        else if (run && cycle == 10) held <= full_scale;
+        if (!rst_n) begin
+            held        <= 1'b0;
+            last_top    <= 1'b0;
+            last_bottom <= 1'b0;
+        end else if (!run_next) begin
+            held        <= 1'b0;
+            last_top    <= 1'b0;
+            last_bottom <= 1'b0;
+        end else if (run && cycle == 10) begin
+            held        <= hold_write;
+            last_top    <= top;
+            last_bottom <= bottom;
+        end
 
     // pd drops valid at once. pd_seen, set by any pd seen at an edge, keeps
     // it low until valid_q has been cleared, so the two never move together

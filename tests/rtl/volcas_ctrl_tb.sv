@@ -62,6 +62,7 @@ module volcas_ctrl_tb;
     logic ph_at_h1;
     logic full_scale = 1'b0;
     logic held = 1'b0;
+    logic [1:0] last_rail = 2'b00;
     logic [7:0] code_before;
 
     // element pointer as the rotation should leave it, and the elements raised in this frame
@@ -82,6 +83,7 @@ module volcas_ctrl_tb;
             pointer = 0;
             full_scale = 1'b0;
             held = 1'b0;
+            last_rail = 2'b00;
         end else if (half < 0 && smp_top === 1'b1) begin
             half = 1;
         end
@@ -98,8 +100,11 @@ module volcas_ctrl_tb;
         if (smp_in !== (h >= 1 && h <= 3)) fail($sformatf("smp_in=%b in h%0d", smp_in, h));
         if (clkc !== !(h % 2 == 1 && h >= 5 && h <= 19)) fail($sformatf("clkc=%b in h%0d", clkc, h));
         if (bias_en !== (h >= 19)) fail($sformatf("bias_en=%b in h%0d", bias_en, h));
-        // a full-scale code skips its frame's write and the next frame's swap
-        if (h == 21) full_scale = (up_p == 12'hfff || dn_p == 12'hfff);
+        // a full-scale code at the same rail as the last one skips its frame's write and the next swap
+        if (h == 21) begin
+            full_scale = (up_p == 12'hfff && last_rail == 2'b10) || (dn_p == 12'hfff && last_rail == 2'b01);
+            last_rail = {up_p == 12'hfff, dn_p == 12'hfff};
+        end
         if (int_en !== (h >= 21 && !full_scale)) fail($sformatf("int_en=%b in h%0d", int_en, h));
         if (int_rst !== 1'b0) fail($sformatf("int_rst in h%0d", h));
         if (h == 1) ph_at_h1 = int_ph;

@@ -135,6 +135,7 @@ module volcas_loop_tb;
     int pointer = 0;
     bit have_bits = 1'b0;
     bit held = 1'b0;
+    logic [7:0] last_code = 8'd128;
     real x_frame = 0.0;
 
     logic [7:0] code_before;
@@ -211,8 +212,8 @@ module volcas_loop_tb;
         return {b[1], b[2], b[3], b[4], b[5], b[6], b[7], b[8]};
     endfunction
 
-    function automatic bit full_scale(input logic [7:0] c);
-        return c == 8'd0 || c == 8'd255;
+    function automatic bit hold(input logic [7:0] c, input logic [7:0] last);
+        return (c == 8'd0 || c == 8'd255) && c == last;
     endfunction
 
     function automatic int top_bits(input logic [8:1] b);
@@ -304,6 +305,7 @@ module volcas_loop_tb;
             pointer = 0;
             have_bits = 1'b0;
             held = 1'b0;
+            last_code = 8'd128;
             wakeups++;
         end else begin
             h = (h == 23) ? 0 : h + 1;
@@ -326,8 +328,8 @@ module volcas_loop_tb;
         if (dut.smp_in !== (h >= 1 && h <= 3)) fail($sformatf("smp_in %b in half %0d", dut.smp_in, h));
         if (dut.clkc !== !(h % 2 == 1 && h >= 5 && h <= 19)) fail($sformatf("clkc %b in half %0d", dut.clkc, h));
         if (dut.bias_en !== (h >= 19)) fail($sformatf("bias_en %b in half %0d", dut.bias_en, h));
-        // a full-scale code skips its frame's write and the next frame's swap
-        if (dut.int_en !== (h >= 21 && !full_scale(code_of(bits))))
+        // a full-scale code at the same rail as the last one skips its frame's write and the next swap
+        if (dut.int_en !== (h >= 21 && !hold(code_of(bits), last_code)))
             fail($sformatf("int_en %b in half %0d, code %0d", dut.int_en, h, code_of(bits)));
         if (h == 2 && !held && dut.int_ph === ph_before) fail("int_ph did not toggle in half 2");
         if (h == 2 && held && dut.int_ph !== ph_before) fail("int_ph toggled after a full-scale code");
@@ -355,7 +357,8 @@ module volcas_loop_tb;
         end else if (code !== code_before) fail($sformatf("code moved in half %0d", h));
         if (h == 23) begin
             have_bits = 1'b1;
-            held = full_scale(code_of(bits));
+            held = hold(code_of(bits), last_code);
+            last_code = code_of(bits);
         end
 
         // valid
