@@ -1,0 +1,143 @@
+# VOLCAS datasheet
+
+VOLCAS is a hard macro for SKY130 that converts a differential voltage of ±1.5 V into an 8-bit code at 2 MS/s with a second-order noise-shaped error, for 66 dB SNDR over a 125 kHz band (oversampling ratio 8). It is meant for the diagnostics-monitor channel of an optical transceiver, where it digitises photodiode-current, laser-bias and temperature sense voltages in bursts and sleeps in between. It runs from 1.71 to 1.89 V over -40 to 85 °C.
+
+The converter is a SAR ADC whose loop filter is a capacitor-stacking-and-buffering integrator. Two 1 pF integration capacitors sit in series with the CDAC top plates, so the comparator sees the residue plus both integrator states, and two chopped PMOS source-follower buffers copy the stacked sums onto idle capacitors once per conversion. The buffers are off during sampling and conversion. The design has no feedback amplifier and no self-biased block: the followers are open-loop and take their bias from the ibias pin through a plain mirror, so there is no loop stability or start-up to show. The loop's zeros are set by the follower gain (about 0.97) and the parasitics of the stacked nodes.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vinp, vinn | input | differential input, 0 to 1.5 V each, common mode 0.75 V ± 50 mV, full scale ±1.5 V |
+| vref | input | 1.5 V reference, decoupled with 100 nF at the pin |
+| ibias | input | 10 µA bias current sunk by the macro; pulled to vdda in power-down |
+| clk | input | 24 MHz conversion clock, 12 cycles a conversion |
+| pd | input | power-down, active high; valid drops at once |
+| rst_n | input | asynchronous reset, active low; forces power-down |
+| code[7:0] | output | offset-binary code, loaded on the rising edge that starts half cycle 22 |
+| valid | output | high while code holds a good conversion |
+| vdda | supply | 1.71 to 1.89 V, analog |
+| vddd | supply | controller supply, the same level as vdda |
+| vss | supply | ground |
+
+A code c stands for a differential input of (c - 127.5) LSB, with an LSB of 11.72 mV (3 V / 256). The code stream is noise-shaped, so it must be decimated before use (see Integration).
+
+## Operating conditions
+
+| Quantity | Range | Note |
+|---|---|---|
+| vdda, vddd | 1.71 to 1.89 V | every figure below is given at 1.8, 1.71 or 1.89 V as the corner says |
+| Temperature | -40 to 85 °C | |
+| vref | 1.5 V | the model warns outside 1.45 to 1.55 V |
+| ibias | 10 µA, with compliance to within 0.1 V of vdda | the macro pulls the pin to vdda in power-down |
+| clk | 24 MHz, 50 % duty cycle | the frame timing below scales with the clock period |
+| Input source impedance | 1 kΩ per pin | the benches drive each input through 1 kΩ |
+| Input common mode | 0.75 V ± 50 mV | |
+
+The three sign-off corners are tt (typical devices, 1.8 V, 27 °C), ss_cold (slow devices, high resistors and capacitors, 1.71 V, -40 °C) and ff_hot (fast devices, low resistors and capacitors, 1.89 V, 85 °C).
+
+## Timing
+
+A conversion takes 24 half cycles of the clock (500 ns). Half cycle 0 starts on a rising edge.
+
+| Half cycles | Action |
+|---|---|
+| 0 | The integrator write ends: write switches open, then the follower inputs, then the follower bias, each at least 1 ns apart. |
+| 1 to 3 | The top plates are held at vtcm and the bottom plates track the input. The capacitor pairs swap and mirror in half 2. |
+| 3 | The top plates are released (the sampling instant). |
+| 4 | The bottom plates go to their reset levels. |
+| 5 to 20 | Eight comparator decisions, each evaluated in a low half and applied in the next high half. The eighth also moves a half-unit dummy. |
+| 19 to 23 | The follower bias is on, and the followers write the idle capacitors in halves 21 to 23. |
+| 22 | code and valid are loaded. |
+
+After pd falls, the controller synchronises it in two cycles, holds the integrators in reset for six cycles while the bias settles, and runs two frames that refill both capacitor pairs. The third frame's code is the first one marked valid, 1.82 to 1.83 µs after pd falls depending on where pd falls against the clock. A pd pulse drops valid at once. If a clock edge saw the pulse, the macro goes through a full power-down and wake-up, and valid returns with the third frame's code after it; if no edge saw it, valid returns when pd falls. rst_n low forces the power-down state.
+
+An input beyond full scale gives code 255 (positive) or 0 (negative) with valid high. A frame whose code is 0 or 255 skips its integrator write and the next frame skips its swap, so the integrators hold their last in-range states through an overload and the loop tracks the input again as soon as it returns (design note on the overload hold).
+
+![Wake-up on transistors](img/volcas_wake.png)
+
+The wake-up plot is a transistor run of the whole circuit at tt with 0.3 V at the input (`make plots`, wake bench). The first valid code follows pd by 1.82 µs, and the codes alternate by about ±5 LSB from frame to frame because of the chopping (see Results).
+
+## Results
+
+<!-- results table: generated by scripts/results_table.py from the values.csv of `signoff run` -->
+<!-- end of results table -->
+
+The table comes from one `signoff run` of each configuration in signoff/ by `.ci/run` on a clean clone (see the README for the commit and its run time). "Transistors" means the whole circuit with the extracted integrator, the other analog cells as schematics with estimated wire loads, and the controller's RTL through ngspice's d_cosim. "Extracted" means the integrator's Magic extraction (capacitance only). The model rows use parameters that the model bench measures at each corner from short runs of those same netlists. The routed controller rows come from the kit's OpenROAD flow. Each buffer figure is the one of its four gains (two buffers, two chop phases) that lies farthest from 0.96, the middle of the window.
+
+The code stream alternates from frame to frame. The fixed charge that each swap leaves on the stacked plates changes sign with the chop phase and lands at fs/2, as intended, but it takes code range: over the nine wake runs the odd and even codes differed by 9 to 12 LSB. At ±0.9 of full scale the codes stayed between 5 and 249, so a -1 dBFS tone still fits the 0 to 255 range. An even number of codes cancels the alternation, so every decimation filter of even length removes it.
+
+### Offset
+
+The offset is reported untrimmed, since there is no trim. Over five mismatch samples at tt the 4-code mean at 0 V was between -0.25 and 0 LSB (mean -0.05 LSB, offset bench, transistors). The comparator offset sits inside the loop and is shaped, so what remains comes from the sampling and the DAC.
+
+### Power
+
+The power bench runs the whole circuit at tt for the analog pins and the routed controller alone for vddd, and averages each supply over running frames.
+
+| Supply or block | Power at tt (µW) |
+|---|---|
+| vdda, all analog blocks | 82.0 |
+| of which the followers (volcas_integrator) | 63.3 |
+| of which the bias mirror (volcas_bias) | 12.8 |
+| of which the comparator | 2.7 |
+| of which the CDAC drivers (both sides) | 1.8 |
+| of which the bootstrapped switches (both sides) | 1.5 |
+| ibias pin (10 µA at vdda) | 18.0 |
+| vref (DAC reference charge) | 11.8 |
+| vddd, controller | 45.4 |
+| Total | 157.2 |
+
+These figures are from `signoff sim signoff/volcas.toml power --corner tt` on commit eb67efe, with the controller still simulated from its synthesised netlist with estimated pin loads.
+
+### Area
+
+The drawn integrator is 206 µm by 390 µm (80,261 µm² bounding box). The other analog cells are schematics and are not drawn yet, so the macro's own area is not known.
+
+## Spectrum
+
+The SNDR rows come from the model, because a transistor record long enough for a 4096-point spectrum would take days. The model runs the product RTL around the loop's equations with the CDAC steps, integrator coefficients, comparator trip point and the .noise estimates of the comparator, follower and sampling noise, each taken from block runs at the corner (design note in doc/model.md). The noise figures are estimates from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
+
+![Model spectra](img/volcas_spectrum_model.png)
+
+Transistor records are made outside CI by `make spectrum-runs`: 256 valid codes of a -1 dBFS tone at tt and ss_cold, with the model over the same record beside them. One record of 256 codes holds only 15 noise bins in the band, so its figure depends on where the tone meets the frames: the ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same record. doc/spectrum.md has the records, their numerics and the controlled runs that traced an in-band floor to the simulator's tolerance.
+
+![Transistor records](img/volcas_spectrum_records.png)
+
+### SNDR against input level
+
+![SNDR against input level](img/volcas_sndr_level.png)
+
+The model's SNDR rises by 1 dB for each dB of input up to about -0.5 dBFS at every corner and falls 3 dB below that trend at -0.30 dBFS (ss_cold), -0.27 dBFS (tt) and -0.26 dBFS (ff_hot), where the shaped noise and the fs/2 alternation on top of the tone reach the end of the code range. At 0 dBFS it gives 56 to 59 dB. The peaks are 79.9, 79.5 and 78.7 dB (`make plots`, model, noise on, seed 1, 4096 points, parameters from the model bench at each corner). The -1 dBFS tone of the SNDR row sits 0.7 dB below the break.
+
+### DAC matching
+
+The top three bits are seven equal 16-unit elements picked by data-weighted averaging, so their mismatch is shaped out of band. The kit's combined models, which the sign-off benches simulate, draw 0.22 % for each MIM instance. The model card gives 1.4 % for a 2 µm × 2 µm unit, and over 128 draws of that larger spread on every CDAC capacitor half the model at tt gave 73.5 dB at worst and 76.9 dB median, none under 66 dB (`make card-spread`).
+
+![Card-spread SNDR](img/volcas_card_spread.png)
+
+## Layout
+
+The integrator is drawn by layout/volcas_integrator.tcl with the kit's Magic device generators, 206 µm wide and 390 µm tall. From top to bottom it holds the capacitor row, the plate row, one row for each buffer, four rows of logic and the vtcm reservoir.
+
+- Each 1 pF capacitor is two 15.65 µm MIM units, placed co1 ce1 co2 ce2 | ce2 co2 ce1 co1 so the row is mirrored about its centre. The capm plate is the far plate.
+- The plate row holds the stack switches, the input choppers and the clamps. Each capacitor's far-plate devices sit together, the p side left of the fp and fn clamps and the n side mirrored right of them, and each far plate comes down on its own spine, all four drawn to one length.
+- Each buffer row holds the near write switches, the followers as a dummy, a b b a and a dummy, each unit in its own guard ring with its well on its source, and the current-source units interleaved between the bias switches.
+
+Every femtofarad on a far plate turns the common-mode step of a swap into an error, so the far plates of a stacked pair carry the same load (18.1 fF to vss on all four, extracted). Each follower gate couples equally to the two chopper enables, or the chopping would leave an offset.
+
+![volcas_integrator layout](img/volcas_integrator_layout.png)
+
+## Integration
+
+Decimation. The code is the input plus second-order shaped quantisation noise and a ±5 LSB alternation at fs/2. An average of 8 codes (a sinc filter to 250 kS/s) already removes the alternation and leaves 0.19 LSB rms error on a -1 dBFS sine (function_tt row). For the full 66 dB over 125 kHz use a second- or third-order sinc or a half-band chain down to 250 kS/s. The first valid code after a wake-up is a good sample, so a burst can start with it.
+
+Input drive. Each input pin charges the bottom plates of its CDAC side, 256 units of 9.5 fF or about 2.4 pF, through the bootstrapped switch in half cycles 1 to 3, which is 62.5 ns. The figures were made with 1 kΩ per pin; a stiffer driver only helps. Keep the input common mode at 0.75 V ± 50 mV, because the top-plate common mode follows it and the followers' headroom at 1.71 V and -40 °C depends on it.
+
+Reference. vref supplies the DAC's bottom-plate charge, 7.9 µA on average at 1.5 V (11.8 µW). Decouple it with 100 nF at the pin, as the benches do, and keep its source impedance at 10 Ω or below at 2 MHz.
+
+Supplies. The macro has no decoupling of its own. The benches feed vdda and vddd through 10 Ω each, and the current into vdda has spikes near 1 mA at the clock edges, so place on-chip decoupling next to the vdda pin. vddd carries only the controller and can share the chip's digital supply at the same level.
+
+Power-down. Raise pd between bursts. In power-down every plate and bias node is tied to a rail, the comparator clock is held in reset and ibias is pulled to vdda, so the bias source should tolerate its output at vdda. The current from vdda, ibias and vref is at most 0.23 µA at ff_hot (pd_current row), and the clock may keep running. A wake-up takes 1.83 µs at most to the first valid code.
+
+Chip simulation. model/volcas_model.sv with rtl/volcas_ctrl.sv is the real-number model of the whole converter, with the macro's pins (analog pins as real ports in volts, ibias in amperes). It reads a parameter file written by the model bench at the corner (`signoff sim signoff/volcas.toml model --corner tt` leaves model_params.txt in its run folder). Plusargs: `+model_params=FILE`, `+model_noise=0` to turn every noise source off, and `+model_seed=N`. doc/model.md gives its equations.
