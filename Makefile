@@ -13,9 +13,9 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/volcas_*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl model synth layout layout-png test test-rtl test-scripts sine signoff crossings \
+.PHONY: all netlist rtl model flow layout layout-png test test-rtl test-scripts sine signoff crossings \
 	spectrum spectrum-runs floor card-spread clean
-all: netlist rtl model synth layout
+all: netlist rtl model flow layout
 
 netlist: $(NETLISTS)
 
@@ -68,16 +68,13 @@ build/rtl/ideal_params.txt: scripts/model_run.py
 	@mkdir -p $(@D)
 	$(PYTHON) -c 'import sys; sys.path.insert(0, "scripts"); import model_run; model_run.write_params(model_run.ideal_params(), sys.argv[1])' $@
 
-# controller as kit cells, for the power bench
-synth: build/synth/volcas_ctrl_cells.spice
+# controller through the stock OpenROAD flow (sky130hd), routed once for the flow bench (its slow and
+# fast timing reports) and the power bench (its routed netlist with wire loads); about 5 CPU minutes
+flow: build/flow/volcas_ctrl_routed.spice
 
-build/synth/volcas_ctrl.json: rtl/volcas_ctrl.sv flow/synth.tcl
-	@mkdir -p $(@D)
-	LIBERTY=$(LIBERTY) OUT=$(@D) yosys -q -c flow/synth.tcl -l $(@D)/yosys.log
-
-build/synth/volcas_ctrl_cells.spice: build/synth/volcas_ctrl.json scripts/cells_to_spice.py
-	$(PYTHON) scripts/cells_to_spice.py $< $(CELL_SPICE) --top volcas_ctrl \
-	  --subckt volcas_ctrl_cells -o $@
+build/flow/volcas_ctrl_routed.spice: rtl/volcas_ctrl.sv flow/flow.sh flow/config.mk flow/volcas_ctrl.sdc \
+	  flow/report.tcl flow/netlist.tcl
+	bash flow/flow.sh
 
 # tests
 test: test-rtl test-scripts signoff

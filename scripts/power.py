@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Active power at 2 MS/s: the analog pins and each analog block's vdda share from
-the whole circuit with the RTL controller, and vddd from the controller alone as kit
-cells with its pin loads."""
+the whole circuit with the RTL controller, and vddd from the routed controller alone
+(kit cells with its clock tree and wire loads) with its pin loads."""
 
 import argparse
 import os
@@ -108,9 +108,11 @@ meas tran vref_a avg i(vamm_vref) from={WINDOW[0]} to={WINDOW[1]}
 
 
 def logic_deck(header, cells, library, vddd):
+    """The routed controller alone for one running frame, its outputs loaded by the inputs of the
+    analog cells' drivers and of the chip's code register."""
     loads = "\n".join(f"cl_{net} {net} 0 20f" for net in CONTROLS.split())
     loads += "\n" + "\n".join(f"cl_{net} {net} 0 5f" for net in (CODE + " valid").split())
-    return f"""VOLCAS active power, controller as kit cells
+    return f"""VOLCAS active power, routed controller
 .option klu
 .include {header}
 .include {library}
@@ -127,7 +129,7 @@ vrst rst_n 0 pwl(0 0 20n 0 21n {{vddd}})
 vcmp cmp_src 0 pulse(0 {{vddd}} 10n 1n 1n {{1.5 * tclk}} {{3.25 * tclk}})
 rcmp cmp_src cmp 1k
 
-xctrl clk rst_n pd cmp {CONTROLS} {CODE} valid vddd vss volcas_ctrl_cells
+xctrl clk rst_n pd cmp {CONTROLS} {CODE} valid vddd vss volcas_ctrl_routed
 
 * inputs of the analog cells' drivers and wiring, and the code register
 {loads}
@@ -174,7 +176,7 @@ def simulate(deck, name, workdir):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cells", default=os.path.join(ROOT, "build/synth/volcas_ctrl_cells.spice"))
+    parser.add_argument("--cells", default=os.path.join(ROOT, "build/flow/volcas_ctrl_routed.spice"))
     parser.add_argument("--library", default=os.path.join(
         os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
     args = parser.parse_args(argv)
