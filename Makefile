@@ -4,8 +4,6 @@ export TMPDIR := /tmp
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
-CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 PYTHON ?= python3
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
@@ -91,13 +89,14 @@ test-scripts:
 	$(PYTHON) -m pytest -q tests/scripts
 	PYTHON=$(PYTHON) bash tests/schematics/check_generated.sh
 
-# every configuration in signoff/; the drawn core runs beside the macro, and its log follows
-signoff: all
+# Every configuration in signoff/. The drawn core needs only its netlist and layout, so its sign-off
+# starts while the controller is routed and runs beside the macro's; its log follows.
+signoff: netlist layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@mkdir -p build
 	signoff run signoff/integrator.toml > build/integrator.signoff.log 2>&1 & core=$$!; \
-	signoff run signoff/volcas.toml; macro=$$?; \
+	$(MAKE) --no-print-directory all && signoff run signoff/volcas.toml; macro=$$?; \
 	wait $$core; drawn=$$?; \
 	cat build/integrator.signoff.log; \
 	test $$macro -eq 0 -a $$drawn -eq 0

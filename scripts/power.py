@@ -161,6 +161,22 @@ def measures(log, names, start=WINDOW[0]):
     return found
 
 
+def pin_power(analog, logic, vdd, vddd, vref=1.5):
+    """Power of each pin in uW. The supplies deliver negative branch currents, and the vref
+    ammeter reads the current into the macro."""
+    return {
+        "vdda_uw": -analog["vdda_a"] * vdd * 1e6,
+        "ibias_uw": -analog["ibias_a"] * vdd * 1e6,
+        "vref_uw": analog["vref_a"] * vref * 1e6,
+        "vddd_uw": -logic["vddd_a"] * vddd * 1e6,
+    }
+
+
+def block_power(analog, vdd):
+    """vdda power of each analog block in uW; each ammeter reads the current into its block."""
+    return {block: sum(analog[f"{name}_a"] for name in names) * vdd * 1e6 for block, names in BLOCKS.items()}
+
+
 def simulate(deck, name, workdir):
     path = os.path.join(workdir, f"{name}.sp")
     with open(path, "w") as handle:
@@ -202,19 +218,11 @@ def main(argv=None):
         print(f"power.py: {error}", file=sys.stderr)
         return 1
 
-    # sources deliver negative branch currents
-    parts = {
-        "vdda_uw": -analog["vdda_a"] * vdd * 1e6,
-        "ibias_uw": -analog["ibias_a"] * vdd * 1e6,
-        "vref_uw": analog["vref_a"] * 1.5 * 1e6,
-        "vddd_uw": -logic["vddd_a"] * vddd * 1e6,
-    }
+    parts = pin_power(analog, logic, vdd, vddd)
     for name, value in parts.items():
         print(f"{name} = {value:.2f}")
     print(f"total_uw = {sum(parts.values()):.2f}")
-
-    # vdda by block; the ammeters carry the current into each block
-    shares = {block: sum(analog[f"{name}_a"] for name in names) * vdd * 1e6 for block, names in BLOCKS.items()}
+    shares = block_power(analog, vdd)
     for block, value in shares.items():
         print(f"{block}_vdda_uw = {value:.2f}")
     print(f"other_vdda_uw = {parts['vdda_uw'] - sum(shares.values()):.2f}")

@@ -77,3 +77,28 @@ def test_metered_core_two_supplies():
 def test_metered_core_no_core():
     with pytest.raises(power.PowerError, match="no volcas_core"):
         power.metered_core("xdut a b volcas\n")
+
+
+def test_pin_power_signs():
+    analog = {"vdda_a": -45e-6, "ibias_a": -10e-6, "vref_a": 7.9e-6}
+    parts = power.pin_power(analog, {"vddd_a": -25e-6}, 1.8, 1.8)
+    assert parts == {"vdda_uw": pytest.approx(81.0), "ibias_uw": pytest.approx(18.0),
+                     "vref_uw": pytest.approx(11.85), "vddd_uw": pytest.approx(45.0)}
+
+
+def test_block_power_sums_each_side():
+    analog = {"xbias_a": 7e-6, "xboot_p_a": 0.4e-6, "xboot_n_a": 0.4e-6, "xdac_p_a": 0.5e-6, "xdac_n_a": 0.5e-6,
+              "xcmp_a": 1.5e-6, "xint_a": 35e-6}
+    shares = power.block_power(analog, 1.8)
+    assert shares["bootstrap"] == pytest.approx(1.44)
+    assert shares["cdac_drivers"] == pytest.approx(1.8)
+    assert shares["followers"] == pytest.approx(63.0)
+    assert shares["bias"] == pytest.approx(12.6)
+    # a block that returns current shows as negative, not folded into the others
+    analog["xcmp_a"] = -1.5e-6
+    assert power.block_power(analog, 1.8)["comparator"] == pytest.approx(-2.7)
+
+
+def test_block_power_missing_measure():
+    with pytest.raises(KeyError):
+        power.block_power({"xbias_a": 1e-6}, 1.8)
