@@ -92,7 +92,13 @@ These figures are from `signoff sim signoff/volcas.toml power --corner tt` on co
 
 ### Area
 
-The drawn integrator is 206 µm by 390 µm (80,261 µm² bounding box). The other analog cells are schematics and are not drawn yet, so the macro's own area is not known.
+The drawn integrator is 206 µm by 390 µm (80,261 µm² bounding box). The routed controller is 94 µm by 94 µm (8,829 µm², 3,696 µm² of cells at 45 % utilisation). The other analog cells are schematics and are not drawn yet, so the macro's own area is not known.
+
+## Controller
+
+The controller (rtl/volcas_ctrl.sv) is one SystemVerilog module that runs the frame, the SAR register with the element rotation, the integrator phases, power-down and wake-up, and the overload hold. It is checked by two testbenches in Icarus: one drives the controller alone and checks its outputs against the frame table, and one drives the real-number model through the macro's pins with DC and sine inputs, pd pulses shorter than a frame, pd rising in each of the 24 half cycles, rst_n in the middle of a conversion and inputs beyond full scale, and checks the frame sequence, the clkc and valid rules, the rotation, the codes against the input and the saturation (`make test-rtl`).
+
+`make flow` takes it through the kit's stock OpenROAD flow on sky130hd (flow/flow.sh) and times the routed result at the slow (ss, 100 °C, 1.60 V, max RC) and fast (ff, -40 °C, 1.95 V, min RC) Liberty corners with a 5 % derate, one corner per session. The routed controller has 540 cells, 63 of them registers, with a clock tree of nine clkbuf_4. In the run of the flow described in the README, the worst setup slack was 6.58 ns (slow, cmp to the SAR register) and the worst hold slack 0.170 ns (fast), with no routing, antenna, slew, capacitance or fanout violations. The SDC takes cmp as arriving 1 to 12 ns after the falling clock edge and gives every output 10 ns to settle after its edge. The flow places the controller's pins freely on all four sides, so the pin placement has to be fixed before the controller goes into the macro's floorplan.
 
 ## Spectrum
 

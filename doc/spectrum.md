@@ -21,8 +21,7 @@ Each run is a 128-code record at tt with the tone in bin 3 (band bins 1 to 8), c
 
 | Run | Change | SNDR (dB) | SFDR (dB) | CPU |
 |---|---|---|---|---|
-| base | the circuit without its vdda decoupling: extracted integrator, 10 Ohm supply feed, xtrtol 2, reltol 1e-3 | 65.4 | 72.4 | not recorded |
-| decap | the circuit as it is, with about 450 pF of on-macro vdda decoupling (volcas_decap) | 68.0 | 73.1 | 1.36 h (4894 s) |
+| base | the circuit as it is: extracted integrator, 10 Ohm supply feed, xtrtol 2, reltol 1e-3 | 65.4 | 72.4 | not recorded |
 | supply | ideal supplies (1 mOhm in place of the 10 Ohm feed) | 77.1 | 82.7 | 1.59 h (5729 s) |
 | numerics | trtol 1 and reltol 1e-4 in place of xtrtol 2 and reltol 1e-3 | 77.2 | 81.2 | 3.32 h (11955 s) |
 | schematic | schematic integrator with estimated wire loads in place of the extracted one | 70.5 | 75.6 | not recorded |

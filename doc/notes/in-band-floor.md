@@ -37,11 +37,11 @@ The rotation held still gave exactly the base record's codes. With nominal devic
 
 ## What was done about it
 
-The supply was suspected first, because its run ended before the numerics run (which took 3.3 hours of CPU at reltol 1e-4), and volcas_decap went into the macro: about 450 pF of thin gate oxide (900 NMOS units of 8 um x 8 um, gate on vdda), which with the 10 Ohm feed puts the rail's corner near 35 MHz. With it, at the macro's usual numerics, the same record gave 68.0 dB and in-band bins of -73 to -80 dBc, a stiffer rail and so a smaller numerical error, but not the 77 dB of the other two runs. The numerics run then showed that the circuit without the decoupling has no floor. The decoupling is therefore not needed for the in-band floor. It stays in this round, because every sign-off run of this round was made with it, and it costs no power; taking it out again (0.06 mm2 of gate oxide) is the first step of the next round. The kit's models give the oxide no gate current, so while it stays the power-down row cannot show that current, and it would have to be checked against the kit's measured oxide leakage before tape-out.
+The supply was suspected first, because its run ended before the numerics run (which took 3.3 hours of CPU at reltol 1e-4), and volcas_decap went into the macro: about 450 pF of thin gate oxide (900 NMOS units of 8 um x 8 um, gate on vdda), which with the 10 Ohm feed puts the rail's corner near 35 MHz. With it, at the macro's usual numerics, the same record gave 68.0 dB and in-band bins of -73 to -80 dBc, a stiffer rail and so a smaller numerical error, but not the 77 dB of the other two runs. The numerics run then showed that the circuit without the decoupling has no floor. The decoupling is therefore not needed for the in-band floor. It has since been taken out of the macro again (0.06 mm2 of gate oxide, whose gate current the kit's models do not give, so the power-down row could not have shown it), and the datasheet asks for decoupling beside the vdda pin instead. The decap row of the table above is the record of that run; `make floor` no longer makes it.
 
 So the transistor spectrum at tt gives 77.2 dB over a 128-code record when it is simulated accurately enough, and the 77 dB that the floor had been measured against is met there. The sign-off benches keep xtrtol 2 and reltol 1e-3: their rows are 16-code means, on which an unshaped error of 0.07 LSB rms moves the mean by about 0.02 LSB (0.07 over the square root of 16).
 
-The 256-code records at tt and ss_cold in doc/spectrum.md were run with the macro's numerics (xtrtol 2, reltol 1e-3) and without the decoupling. They gave 70.5 and 75.3 dB against 79.7 and 78.2 dB for the model on the same records, so the spectrum agreement of 2 dB is not shown at either corner. The 128-code record at tt shows what accurate numerics give: 77.2 dB for the transistors against 74.5 dB for the model on the same record, which is inside the 24-record spread of either. A 256-code record at reltol 1e-4 takes about 6 hours of CPU, and it is the next run of `make spectrum`; benches/spectrum.sp then needs trtol 1 and reltol 1e-4 after its include of the macro deck. Until that run is made the spectrum agreement stays an open item on the pending list.
+The 256-code records at tt and ss_cold in doc/spectrum.md were run with the macro's numerics (xtrtol 2, reltol 1e-3) and without the decoupling. They gave 70.5 and 75.3 dB against 79.7 and 78.2 dB for the model on the same records, so the spectrum agreement of 2 dB is not shown at either corner. The 128-code record at tt shows what accurate numerics give: 77.2 dB for the transistors against 74.5 dB for the model on the same record, which is inside the 24-record spread of either. A 256-code record at reltol 1e-4 takes about 6 hours of CPU. A third record, 128 codes at ss_cold with the tone in bin 3, trtol 1 and reltol 1e-4, was run instead (below).
 
 ## Where the model differs from the ideal loop
 
