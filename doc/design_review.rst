@@ -203,3 +203,7 @@ Faults found while building the model and the spectrum records
      - serious
      - A frame whose code is at the same rail as the last one skips its write and the next frame its swap, so the integrators hold their states through an overload (design note on the overload hold). Holding on every full-scale code moved the model's break from about -0.3 to -0.55 dBFS, because the fs/2 alternation reaches a rail every other frame near full scale, so the hold waits for the second code in a row. In range nothing changes.
      - `make test-rtl`, row logic_bench; the datasheet's SNDR against input level.
+   * - With its clock tree and routed wiring the controller draws 82.8 uW at tt, not 45.4 uW as the synthesised netlist gave, and the plan's gated clocks for the registers that load once a frame would save about 14 uW (OpenSTA's estimate).
+     - minor
+     - Not gated: a gate brings a clock-gating check, a second tree branch and a kit cell in every simulation of the RTL, for 7 % of the macro's power, which is 194.5 uW against the 250 uW stretch row (design note on clock gating of the controller).
+     - Rows active_power and active_power_stretch, power bench with the routed controller.

@@ -85,10 +85,10 @@ The power bench runs the whole circuit at tt for the analog pins and the routed 
 | of which the bootstrapped switches (both sides) | 1.5 |
 | ibias pin (10 µA at vdda) | 18.0 |
 | vref (DAC reference charge) | 11.8 |
-| vddd, controller | 45.4 |
-| Total | 157.2 |
+| vddd, routed controller with its clock tree | 82.8 |
+| Total | 194.5 |
 
-These figures are from `signoff sim signoff/volcas.toml power --corner tt` on commit eb67efe, with the controller still simulated from its synthesised netlist with estimated pin loads.
+These figures are from `signoff sim signoff/volcas.toml power --corner tt` (schematic analog cells with the extracted integrator, routed controller from `make flow`). The followers take most of vdda: four followers and their current sources run for five of the 24 half cycles, and their bias units stay on vbp throughout. The controller's power is almost all clock power (design note on clock gating of the controller).
 
 ### Area
 
