@@ -88,7 +88,7 @@ The power bench runs the whole circuit at tt for the analog pins and the routed 
 | vddd, routed controller with its clock tree | 82.8 |
 | Total | 194.5 |
 
-These figures are from `signoff sim signoff/volcas.toml power --corner tt` (schematic analog cells with the extracted integrator, routed controller from `make flow`). The followers take most of vdda: four followers and their current sources run for five of the 24 half cycles, and their bias units stay on vbp throughout. The controller's power is almost all clock power (design note on clock gating of the controller).
+These figures are from `signoff sim signoff/volcas.toml power --corner tt` (schematic analog cells with the extracted integrator, routed controller from `make flow`). The followers take most of vdda, 63.3 µW against the 30 µW that the plan's budget gave them. The controller's power is almost all clock power (design note on clock gating of the controller).
 
 ### Area
 
