@@ -2,7 +2,7 @@
 
 VOLCAS is a hard macro for SKY130 that converts a differential voltage of ±1.5 V into an 8-bit code at 2 MS/s with a second-order noise-shaped error, for 66 dB SNDR over a 125 kHz band (oversampling ratio 8). It is meant for the diagnostics-monitor channel of an optical transceiver, where it digitises photodiode-current, laser-bias and temperature sense voltages in bursts and sleeps in between. It runs from 1.71 to 1.89 V over -40 to 85 °C.
 
-The converter is a SAR ADC whose loop filter is a capacitor-stacking-and-buffering integrator. Two 1 pF integration capacitors sit in series with the CDAC top plates, so the comparator sees the residue plus both integrator states, and two chopped PMOS source-follower buffers copy the stacked sums onto idle capacitors once per conversion. The buffers are off during sampling and conversion. The design has no feedback amplifier and no self-biased block: the followers are open-loop and take their bias from the ibias pin through a plain mirror, so there is no loop stability or start-up to show. The loop's zeros are set by the follower gain (about 0.97) and the parasitics of the stacked nodes.
+The converter is a SAR ADC whose loop filter is a capacitor-stacking-and-buffering integrator. Two 1 pF integration capacitors sit in series with the CDAC top plates, so the comparator sees the residue plus both integrator states, and two chopped PMOS source-follower buffers copy the stacked sums onto idle capacitors once per conversion. The buffers are off during sampling and conversion. The design has no feedback amplifier and no self-biased block, so there is no loop stability or start-up to show. The followers run open-loop and take their bias from the ibias pin through a plain mirror. The loop's zeros are set by the follower gain (about 0.97) and the parasitics of the stacked nodes.
 
 ## Pins
 
@@ -65,7 +65,7 @@ The wake-up plot is a transistor run of the whole circuit at tt with 0.3 V at th
 
 The table comes from one `signoff run` of each configuration in signoff/ by `.ci/run` on a clean clone (see the README for the commit and its run time). "Transistors" means the whole circuit with the extracted integrator, the other analog cells as schematics with estimated wire loads, and the controller's RTL through ngspice's d_cosim. "Extracted" means the integrator's Magic extraction (capacitance only). The model rows use parameters that the model bench measures at each corner from short runs of those same netlists. The routed controller rows come from the kit's OpenROAD flow. Each buffer figure is the one of its four gains (two buffers, two chop phases) that lies farthest from 0.96, the middle of the window.
 
-The code stream alternates from frame to frame. The fixed charge that each swap leaves on the stacked plates changes sign with the chop phase and lands at fs/2, as intended, but it takes code range: over the nine wake runs the odd and even codes differed by 9 to 12 LSB. At ±0.9 of full scale the codes stayed between 5 and 249, so a -1 dBFS tone still fits the 0 to 255 range. An even number of codes cancels the alternation, so every decimation filter of even length removes it.
+The code stream alternates from frame to frame. The fixed charge that each swap leaves on the stacked plates changes sign with the chop phase and lands at fs/2, as intended, but it takes code range. Over the nine wake runs the odd and even codes differed by 9 to 12 LSB. At ±0.9 of full scale the codes stayed between 5 and 249, so a -1 dBFS tone still fits the 0 to 255 range. An even number of codes cancels the alternation, so every decimation filter of even length removes it.
 
 ### Offset
 
@@ -96,7 +96,7 @@ The drawn integrator is 206 µm by 390 µm (80,261 µm² bounding box). The rout
 
 ## Controller
 
-The controller (rtl/volcas_ctrl.sv) is one SystemVerilog module that runs the frame, the SAR register with the element rotation, the integrator phases, power-down and wake-up, and the overload hold. It is checked by two testbenches in Icarus: one drives the controller alone and checks its outputs against the frame table, and one drives the real-number model through the macro's pins with DC and sine inputs, pd pulses shorter than a frame, pd rising in each of the 24 half cycles, rst_n in the middle of a conversion and inputs beyond full scale, and checks the frame sequence, the clkc and valid rules, the rotation, the codes against the input and the saturation (`make test-rtl`).
+The controller (rtl/volcas_ctrl.sv) is one SystemVerilog module that runs the frame, the SAR register with the element rotation, the integrator phases, power-down and wake-up, and the overload hold. It is checked by two testbenches in Icarus. One drives the controller alone and checks its outputs against the frame table. The other drives the real-number model through the macro's pins with DC and sine inputs, pd pulses shorter than a frame, pd rising in each of the 24 half cycles, rst_n in the middle of a conversion and inputs beyond full scale, and checks the frame sequence, the clkc and valid rules, the rotation, the codes against the input and the saturation (`make test-rtl`).
 
 `make flow` takes it through the kit's stock OpenROAD flow on sky130hd (flow/flow.sh) and times the routed result at the slow (ss, 100 °C, 1.60 V, max RC) and fast (ff, -40 °C, 1.95 V, min RC) Liberty corners with a 5 % derate, one corner per session. The routed controller has 540 cells, 63 of them registers, with a clock tree of nine clkbuf_4. In the run of the flow described in the README, the worst setup slack was 6.58 ns (slow, cmp to the SAR register) and the worst hold slack 0.170 ns (fast), with no routing, antenna, slew, capacitance or fanout violations. The SDC takes cmp as arriving 1 to 12 ns after the falling clock edge and gives every output 10 ns to settle after its edge. The flow places the controller's pins freely on all four sides, so the pin placement has to be fixed before the controller goes into the macro's floorplan.
 
@@ -106,7 +106,7 @@ The SNDR rows come from the model, because a transistor record long enough for a
 
 ![Model spectra](img/volcas_spectrum_model.png)
 
-Transistor records are made outside CI by `make spectrum-runs`: 256 valid codes of a -1 dBFS tone at tt and ss_cold, with the model over the same record beside them. One record of 256 codes holds only 15 noise bins in the band, so its figure depends on where the tone meets the frames: the ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same record. doc/spectrum.md has the records, their numerics and the controlled runs that traced an in-band floor to the simulator's tolerance.
+Transistor records are made outside CI by `make spectrum-runs`, 256 valid codes of a -1 dBFS tone at tt and ss_cold, with the model over the same record beside them. One record of 256 codes holds only 15 noise bins in the band, so its figure depends on where the tone meets the frames. The ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same record. doc/spectrum.md has the records, their numerics and the controlled runs that traced an in-band floor to the simulator's tolerance.
 
 ![Transistor records](img/volcas_spectrum_records.png)
 
