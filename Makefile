@@ -12,7 +12,7 @@ CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/volcas_*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
 .PHONY: all netlist rtl model flow layout layout-png test test-rtl test-scripts sine signoff crossings \
-	spectrum spectrum-runs floor card-spread clean
+	spectrum spectrum-runs spectrum-accurate floor card-spread clean
 all: netlist rtl model flow layout
 
 netlist: $(NETLISTS)
@@ -126,6 +126,11 @@ spectrum-runs: all
 
 floor: all
 	bash scripts/floor_runs.sh build/floor
+
+# one record at trtol 1 and reltol 1e-4 with the model over it, about 3.5 hours of CPU for 128 codes
+ACCURATE ?= ss_cold 128 3
+spectrum-accurate: all
+	bash scripts/accurate_record.sh $(ACCURATE)
 
 # the model over draws of the model card's MIM spread, around the tt block runs
 card-spread: all
