@@ -207,3 +207,7 @@ Faults found while building the model and the spectrum records
      - minor
      - Not gated: a gate brings a clock-gating check, a second tree branch and a kit cell in every simulation of the RTL, for 7 % of the macro's power, which is 194.5 uW against the 250 uW stretch row (design note on clock gating of the controller).
      - Rows active_power and active_power_stretch, power bench with the routed controller.
+   * - A 128-code transistor record at ss_cold with trtol 1 and reltol 1e-4 gave 67.3 dB in band with a flat floor of -74 to -81 dBc, against 77.8 dB for the model over the same record; at tt the same numerics had removed the floor.
+     - serious
+     - None yet. The floor at ss_cold is not the numerics alone, so it may be in the circuit. The cause is open, with a record at ss_cold with ideal supplies as the next controlled run (design note on the in-band floor). The SNDR rows are the model's and do not see it.
+     - `make spectrum-accurate`; the pending list's spectrum agreement.

@@ -132,7 +132,7 @@ The SNDR rows come from the model, because a transistor record long enough for a
 
 ![Model spectra](img/volcas_spectrum_model.png)
 
-Transistor records are made outside CI by `make spectrum-runs`, 256 valid codes of a -1 dBFS tone at tt and ss_cold, with the model over the same record beside them. One record of 256 codes holds only 15 noise bins in the band, so its figure depends on where the tone meets the frames. The ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same record. doc/spectrum.md has the records, their numerics and the controlled runs that traced an in-band floor to the simulator's tolerance.
+Transistor records are made outside CI by `make spectrum-runs`, 256 valid codes of a -1 dBFS tone at tt and ss_cold, with the model over the same record beside them. One record of 256 codes holds only 15 noise bins in the band, so its figure depends on where the tone meets the frames. The ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same record. doc/spectrum.md has the records, their numerics and the controlled runs of an in-band floor. At tt the floor went away with tight numerics (trtol 1, reltol 1e-4, 77.2 dB over 128 codes against 74.5 dB for the model). At ss_cold a 128-code record at the same numerics gave 67.3 dB with a flat in-band floor, against 77.8 dB for the model over the same record (`make spectrum-accurate`). The cause of that floor is not found yet, so a chip team should read the transistor spectrum at the slow, cold corner as 67 dB until it is, which is above the 66 dB of the specification with little room.
 
 ![Transistor records](img/volcas_spectrum_records.png)
 

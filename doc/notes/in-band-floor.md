@@ -43,6 +43,10 @@ So the transistor spectrum at tt gives 77.2 dB over a 128-code record when it is
 
 The 256-code records at tt and ss_cold in doc/spectrum.md were run with the macro's numerics (xtrtol 2, reltol 1e-3) and without the decoupling. They gave 70.5 and 75.3 dB against 79.7 and 78.2 dB for the model on the same records, so the spectrum agreement of 2 dB is not shown at either corner. The 128-code record at tt shows what accurate numerics give: 77.2 dB for the transistors against 74.5 dB for the model on the same record, which is inside the 24-record spread of either. A 256-code record at reltol 1e-4 takes about 6 hours of CPU. A third record, 128 codes at ss_cold with the tone in bin 3, trtol 1 and reltol 1e-4, was run instead (below).
 
+## The record at ss_cold with tight numerics
+
+The third record was a 128-code record at ss_cold (tone in bin 3) with trtol 1 and reltol 1e-4, as the tt record that met 77 dB. It gave 67.3 dB in band (SFDR 73.6 dB), with the in-band bins flat at -73.6 to -81.1 dBc, and the model with noise off over the same record gave 77.8 dB with bins of -80 to -99 dBc (`make spectrum-accurate`, whose script holds the steps of this run; 7891 s of CPU, the longest run of this round). So at ss_cold the tight numerics do not remove the floor, and the conclusion above holds at tt only. The floor at ss_cold is either in the circuit (something at the slow corner that the model does not carry, such as incomplete settling or a decision that the comparator resolves late) or an error of the simulator that reltol 1e-4 does not cure there. A record at ss_cold with ideal supplies and the usual numerics has been started to tell the supply's part from the rest. Until the cause is known, the transistor spectrum at ss_cold stands at 67.3 dB against the 66 dB of the specification, and the datasheet gives both figures. The record ran on the controller as it was before the overload hold, which does not act on this record (its codes stay between 7 and 248).
+
 ## Where the model differs from the ideal loop
 
 The model's own loss against the ideal loop is real and is in the model. Over 4096 points at tt with noise off it gives 80.7 dB against 82.2 dB for the ideal loop (model bench, sndr_noise_off_db). Most of that came from writes that weigh the residue and the stacked states differently (the followers load the floating far plates when they connect) and from the residue share beta of the stacked states, which move the noise transfer's zeros apart. The estimated noise sources take it to 78.9 dB (sndr_db).
