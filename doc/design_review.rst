@@ -177,7 +177,7 @@ Faults found while building the model and the spectrum records
      - Covered by
    * - One 256-code transistor record at tt gave 70.5 dB in band, which read as an unshaped floor 7 to 12 dB above the ideal loop. Controlled 128-code records at tt gave 65.4 dB for the circuit as it was, with a flat floor of -72 to -76 dBc over the band, and 77.1 dB with ideal supplies in place of the 10 Ohm feed.
      - serious
-     - The floor is the simulator's: with trtol 1 and reltol 1e-4 and nothing else changed the same record gave 77.2 dB (bins -81 to -100 dBc). While the supply was the suspect, volcas_decap (about 450 pF of gate oxide on vdda) went into the macro; at the usual numerics it brought the record to 68.0 dB, and it is not needed for the floor. One record is a weak figure on its own: the ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same 256-code record (design note on the in-band floor). The 256-code records still have to be rerun at reltol 1e-4, which stands on the pending list.
+     - At tt the floor is the simulator's: with trtol 1 and reltol 1e-4 and nothing else changed the same record gave 77.2 dB (bins -81 to -100 dBc). At ss_cold the same numerics leave a floor (last row). While the supply was the suspect, volcas_decap (about 450 pF of gate oxide on vdda) went into the macro; at the usual numerics it brought the record to 68.0 dB, and it is not needed for the floor. One record is a weak figure on its own: the ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same 256-code record (design note on the in-band floor). The 256-code records at reltol 1e-4 (about 6 hours of CPU each) are not run; a 128-code record at ss_cold was run instead.
      - `make floor` and `make spectrum`, whose report is doc/spectrum.md.
    * - The first model read a write gain for each chop phase from two frames of the four-frame buffer deck (0.90 and 0.95 for BF1), and its 16-code mean at 0.3 V came out 0.29 LSB low where the transistors are 0.025 LSB high, which would have failed the agreement row. The four frames could not tell the residue's share of the stacked states from the swap charge.
      - serious
