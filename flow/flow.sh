@@ -1,8 +1,5 @@
 #!/usr/bin/env bash
-# The controller from RTL to routed layout with the stock ORFS flow on sky130hd (flow/config.mk), then its
-# slack and violations at the slow and the fast corner, one session each (flow/report.tcl), and its routed
-# netlist with wire loads for the power bench (flow/netlist.tcl). Work folder build/flow (the flow's
-# WORK_HOME), emptied first. Results: build/flow/report_{slow,fast}.txt, build/flow/volcas_ctrl_routed.spice.
+# Controller from RTL to routed layout with the stock ORFS flow, then its slack, violations and routed netlist
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow

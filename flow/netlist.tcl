@@ -1,10 +1,5 @@
-# Routed controller as a SPICE subcircuit for the power bench: every placed cell of the final layout (clock
-# tree, port and repair buffers, tie and tap cells; fill cells hold no devices and are left out) from
-# OpenROAD's write_cdl with the kit's cell netlist, so pin orders are the kit's, and one capacitor to vss
-# per net, the net's wire capacitance from extraction with the kit's nominal rules (coupling to ground).
-# Run by flow/flow.sh; writes $FLOW_WORK/volcas_ctrl_routed.spice:
-#   .subckt volcas_ctrl_routed clk rst_n pd cmp pd_a smp_top smp_in up_p_11 .. up_p_0 up_n_11 .. up_n_0
-#   + dn_p_11 .. dn_p_0 dn_n_11 .. dn_n_0 clkc bias_en int_en int_ph int_rst code_7 .. code_0 valid vddd vss
+# Routed controller as a SPICE subcircuit with one wire capacitor a net, for the power bench.
+# Fill cells hold no devices and are left out, and tap cells stay as empty subcircuits.
 set work $::env(FLOW_WORK)
 set results $work/results/sky130hd/volcas_ctrl/base
 set kit $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -1,8 +1,5 @@
-# Slack and violations of the routed controller at one corner, read as sign-off reads a block: that
-# corner's Liberty alone, flow/volcas_ctrl.sdc (5% derates), parasitics extracted afresh from the final
-# layout with the kit's rules (max RC at slow, min RC at fast), clocks propagated.
-# Run by flow/flow.sh once for each corner (FLOW_CORNER); writes $FLOW_WORK/report_$FLOW_CORNER.txt as
-# "name = value" lines for scripts/flow_report.py, and the paths behind them to the session's log.
+# Slack and violations of the routed controller at one corner (FLOW_CORNER), read as sign-off reads
+# a block, with that corner's Liberty alone and parasitics extracted afresh with its RC rules.
 set root $::env(VOLCAS_ROOT)
 set work $::env(FLOW_WORK)
 set corner $::env(FLOW_CORNER)

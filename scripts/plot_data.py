@@ -17,7 +17,7 @@ import codes as wake_codes
 import fft
 
 VREF = 1.5
-# the model and the transistor benches: frame of 24 half cycles of a 48 MHz clock
+# one conversion, 24 half cycles of the 24 MHz clock
 FRAME_NS = 500.0
 SAMPLE_RATE_HZ = 1e9 / FRAME_NS
 CORNERS = ("tt", "ss_cold", "ff_hot")
