@@ -83,3 +83,5 @@ The clean-clone CI job of commit eb2fd3a, which first held the model and agreeme
 The clean-clone CI job of commit 6f80c83 (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`, the shared lock beside the clone, one 128-code spectrum record running beside it on the 8-core machine) took 39 min 33 s of wall time and 14,658 s of user CPU, exit 0. The build, with the controller's OpenROAD flow, took about 3 minutes, and the drawn core's sign-off starts at its beginning. The macro's spec check took 2014 s and its faults 178 s.
 
 The run folders put the spec check at about 15,700 slot-seconds (the wall time of each run, summed): wake 5894 (nine runs, 655 s each on average, 694 s at most), buffer 2385 (63), agree 2193 (three, 745 s at most), model 1274 (11), offset 1262 (5), power 794 (one, now the routed controller's deck after the analog one), sine 660, pd 517 (3), stack 371 (3), stack_skew 313 (2), settle 65 (3). Spread over 8 slots that is 1960 s, so the job is still bound by the sum of the work. The 22 whole-circuit runs (wake, agree, offset, sine, power, pd) hold about 11,300 slot-seconds of it, and every one of them is set by a row's record length at xtrtol 2. The job stays over its 30-minute aim, and at 244 CPU-minutes it would need about 122 minutes on a 2-core machine, just over the 120 that CI has there. A further cut has to come from the cost of a whole-circuit time step (about 70 s of CPU a simulated microsecond, three quarters of it in the evaluation of about 740 MOSFETs, 442 of them in the two CDAC sides), not from the benches' lengths.
+
+The same job on a clean clone of commit 4fd80ea (documentation changes only) with nothing beside it, started when the first ended, took 37 min 59 s and 14,689 s of user CPU, exit 0, with the spec check at 1874 s and the faults at 200 s.
