@@ -52,7 +52,7 @@ A conversion takes 24 half cycles of the clock (500 ns). Half cycle 0 starts on 
 
 After pd falls, the controller synchronises it in two cycles, holds the integrators in reset for six cycles while the bias settles, and runs two frames that refill both capacitor pairs. The third frame's code is the first one marked valid, 1.82 to 1.83 µs after pd falls depending on where pd falls against the clock. A pd pulse drops valid at once. If a clock edge saw the pulse, the macro goes through a full power-down and wake-up, and valid returns with the third frame's code after it; if no edge saw it, valid returns when pd falls. rst_n low forces the power-down state.
 
-An input beyond full scale gives code 255 (positive) or 0 (negative) with valid high. A frame whose code is 0 or 255 skips its integrator write and the next frame skips its swap, so the integrators hold their last in-range states through an overload and the loop tracks the input again as soon as it returns (design note on the overload hold).
+An input beyond full scale gives code 255 (positive) or 0 (negative) with valid high. A frame whose code is at the same rail as the last one (255 after 255, or 0 after 0) skips its integrator write and the next frame skips its swap, so the integrators hold their states through an overload and the loop tracks the input again as soon as it returns (design note on the overload hold). A single full-scale code is written as usual, because near full scale the fs/2 alternation reaches a rail every other frame.
 
 ![Wake-up on transistors](img/volcas_wake.png)
 
