@@ -128,11 +128,11 @@ The controller (rtl/volcas_ctrl.sv) is one SystemVerilog module that runs the fr
 
 ## Spectrum
 
-The SNDR rows come from the model, because a transistor record long enough for a 4096-point spectrum would take days. The model runs the product RTL around the loop's equations with the CDAC steps, integrator coefficients, comparator trip point and the .noise estimates of the comparator, follower and sampling noise, each taken from block runs at the corner (design note in doc/model.md). The noise figures are estimates from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
+The SNDR rows come from the model, because a transistor record long enough for a 4096-point spectrum would take days. The model runs the product RTL around the loop's equations with the CDAC steps, integrator coefficients, comparator trip point and the .noise estimates of the comparator, follower and sampling noise, each taken from block runs at the corner (Real-number model of the loop, section Parameters and where they come from). The noise figures are estimates from .noise, since ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ![Model spectra](img/volcas_spectrum_model.png)
 
-Transistor records are made outside CI by `make spectrum-runs`, 256 valid codes of a -1 dBFS tone at tt and ss_cold, with the model over the same record beside them. One record of 256 codes holds only 15 noise bins in the band, so its figure depends on where the tone meets the frames. The ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same record. doc/spectrum.md has the records, their numerics and the controlled runs of an in-band floor. At tt the floor went away with tight numerics (trtol 1, reltol 1e-4, 77.2 dB over 128 codes against 74.5 dB for the model). At ss_cold a 128-code record at the same numerics gave 67.3 dB with a flat in-band floor, against 77.8 dB for the model over the same record (`make spectrum-accurate`). The cause of that floor is not found yet, so a chip team should read the transistor spectrum at the slow, cold corner as 67 dB until it is, which is above the 66 dB of the specification with little room.
+Transistor records are made outside CI by `make spectrum-runs`, 256 valid codes of a -1 dBFS tone at tt and ss_cold, with the model over the same record beside them. One record of 256 codes holds only 15 noise bins in the band, so its figure depends on where the tone meets the frames. The ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same record. The spectrum report (Spectrum of the loop) has the records, their numerics and the controlled runs of an in-band floor. At tt the floor went away with tight numerics (trtol 1, reltol 1e-4, 77.2 dB over 128 codes against 74.5 dB for the model). At ss_cold a 128-code record at the same numerics gave 67.3 dB with a flat in-band floor, against 77.8 dB for the model over the same record (`make spectrum-accurate`). The cause of that floor is not found yet, so a chip team should read the transistor spectrum at the slow, cold corner as 67 dB until it is, which is above the 66 dB of the specification with little room.
 
 ![Transistor records](img/volcas_spectrum_records.png)
 
@@ -172,4 +172,4 @@ Supplies. The macro has no decoupling of its own. The benches feed vdda and vddd
 
 Power-down. Raise pd between bursts. In power-down every plate and bias node is tied to a rail, the comparator clock is held in reset and ibias is pulled to vdda, so the bias source should tolerate its output at vdda. The current from vdda, ibias and vref is at most 0.23 µA at ff_hot (pd_current row), and the clock may keep running. A wake-up takes 1.83 µs at most to the first valid code.
 
-Chip simulation. model/volcas_model.sv with rtl/volcas_ctrl.sv is the real-number model of the whole converter, with the macro's pins (analog pins as real ports in volts, ibias in amperes). It reads a parameter file written by the model bench at the corner (`signoff sim signoff/volcas.toml model --corner tt` leaves model_params.txt in its run folder). Plusargs: `+model_params=FILE`, `+model_noise=0` to turn every noise source off, and `+model_seed=N`. doc/model.md gives its equations.
+Chip simulation. model/volcas_model.sv with rtl/volcas_ctrl.sv is the real-number model of the whole converter, with the macro's pins (analog pins as real ports in volts, ibias in amperes). It reads a parameter file written by the model bench at the corner (`signoff sim signoff/volcas.toml model --corner tt` leaves model_params.txt in its run folder). Plusargs: `+model_params=FILE`, `+model_noise=0` to turn every noise source off, and `+model_seed=N`. Its equations are in Real-number model of the loop, section Loop equations.
