@@ -11,17 +11,10 @@ bin=${3:?tone bin}
 out=${4:-build/accurate_${corner}_${codes}}
 mkdir -p "$out"
 
-signoff sim benches/spectrum.toml spectrum --corner "$corner" --samples 0 -j 1 --at codes=1 --at "bin=$bin" \
-    --out "$out/deck" > "$out/deck.log" 2>&1 || true
-source=$(dirname "$(find "$out/deck/spec" -name run.sp | head -1)")
-[ -s "$source/run.sp" ] || { echo "accurate_record: signoff wrote no deck in $out/deck" >&2; exit 1; }
-
-rm -rf "$out/run"
-mkdir -p "$out/run"
-cp "$source/run.sp" "$source/cells.spice" "$out/deck/spice/.spiceinit" "$out/run/"
-ln -s "$(readlink -f "$source"/cosim*)" "$out/run/$(basename "$source"/cosim*)"
-sed -i -E "s/^\.param codes=1\.0$/.param codes=${codes}.0/; s/^\.option xtrtol=2$/.option reltol=1e-4/" "$out/run/run.sp"
-grep -q "^\.param codes=${codes}\.0$" "$out/run/run.sp" || { echo "accurate_record: record length edit missed" >&2; exit 1; }
+source scripts/record_deck.sh
+one_code_deck "$out/deck" "$corner" "$bin"
+record_deck "$out/deck" "$out/run" "$codes"
+sed -i -E "s/^\.option xtrtol=2$/.option reltol=1e-4/" "$out/run/run.sp"
 grep -q '^\.option reltol=1e-4$' "$out/run/run.sp" || { echo "accurate_record: numerics edit missed" >&2; exit 1; }
 
 (cd "$out/run" && SPICE_USERINIT_DIR=. /usr/bin/time -v ngspice -b run.sp > run.log 2> time.log)

@@ -1,34 +1,21 @@
 #!/usr/bin/env bash
 # Controlled records for the in-band floor: the 128-code tt record of benches/spectrum.toml
-# (tone in bin 3), each with one change from the circuit as it is. Every run takes one ngspice thread; all start at once.
+# (tone in bin 3), each with one change from the circuit as it is. Every run takes one ngspice thread,
+# and all start at once.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=${1:-build/floor}
-config=benches/spectrum.toml
 mkdir -p "$out"
+
+source scripts/record_deck.sh
 
 # Decks: a one-code run of each netlist gives signoff's deck and cells, which the runs copy
 # with the record set to 128 codes.
-for netlist in extracted schematic; do
-    option=""
-    [ $netlist = schematic ] && option="--schematic"
-    signoff sim $config spectrum --corner tt --samples 0 -j 1 --at codes=1 --at bin=3 $option \
-        --out "$out/deck_$netlist" > "$out/deck_$netlist.log" 2>&1
-done
+one_code_deck "$out/deck_extracted" tt 3
+one_code_deck "$out/deck_schematic" tt 3 --schematic
 
 copy() {
-    local name=$1 netlist=$2 source
-    source=$(dirname "$(find "$out/deck_$netlist/spec" -name run.sp | head -1)")
-    [ -s "$source/run.sp" ] || { echo "floor_runs: signoff wrote no deck in $out/deck_$netlist" >&2; exit 1; }
-    rm -rf "${out:?}/$name"
-    mkdir -p "$out/$name"
-    cp "$source/run.sp" "$source/cells.spice" "$out/deck_$netlist/spice/.spiceinit" "$out/$name/"
-    ln -s "$(readlink -f "$source"/cosim*)" "$out/$name/$(basename "$source"/cosim*)"
-    sed -i -E 's/^\.param codes=1\.0$/.param codes=128.0/' "$out/$name/run.sp"
-    if grep -q '^\.param codes=1\.0$' "$out/$name/run.sp" || ! grep -q '^\.param codes=128\.0$' "$out/$name/run.sp"; then
-        echo "floor_runs: $name keeps no record length" >&2
-        exit 1
-    fi
+    record_deck "$out/deck_$2" "$out/$1" 128
 }
 
 # the circuit as it is
