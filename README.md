@@ -42,7 +42,7 @@ The integrator is drawn in Magic and every row that holds it simulates its extra
 | Integrator area (reported) | 80261 um2 |  |  | layout bounding box |
 <!-- end of results table -->
 
-Transistor spectrum records are too long for CI. `make spectrum` runs 256 codes of a -1 dBFS tone at tt and ss_cold, the model over the same records, controlled 128-code records that traced an in-band floor to the simulator's tolerance, and the card-spread draws, and writes [doc/spectrum.md](doc/spectrum.md).
+Transistor spectrum records are too long for CI. `make spectrum` runs 256 codes of a -1 dBFS tone at tt and ss_cold, the model over the same records, controlled 128-code records of an in-band floor at tt, and the card-spread draws, and writes [doc/spectrum.md](doc/spectrum.md). `make spectrum-accurate` runs one record at trtol 1 and reltol 1e-4 (ss_cold, 128 codes by default).
 
 | Spectrum record (outside CI) | Transistors | Model, same record, noise off | Numerics |
 |---|---|---|---|
