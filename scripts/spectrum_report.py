@@ -157,6 +157,41 @@ def floor_section(root, lines):
     lines.append("")
 
 
+def accurate_section(root, lines):
+    """Records of `make spectrum-accurate`, one folder build/accurate_CORNER_CODES each."""
+    folders = sorted(glob.glob(os.path.join(root, "accurate_*")))
+    lines += ["## Records at tight numerics", ""]
+    if not folders:
+        lines += ["Not run (`make spectrum-accurate`).", ""]
+        return
+    lines += ["Each record is the whole circuit as in the first section, with trtol 1 and reltol 1e-4 in place of "
+              "xtrtol 2 and reltol 1e-3, and the model over the same record with noise off.", "",
+              "| Record | Transistors SNDR (dB) | SFDR (dB) | Tone bin | Model SNDR (dB) | Model minus transistors (dB) | "
+              "Within 2 dB | Transistor CPU |", "|---|---|---|---|---|---|---|---|"]
+    for folder in folders:
+        match = re.fullmatch(r"accurate_(\w+?)_(\d+)", os.path.basename(folder))
+        if not match:
+            raise ReportError(f"{folder} is not named accurate_CORNER_CODES")
+        corner, codes = match.groups()
+        path = os.path.join(folder, "record.codes")
+        if not os.path.exists(path):
+            lines.append(f"| {corner}, {codes} codes | no record | | | | | | |")
+            continue
+        result, _ = coherent(path)
+        model_path = os.path.join(folder, "model.codes")
+        if os.path.exists(model_path):
+            model, _ = coherent(model_path)
+            gap = model.sndr_db - result.sndr_db
+            verdict = "met" if abs(gap) <= AGREE_DB else "not met"
+            model_words = f"{model.sndr_db:.1f} | {gap:+.1f} | {verdict}"
+        else:
+            model_words = "not run | | not run"
+        cpu = user_seconds(os.path.join(folder, "run", "time.log"))
+        lines.append(f"| {corner}, {codes} codes | {result.sndr_db:.1f} | {result.sfdr_db:.1f} | {result.tone_bin} | "
+                     f"{model_words} | {cpu_words(cpu)} |")
+    lines += ["", "Command: `make spectrum-accurate ACCURATE='CORNER CODES BIN'` (scripts/accurate_record.sh).", ""]
+
+
 def spread_section(root, lines):
     path = os.path.join(root, "card_spread", "results.txt")
     lines += ["## Model-card MIM spread", ""]
@@ -197,6 +232,7 @@ def main(argv=None):
     try:
         spectrum_section(args.build, lines)
         floor_section(args.build, lines)
+        accurate_section(args.build, lines)
         spread_section(args.build, lines)
     except (ReportError, OSError) as error:
         print(f"spectrum_report.py: {error}", file=sys.stderr)

@@ -110,3 +110,31 @@ def test_garbled_input_fails(tmp_path, damage):
     else:
         write(str(build / "spectrum/spread_tt.txt"), "records = 3\nleast_db = 70.10\nmedian_db = x\n")
     assert spectrum_report.main(["--build", str(build), "--out", str(tmp_path / "out.md")]) == 1
+
+
+def test_accurate_records(tmp_path):
+    build = str(tmp_path / "build")
+    build_tree(build, 3.6)
+    # transistors with a 10 LSB spur (about 20 dB), the model with a 1 LSB spur (about 40 dB)
+    write(os.path.join(build, "accurate_ss_cold_128/record.codes"),
+          "codes: " + " ".join(map(str, tone_record(128, 3, 10.0, 7))) + "\n")
+    write(os.path.join(build, "accurate_ss_cold_128/model.codes"),
+          "codes: " + " ".join(map(str, tone_record(128, 3, 1.0, 7))) + "\n")
+    with open(os.path.join(CASES, "time.txt")) as handle:
+        write(os.path.join(build, "accurate_ss_cold_128/run/time.log"), handle.read())
+    write(os.path.join(build, "accurate_tt_64/placeholder"), "")
+    text = report(tmp_path)
+    cells = row(text, "| ss_cold, 128 codes")
+    assert float(cells[1]) == pytest.approx(20.0, abs=0.5)
+    assert float(cells[4]) == pytest.approx(40.0, abs=1.0)
+    assert float(cells[5]) > 18
+    assert cells[6] == "not met"
+    assert "no record" in row(text, "| tt, 64 codes")[1]
+
+
+def test_accurate_folder_misnamed(tmp_path, capsys):
+    build = str(tmp_path / "build")
+    build_tree(build, 3.6)
+    write(os.path.join(build, "accurate_ss_cold/record.codes"), "codes: 1 2\n")
+    assert spectrum_report.main(["--build", build, "--out", str(tmp_path / "spectrum.md")]) == 1
+    assert "accurate_CORNER_CODES" in capsys.readouterr().err

@@ -27,6 +27,16 @@ Each run is a 128-code record at tt with the tone in bin 3 (band bins 1 to 8), c
 | schematic | schematic integrator with estimated wire loads in place of the extracted one | 70.5 | 75.6 | not recorded |
 | held | element rotation held still (pointer at zero) | 65.4 | 72.4 | 1.57 h (5666 s) |
 
+## Records at tight numerics
+
+Each record is the whole circuit as in the first section, with trtol 1 and reltol 1e-4 in place of xtrtol 2 and reltol 1e-3, and the model over the same record with noise off.
+
+| Record | Transistors SNDR (dB) | SFDR (dB) | Tone bin | Model SNDR (dB) | Model minus transistors (dB) | Within 2 dB | Transistor CPU |
+|---|---|---|---|---|---|---|---|
+| ss_cold, 128 codes | 67.3 | 73.5 | 3 | 77.8 | +10.5 | not met | 2.19 h (7891 s) |
+
+Command: `make spectrum-accurate ACCURATE='CORNER CODES BIN'` (scripts/accurate_record.sh).
+
 ## Model-card MIM spread
 
 The model at tt with noise on, over 128 fixed-seed draws of the kit's model-card spread for cap_mim_m3_1 (2.8 % over the square root of W L MF, so 1.4 % for one 2 um x 2 um unit) on every CDAC capacitor half, 4096 points, -1 dBFS tone in bin 31. The sign-off benches draw the combined model's smaller spread instead.
