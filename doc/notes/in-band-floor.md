@@ -45,7 +45,7 @@ The 256-code records at tt and ss_cold in doc/spectrum.md were run with the macr
 
 ## The record at ss_cold with tight numerics
 
-The third record was a 128-code record at ss_cold (tone in bin 3) with trtol 1 and reltol 1e-4, as the tt record that met 77 dB. It gave 67.3 dB in band (SFDR 73.6 dB), with the in-band bins flat at -73.6 to -81.1 dBc, and the model with noise off over the same record gave 77.8 dB with bins of -80 to -99 dBc (`make spectrum-accurate`, whose script holds the steps of this run; 7891 s of CPU, the longest run of this round). So at ss_cold the tight numerics do not remove the floor, and the conclusion above holds at tt only. The floor at ss_cold is either in the circuit (something at the slow corner that the model does not carry, such as incomplete settling or a decision that the comparator resolves late) or an error of the simulator that reltol 1e-4 does not cure there. A record at ss_cold with ideal supplies and the usual numerics has been started to tell the supply's part from the rest. Until the cause is known, the transistor spectrum at ss_cold stands at 67.3 dB against the 66 dB of the specification, and the datasheet gives both figures. The record ran on the controller as it was before the overload hold, which does not act on this record (its codes stay between 7 and 248).
+The third record was a 128-code record at ss_cold (tone in bin 3) with trtol 1 and reltol 1e-4, as the tt record that met 77 dB. It gave 67.3 dB in band (SFDR 73.6 dB), with the in-band bins flat at -73.6 to -81.1 dBc, and the model with noise off over the same record gave 77.8 dB with bins of -80 to -99 dBc (`make spectrum-accurate`, whose script holds the steps of this run; 7891 s of CPU, the longest run of this round). So at ss_cold the tight numerics do not remove the floor, and the conclusion above holds at tt only. The floor at ss_cold is either in the circuit (something at the slow corner that the model does not carry, such as incomplete settling or a decision that the comparator resolves late) or an error of the simulator that reltol 1e-4 does not cure there. A record at ss_cold with ideal supplies and the usual numerics is the next controlled run, to tell the supply's part from the rest. Until the cause is known, the transistor spectrum at ss_cold stands at 67.3 dB against the 66 dB of the specification, and the datasheet gives both figures. The record ran on the controller as it was before the overload hold, which does not act on this record (its codes stay between 7 and 248).
 
 ## Where the model differs from the ideal loop
 
