@@ -209,5 +209,5 @@ Faults found while building the model and the spectrum records
      - Rows active_power and active_power_stretch, power bench with the routed controller.
    * - A 128-code transistor record at ss_cold with trtol 1 and reltol 1e-4 gave 67.3 dB in band with a flat floor of -74 to -81 dBc, against 77.8 dB for the model over the same record; at tt the same numerics had removed the floor.
      - serious
-     - None yet. The floor at ss_cold is not the numerics alone, so it may be in the circuit. The cause is open, with a record at ss_cold with ideal supplies as the next controlled run (design note on the in-band floor). The SNDR rows are the model's and do not see it.
+     - Not mended yet. With 1 mOhm in place of the 10 Ohm supply feeds the same ss_cold record gave 77.0 dB against 77.8 dB for the model, so the floor comes in through the supply and depends on the supply impedance that the chip gives. The datasheet asks for decoupling next to vdda. The amount needed, and a supply term in the model, are the next steps (design note on the in-band floor). The SNDR rows are the model's and do not see it.
      - `make spectrum-accurate`; the pending list's spectrum agreement.

@@ -132,7 +132,7 @@ The SNDR rows come from the model, because a transistor record long enough for a
 
 ![Model spectra](img/volcas_spectrum_model.png)
 
-Transistor records are made outside CI by `make spectrum-runs`, 256 valid codes of a -1 dBFS tone at tt and ss_cold, with the model over the same record beside them. One record of 256 codes holds only 15 noise bins in the band, so its figure depends on where the tone meets the frames. The ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same record. The spectrum report (Spectrum of the loop) has the records, their numerics and the controlled runs of an in-band floor. At tt the floor went away with tight numerics (trtol 1, reltol 1e-4, 77.2 dB over 128 codes against 74.5 dB for the model). At ss_cold a 128-code record at the same numerics gave 67.3 dB with a flat in-band floor, against 77.8 dB for the model over the same record (`make spectrum-accurate`). The cause of that floor is not found yet, so a chip team should read the transistor spectrum at the slow, cold corner as 67 dB until it is, which is above the 66 dB of the specification with little room.
+Transistor records are made outside CI by `make spectrum-runs`, 256 valid codes of a -1 dBFS tone at tt and ss_cold, with the model over the same record beside them. One record of 256 codes holds only 15 noise bins in the band, so its figure depends on where the tone meets the frames. The ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same record. The spectrum report (Spectrum of the loop) has the records, their numerics and the controlled runs of an in-band floor. At tt the floor went away with tight numerics (trtol 1, reltol 1e-4, 77.2 dB over 128 codes against 74.5 dB for the model). At ss_cold a 128-code record at the same numerics gave 67.3 dB with a flat in-band floor, against 77.8 dB for the model over the same record (`make spectrum-accurate`). With 1 mOhm in place of the benches' 10 Ohm supply feeds the same record gave 77.0 dB, so at the slow corner the floor comes in through the supply. The SNDR of the specification therefore assumes a stiff vdda (see Integration). With the benches' 10 Ohm feed and no decoupling, the transistor spectrum at ss_cold is 67 dB, just above the 66 dB of the specification.
 
 ![Transistor records](img/volcas_spectrum_records.png)
 
@@ -168,7 +168,7 @@ Input drive. Each input pin charges the bottom plates of its CDAC side, 256 unit
 
 Reference. vref supplies the DAC's bottom-plate charge, 7.9 µA on average at 1.5 V (11.8 µW). Decouple it with 100 nF at the pin, as the benches do, and keep its source impedance at 10 Ω or below at 2 MHz.
 
-Supplies. The macro has no decoupling of its own. The benches feed vdda and vddd through 10 Ω each, and the current into vdda has spikes near 1 mA at the clock edges, so place on-chip decoupling next to the vdda pin. vddd carries only the controller and can share the chip's digital supply at the same level.
+Supplies. The macro has no decoupling of its own. The benches feed vdda and vddd through 10 Ω each, and the current into vdda has spikes near 1 mA at the clock edges. At the slow corner and -40 °C that ripple puts a flat floor into the band (67.3 dB over a 128-code transistor record, against 77.0 dB with a stiff supply), so vdda must be decoupled on chip right at the pin. The amount that is enough has not been simulated yet; plan for several hundred picofarads. vddd carries only the controller and can share the chip's digital supply at the same level.
 
 Power-down. Raise pd between bursts. In power-down every plate and bias node is tied to a rail, the comparator clock is held in reset and ibias is pulled to vdda, so the bias source should tolerate its output at vdda. The current from vdda, ibias and vref is at most 0.23 µA at ff_hot (pd_current row), and the clock may keep running. A wake-up takes 1.83 µs at most to the first valid code.
 

@@ -45,7 +45,7 @@ The 256-code records at tt and ss_cold in doc/spectrum.md were run with the macr
 
 ## The record at ss_cold with tight numerics
 
-The third record was a 128-code record at ss_cold (tone in bin 3) with trtol 1 and reltol 1e-4, as the tt record that met 77 dB. It gave 67.3 dB in band (SFDR 73.6 dB), with the in-band bins flat at -73.6 to -81.1 dBc, and the model with noise off over the same record gave 77.8 dB with bins of -80 to -99 dBc (`make spectrum-accurate`, whose script holds the steps of this run; 7891 s of CPU, the longest run of this round). So at ss_cold the tight numerics do not remove the floor, and the conclusion above holds at tt only. The floor at ss_cold is either in the circuit (something at the slow corner that the model does not carry, such as incomplete settling or a decision that the comparator resolves late) or an error of the simulator that reltol 1e-4 does not cure there. A record at ss_cold with ideal supplies and the usual numerics is the next controlled run, to tell the supply's part from the rest. Until the cause is known, the transistor spectrum at ss_cold stands at 67.3 dB against the 66 dB of the specification, and the datasheet gives both figures. The record ran on the controller as it was before the overload hold, which does not act on this record (its codes stay between 7 and 248).
+The third record was a 128-code record at ss_cold (tone in bin 3) with trtol 1 and reltol 1e-4, as the tt record that met 77 dB. It gave 67.3 dB in band (SFDR 73.6 dB), with the in-band bins flat at -73.6 to -81.1 dBc, and the model with noise off over the same record gave 77.8 dB with bins of -80 to -99 dBc (`make spectrum-accurate`, whose script holds the steps of this run; 7891 s of CPU, the longest run of this round). So at ss_cold the tight numerics do not remove the floor, and the conclusion above holds at tt only. The floor at ss_cold is either in the circuit (something at the slow corner that the model does not carry, such as incomplete settling or a decision that the comparator resolves late) or an error of the simulator that reltol 1e-4 does not cure there. A fourth record told the supply's part from the rest. The same 128-code record at ss_cold with the usual numerics (xtrtol 2, reltol 1e-3) and 1 mOhm in place of the two 10 Ohm supply feeds, as the supply run of scripts/floor_runs.sh does at tt, gave 77.0 dB (SFDR 82.8 dB, in-band bins -83 to -98 dBc), against 77.8 dB for the model over the same record, 0.8 dB apart (3483 s of CPU; the one-code deck of `make spectrum-accurate` at ss_cold, copied with 128 codes and the two feeds changed). So at ss_cold the floor comes in through the supply. With the 10 Ohm feed and no decoupling on the macro, the current spikes at the clock edges move vdda, and at the slow corner that movement reaches the stacked nodes, where tight numerics do not remove it. At tt the same floor went away with tight numerics alone, so there the supply's share was too small to see once the numerical error was gone. The floor is therefore the circuit's sensitivity to its own supply, and it depends on the supply's impedance, which the chip sets. The datasheet asks for decoupling next to the vdda pin. How much decoupling is enough is not measured yet. The 450 pF of volcas_decap at tt and the usual numerics gave 68.0 dB, which says little, because the numerical floor was still there in that run. The record ran on the controller as it was before the overload hold, which does not act on this record (its codes stay between 7 and 248).
 
 ## Where the model differs from the ideal loop
 
