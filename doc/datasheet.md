@@ -168,7 +168,7 @@ Input drive. Each input pin charges the bottom plates of its CDAC side, 256 unit
 
 Reference. vref supplies the DAC's bottom-plate charge, 7.9 µA on average at 1.5 V (11.8 µW). Decouple it with 100 nF at the pin, as the benches do, and keep its source impedance at 10 Ω or below at 2 MHz.
 
-Supplies. The macro has no decoupling of its own. The benches feed vdda and vddd through 10 Ω each, and the current into vdda has spikes near 1 mA at the clock edges. At the slow corner and -40 °C that ripple puts a flat floor into the band (67.3 dB over a 128-code transistor record, against 77.0 dB with a stiff supply), so vdda must be decoupled on chip right at the pin. The amount that is enough has not been simulated yet; plan for several hundred picofarads. vddd carries only the controller and can share the chip's digital supply at the same level.
+Supplies. The macro has no decoupling of its own. The benches feed vdda and vddd through 10 Ω each, and the current into vdda has spikes near 1 mA at the clock edges. At the slow corner and -40 °C that ripple puts a flat floor into the band (67.3 dB over a 128-code transistor record, against 77.0 dB with a stiff supply), so vdda must be decoupled on chip right at the pin. The amount that is enough has not been simulated yet. vddd carries only the controller and can share the chip's digital supply at the same level.
 
 Power-down. Raise pd between bursts. In power-down every plate and bias node is tied to a rail, the comparator clock is held in reset and ibias is pulled to vdda, so the bias source should tolerate its output at vdda. The current from vdda, ibias and vref is at most 0.23 µA at ff_hot (pd_current row), and the clock may keep running. A wake-up takes 1.83 µs at most to the first valid code.
 
