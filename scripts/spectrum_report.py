@@ -98,6 +98,16 @@ def cpu_words(seconds):
     return "not recorded" if seconds is None else f"{seconds / 3600:.2f} h ({seconds:.0f} s)"
 
 
+def agreement_words(result, model_path):
+    """Model SNDR, model minus transistors and the 2 dB verdict, as three table cells."""
+    if not os.path.exists(model_path):
+        return "not run | | not run"
+    model, _ = coherent(model_path)
+    gap = model.sndr_db - result.sndr_db
+    verdict = "met" if abs(gap) <= AGREE_DB else "not met"
+    return f"{model.sndr_db:.1f} | {gap:+.1f} | {verdict}"
+
+
 def spectrum_section(root, lines):
     lines += ["## Transistor records and the model", "",
               "Each record is the whole circuit (controller RTL through d_cosim, integrator extracted, other cells "
@@ -117,15 +127,8 @@ def spectrum_section(root, lines):
             lines.append(f"| {words} | no record | not run | | | | | | {spread} | |")
             continue
         result, _ = coherent(path)
-        if os.path.exists(model_path):
-            model, _ = coherent(model_path)
-            gap = model.sndr_db - result.sndr_db
-            verdict = "met" if abs(gap) <= AGREE_DB else "not met"
-            model_words = f"{model.sndr_db:.1f} | {gap:+.1f} | {verdict}"
-        else:
-            model_words = "not run | | not run"
         lines.append(f"| {words} | {decoupling_words(path)} | {result.sndr_db:.1f} | {result.sfdr_db:.1f} | {result.tone_bin} | "
-                     f"{model_words} | {spread} | {cpu_words(cpu)} |")
+                     f"{agreement_words(result, model_path)} | {spread} | {cpu_words(cpu)} |")
     ideal = read_spread(os.path.join(root, "spectrum", "spread_ideal.txt"))
     lines += ["", "One record of 256 codes holds only 15 noise bins in the band, and the loop's in-band error is not "
               "white, so the figure of one record depends on where the tone meets the frames. The architecture's "
@@ -178,17 +181,9 @@ def accurate_section(root, lines):
             lines.append(f"| {corner}, {codes} codes | no record | | | | | | |")
             continue
         result, _ = coherent(path)
-        model_path = os.path.join(folder, "model.codes")
-        if os.path.exists(model_path):
-            model, _ = coherent(model_path)
-            gap = model.sndr_db - result.sndr_db
-            verdict = "met" if abs(gap) <= AGREE_DB else "not met"
-            model_words = f"{model.sndr_db:.1f} | {gap:+.1f} | {verdict}"
-        else:
-            model_words = "not run | | not run"
         cpu = user_seconds(os.path.join(folder, "run", "time.log"))
         lines.append(f"| {corner}, {codes} codes | {result.sndr_db:.1f} | {result.sfdr_db:.1f} | {result.tone_bin} | "
-                     f"{model_words} | {cpu_words(cpu)} |")
+                     f"{agreement_words(result, os.path.join(folder, 'model.codes'))} | {cpu_words(cpu)} |")
     lines += ["", "Command: `make spectrum-accurate ACCURATE='CORNER CODES BIN'` (scripts/accurate_record.sh).", ""]
 
 
