@@ -30,6 +30,7 @@ BLOCKS = {
     "comparator": ["xcmp"],
     "followers": ["xint"],
 }
+INSTANCES = [name for names in BLOCKS.values() for name in names]
 
 
 class PowerError(Exception):
@@ -58,7 +59,7 @@ def metered_core(deck):
         end = next(n for n in range(start, len(lines)) if lines[n].lower().startswith(".ends"))
     except StopIteration:
         raise PowerError("the macro deck holds no volcas_core subcircuit")
-    wanted = {name for names in BLOCKS.values() for name in names}
+    wanted = set(INSTANCES)
     found = set()
     for n in range(start + 1, end):
         words = lines[n].split()
@@ -74,12 +75,12 @@ def metered_core(deck):
 
 
 def block_saves():
-    return " ".join(f"i(v.xdut.xcore.vamm_{name})" for names in BLOCKS.values() for name in names)
+    return " ".join(f"i(v.xdut.xcore.vamm_{name})" for name in INSTANCES)
 
 
 def block_measures():
     return "\n".join(f"meas tran {name}_a avg i(v.xdut.xcore.vamm_{name}) from={WINDOW[0]} to={WINDOW[1]}"
-                      for names in BLOCKS.values() for name in names)
+                      for name in INSTANCES)
 
 
 def analog_deck(header, netlist, vddd):
@@ -209,9 +210,8 @@ def main(argv=None):
         for path in (args.cells, args.library):
             if not os.path.exists(path):
                 raise PowerError(f"{path} does not exist")
-        instances = [name for names in BLOCKS.values() for name in names]
         analog = measures(simulate(analog_deck(header, netlist, vddd), "analog", workdir),
-                          ["valid_at", "vdda_a", "ibias_a", "vref_a"] + [f"{name}_a" for name in instances])
+                          ["valid_at", "vdda_a", "ibias_a", "vref_a"] + [f"{name}_a" for name in INSTANCES])
         logic = measures(simulate(logic_deck(header, args.cells, args.library, vddd), "logic", workdir),
                          ["running_at", "vddd_a"], LOGIC_WINDOW[0])
     except (OSError, PowerError) as error:
