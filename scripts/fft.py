@@ -15,6 +15,8 @@ DEFAULT_POINTS = 4096
 DEFAULT_OSR = 8
 BLACKMAN_HARRIS = (0.35875, 0.48829, 0.14128, 0.01168)
 LOBE_BINS = 4
+LEAK_SHARE = 0.9
+OFFSET_STEPS = 200
 INTEGER = re.compile(r"[+-]?[0-9]+")
 
 
@@ -92,6 +94,51 @@ def decibels(power, reference):
     return 10 * math.log10(power / reference)
 
 
+def kernel(offsets, points):
+    """Sum over the record of exp(j 2 pi x n / points) for each bin offset x (a Dirichlet kernel)."""
+    offsets = np.asarray(offsets, dtype=float)
+    whole = np.isclose(offsets, np.round(offsets), rtol=0, atol=1e-12)
+    safe = np.where(whole, 0.5, offsets)
+    ratio = np.sin(np.pi * safe) / np.sin(np.pi * safe / points)
+    peak = np.where(np.round(offsets) % points == 0, float(points), 0.0)
+    return np.where(whole, peak, np.exp(1j * np.pi * safe * (points - 1) / points) * ratio)
+
+
+def tone_residual(bins, band, frequencies, points):
+    """Power of the band's DFT left over after the best real tone at each of `frequencies` (bins).
+
+    A sine of complex amplitude c gives X[b] = c D(f - b) + conj(c) D(-f - b), so c is a linear
+    least-squares fit in two real unknowns for each frequency.
+    """
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))[:, None]
+    direct, image = kernel(frequencies - band, points), kernel(-frequencies - band, points)
+    columns = [direct + image, 1j * (direct - image)]
+    stacked = [np.concatenate([column.real, column.imag], axis=1) for column in columns]
+    target = np.concatenate([bins.real, bins.imag])
+
+    # normal equations, one 2 x 2 system a frequency
+    a11 = np.sum(stacked[0] ** 2, axis=1)
+    a12 = np.sum(stacked[0] * stacked[1], axis=1)
+    a22 = np.sum(stacked[1] ** 2, axis=1)
+    b1, b2 = stacked[0] @ target, stacked[1] @ target
+    determinant = a11 * a22 - a12 ** 2
+    x1 = (a22 * b1 - a12 * b2) / determinant
+    x2 = (a11 * b2 - a12 * b1) / determinant
+    return np.sum(target ** 2) - (x1 * b1 + x2 * b2)
+
+
+def tone_offset(bins, band, tone, points):
+    """Offset from the tone bin (within half a bin) that leaves the least power, and that power."""
+    trials = np.linspace(-0.5, 0.5, OFFSET_STEPS + 1)
+    best = int(np.argmin(tone_residual(bins, band, tone + trials, points)))
+
+    # a fine grid between the best trial's neighbours
+    fine = np.linspace(trials[max(best - 1, 0)], trials[min(best + 1, OFFSET_STEPS)], OFFSET_STEPS + 1)
+    left = tone_residual(bins, band, tone + fine, points)
+    best = int(np.argmin(left))
+    return float(fine[best]), float(left[best])
+
+
 def spectrum(codes, coherent=False, points=None, osr=DEFAULT_OSR):
     """In-band figures of the last `points` codes (by default 4096, or the whole record when coherent)."""
     values = np.asarray(codes, dtype=float)
@@ -132,6 +179,19 @@ def spectrum(codes, coherent=False, points=None, osr=DEFAULT_OSR):
     noise[first:edge + 1] = True
     noise[low:high + 1] = False
     noise_power = float(power[noise].sum())
+
+    # A coherent record must hold whole periods of its tone. If a tone off its bin
+    # explains most of what would be called in-band noise, the record is refused.
+    if coherent and noise_power > 0:
+        band = np.arange(first, edge + 1)
+        bins = np.fft.rfft(samples)[band]
+        offset, left = tone_offset(bins, band, tone, points)
+        on_bin = float(tone_residual(bins, band, tone, points)[0])
+        if left < (1 - LEAK_SHARE) * on_bin:
+            raise SpectrumError(
+                f"the tone lies {offset:+.3f} bins off bin {tone} and its leakage is "
+                f"{100 * (1 - left / on_bin):.1f} % of the in-band noise: a coherent record "
+                f"must hold whole periods of its tone")
 
     # largest spur, grouped like the tone
     spur_power = 0.0

@@ -1,4 +1,5 @@
 import math
+import re
 import os
 import sys
 
@@ -28,6 +29,18 @@ def band_noise(rng, count, low, high, rms):
     bins[high + 1:] = 0
     noise = np.fft.irfft(bins, count)
     return noise * rms / np.sqrt(np.mean(noise ** 2))
+
+
+def shaped(count, cycles, period, phase):
+    """Codes of an ideal second-order noise shaper, NTF (1 - 1/z)^2, on a tone."""
+    values = MIDDLE + tone(count, cycles * count / period, 90.0, phase)
+    codes, last, before = [], 0.0, 0.0
+    for value in values:
+        wanted = value + 2 * last - before
+        code = int(np.clip(np.round(wanted), 0, 255))
+        before, last = last, code - wanted
+        codes.append(code)
+    return codes
 
 
 def expected_sndr(noise_variance, count, noise_bins):
@@ -70,6 +83,9 @@ def write_cases():
     for name, large, small in [("two_tones_low.txt", 20, 44), ("two_tones_high.txt", 44, 20)]:
         values = MIDDLE + tone(1024, large) + tone(1024, small, AMPLITUDE / 4, 1.1)
         write(name, [str(code) for code in np.round(values).astype(int)])
+
+    # the first 100 codes of a 256-code record with 5 periods: 1.95 periods
+    write("partial_periods.txt", ["codes: " + " ".join(str(code) for code in shaped(100, 5, 256, 0.3))])
 
     # damaged records
     short = np.round(MIDDLE + tone(300, 7)).astype(int)
@@ -172,6 +188,33 @@ def test_out_of_band_noise(count, cycles, coherent, edge):
     loud = fft.spectrum(shaped, coherent=coherent)
     assert loud.sndr_db == pytest.approx(base.sndr_db, abs=0.1)
     assert loud.tone_bin == base.tone_bin
+
+
+def test_partial_periods_refused(capsys):
+    status, values, error = figures(capsys, [case("partial_periods.txt"), "--coherent"])
+    assert status == 1 and not values
+    assert "partial_periods.txt" in error and "-0.047 bins off bin 2" in error and "whole periods" in error
+
+    # the same record windowed is not coherent and is read
+    status, values, _ = figures(capsys, [case("partial_periods.txt"), "--points", "100", "--osr", "4"])
+    assert status == 0
+
+
+@pytest.mark.parametrize("cycles, offset", [(5.02, "+0.020"), (4.98, "-0.020"), (5.2, "+0.200"), (4.8, "-0.200")])
+def test_off_bin_tone_refused(cycles, offset):
+    rng = np.random.default_rng(5)
+    with pytest.raises(fft.SpectrumError, match=re.escape(f"{offset} bins off bin 5")):
+        fft.spectrum(MIDDLE + tone(256, cycles) + 0.3 * rng.standard_normal(256), coherent=True)
+
+
+@pytest.mark.parametrize("count, cycles", [(256, 5), (128, 3)])
+def test_whole_periods_read(count, cycles):
+    # shaped records of whole periods at 24 phases, and white noise, are never refused
+    for index in range(24):
+        fft.spectrum(shaped(count, cycles, count, 0.26 * index), coherent=True)
+    rng = np.random.default_rng(6)
+    for _ in range(64):
+        fft.spectrum(MIDDLE + tone(count, cycles) + rng.standard_normal(count), coherent=True)
 
 
 def test_band_edge_bin_counts():
