@@ -177,7 +177,7 @@ Faults found while building the model and the spectrum records
      - Covered by
    * - One 256-code transistor record at tt gave 70.5 dB in band, which read as an unshaped floor 7 to 12 dB above the ideal loop. Controlled 128-code records at tt gave 65.4 dB for the circuit as it was, with a flat floor of -72 to -76 dBc over the band, and 77.1 dB with ideal supplies in place of the 10 Ohm feed.
      - serious
-     - At tt the floor is the simulator's: with trtol 1 and reltol 1e-4 and nothing else changed the same record gave 77.2 dB (bins -81 to -100 dBc). At ss_cold the same numerics leave a floor (last row). While the supply was the suspect, volcas_decap (about 450 pF of gate oxide on vdda) went into the macro; at the usual numerics it brought the record to 68.0 dB, and it is not needed for the floor. One record is a weak figure on its own: the ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same 256-code record (design note on the in-band floor). The 256-code records at reltol 1e-4 (about 6 hours of CPU each) are not run; a 128-code record at ss_cold was run instead.
+     - At tt trtol 1 and reltol 1e-4 with nothing else changed gave 77.2 dB (bins -81 to -100 dBc) for that one record, which was first read as a floor of the simulator's. At ss_cold the floor stays at those numerics and with gear integration and goes with a stiff vdda feed, so it is the circuit's (last rows). While the supply was the suspect, volcas_decap (about 450 pF of gate oxide on vdda) went into the macro; at the usual numerics it brought the record to 68.0 dB, and it is not needed for the floor. One record is a weak figure on its own: the ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same 256-code record (design note on the in-band floor). The 256-code records at reltol 1e-4 (about 6 hours of CPU each) are not run; a 128-code record at ss_cold was run instead.
      - `make floor` and `make spectrum`, whose report is doc/spectrum.md.
    * - The first model read a write gain for each chop phase from two frames of the four-frame buffer deck (0.90 and 0.95 for BF1), and its 16-code mean at 0.3 V came out 0.29 LSB low where the transistors are 0.025 LSB high, which would have failed the agreement row. The four frames could not tell the residue's share of the stacked states from the swap charge.
      - serious
@@ -209,5 +209,5 @@ Faults found while building the model and the spectrum records
      - Rows active_power and active_power_stretch, power bench with the routed controller.
    * - A 128-code transistor record at ss_cold with trtol 1 and reltol 1e-4 gave 67.3 dB in band with a flat floor of -74 to -81 dBc, against 77.8 dB for the model over the same record; at tt the same numerics had removed the floor.
      - serious
-     - Not mended yet. With 1 mOhm in place of the 10 Ohm supply feeds the same ss_cold record gave 77.0 dB against 77.8 dB for the model, so the floor comes in through the supply and depends on the supply impedance that the chip gives. The datasheet asks for decoupling next to vdda. The amount needed, and a supply term in the model, are the next steps (design note on the in-band floor). The SNDR rows are the model's and do not see it.
+     - Not mended yet. With 1 mOhm in place of the 10 Ohm supply feeds the same ss_cold record gave 77.0 dB against 77.8 dB for the model (only the vdda feed acts there, because the vddd feed drives no device in the whole-circuit decks), so the floor comes in through the supply and depends on the supply impedance that the chip gives. The datasheet asks for decoupling next to vdda. The amount needed, and a supply term in the model, are the next steps (design note on the in-band floor). The SNDR rows are the model's and do not see it.
      - `make spectrum-accurate`; the pending list's spectrum agreement.

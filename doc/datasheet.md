@@ -50,13 +50,13 @@ A conversion takes 24 half cycles of the clock (500 ns). Half cycle 0 starts on 
 | 19 to 23 | The follower bias is on, and the followers write the idle capacitors in halves 21 to 23. |
 | 22 | code and valid are loaded. |
 
-After pd falls, the controller synchronises it in two cycles, holds the integrators in reset for six cycles while the bias settles, and runs two frames that refill both capacitor pairs. The third frame's code is the first one marked valid, 1.82 to 1.83 µs after pd falls depending on where pd falls against the clock. A pd pulse drops valid at once. If a clock edge saw the pulse, the macro goes through a full power-down and wake-up, and valid returns with the third frame's code after it; if no edge saw it, valid returns when pd falls. rst_n low forces the power-down state.
+After pd falls, the controller synchronises it in two cycles, holds the integrators in reset for six cycles while the bias settles, and runs two frames that refill both capacitor pairs. The third frame's code is the first one marked valid, 1.79 to 1.83 µs after pd falls. The spread is the synchroniser's wait, which depends on where pd falls against the clock. A pd pulse drops valid at once. If a clock edge saw the pulse, the macro goes through a full power-down and wake-up, and valid returns with the third frame's code after it; if no edge saw it, valid returns when pd falls. rst_n low forces the power-down state.
 
 An input beyond full scale gives code 255 (positive) or 0 (negative) with valid high. A frame whose code is at the same rail as the last one (255 after 255, or 0 after 0) skips its integrator write and the next frame skips its swap, so the integrators hold their states through an overload and the loop tracks the input again as soon as it returns (design note on the overload hold). A single full-scale code is written as usual, because near full scale the fs/2 alternation reaches a rail every other frame.
 
 ![Wake-up on transistors](img/volcas_wake.png)
 
-The wake-up plot is a transistor run of the whole circuit at tt with 0.3 V at the input (`make plots`, wake bench). The first valid code follows pd by 1.82 µs, and the codes alternate by about ±5 LSB from frame to frame because of the chopping (see Results).
+The wake-up plot is a transistor run of the whole circuit at tt with 0.3 V at the input (`make plots`, wake bench). The first valid code follows pd by 1.82 µs, and the codes alternate by 11 to 12 LSB from peak to peak, frame to frame, because of the chopping (see Results).
 
 ## Results
 
@@ -132,7 +132,7 @@ The SNDR rows come from the model, because a transistor record long enough for a
 
 ![Model spectra](img/volcas_spectrum_model.png)
 
-Transistor records are made outside CI by `make spectrum-runs`, 256 valid codes of a -1 dBFS tone at tt and ss_cold, with the model over the same record beside them. One record of 256 codes holds only 15 noise bins in the band, so its figure depends on where the tone meets the frames. The ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same record. The spectrum report (Spectrum of the loop) has the records, their numerics and the controlled runs of an in-band floor. At tt the floor went away with tight numerics (trtol 1, reltol 1e-4, 77.2 dB over 128 codes against 74.5 dB for the model). At ss_cold a 128-code record at the same numerics gave 67.3 dB with a flat in-band floor, against 77.8 dB for the model over the same record (`make spectrum-accurate`). With 1 mOhm in place of the benches' 10 Ohm supply feeds the same record gave 77.0 dB, so at the slow corner the floor comes in through the supply. The SNDR of the specification therefore assumes a stiff vdda (see Integration). With the benches' 10 Ohm feed and no decoupling, the transistor spectrum at ss_cold is 67 dB, just above the 66 dB of the specification.
+Transistor records are made outside CI by `make spectrum-runs`, 256 valid codes of a -1 dBFS tone at tt and ss_cold, with the model over the same record beside them. One record of 256 codes holds only 15 noise bins in the band, so its figure depends on where the tone meets the frames. The ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same record. The spectrum report (Spectrum of the loop) has the records, their numerics and the controlled runs of an in-band floor. At tt the floor went away with tight numerics (trtol 1, reltol 1e-4, 77.2 dB over 128 codes against 74.5 dB for the model). At ss_cold a 128-code record at the same numerics gave 67.3 dB with a flat in-band floor, against 77.8 dB for the model over the same record (`make spectrum-accurate`). With 1 mOhm in place of the benches' 10 Ohm vdda feed the same record gave 77.0 dB, and with the 10 Ohm feed it gave 67.4 dB with gear integration, so at the slow corner the floor comes in through vdda and is the circuit's, not the simulator's. The vddd feed drives no device in these whole-circuit runs, because the controller's outputs take their high level from the vddd parameter. The SNDR of the specification therefore assumes a stiff vdda (see Integration). With the benches' 10 Ohm feed and no decoupling, the transistor spectrum at ss_cold is 67 dB, just above the 66 dB of the specification.
 
 ![Transistor records](img/volcas_spectrum_records.png)
 
@@ -162,13 +162,13 @@ Every femtofarad on a far plate turns the common-mode step of a swap into an err
 
 ## Integration
 
-Decimation. The code is the input plus second-order shaped quantisation noise and a ±5 LSB alternation at fs/2. An average of 8 codes (a sinc filter to 250 kS/s) already removes the alternation and leaves 0.19 LSB rms error on a -1 dBFS sine (function_tt row). For the full 66 dB over 125 kHz use a second- or third-order sinc or a half-band chain down to 250 kS/s. The first valid code after a wake-up is a good sample, so a burst can start with it.
+Decimation. The code is the input plus second-order shaped quantisation noise and an alternation at fs/2 of 11 to 12 LSB from peak to peak. An average of 8 codes (a sinc filter to 250 kS/s) already removes the alternation and leaves 0.207 LSB rms error on a -1 dBFS sine (function_tt row of the CI run in Results). For the full 66 dB over 125 kHz use a second- or third-order sinc or a half-band chain down to 250 kS/s. The first valid code after a wake-up is a good sample, so a burst can start with it.
 
-Input drive. Each input pin charges the bottom plates of its CDAC side, 256 units of 9.5 fF or about 2.4 pF, through the bootstrapped switch in half cycles 1 to 3, which is 62.5 ns. The figures were made with 1 kΩ per pin; a stiffer driver only helps. Keep the input common mode at 0.75 V ± 50 mV, because the top-plate common mode follows it and the followers' headroom at 1.71 V and -40 °C depends on it.
+Input drive. Each input pin charges the bottom plates of its CDAC side, 256 units of 9.5 fF or about 2.4 pF, through the bootstrapped switch in half cycles 1 and 2, which is 41.7 ns. The figures were made with 1 kΩ per pin; a stiffer driver only helps. Keep the input common mode at 0.75 V ± 50 mV, because the top-plate common mode follows it and the followers' headroom at 1.71 V and -40 °C depends on it.
 
 Reference. vref supplies the DAC's bottom-plate charge, 7.9 µA on average at 1.5 V (11.8 µW). Decouple it with 100 nF at the pin, as the benches do, and keep its source impedance at 10 Ω or below at 2 MHz.
 
-Supplies. The macro has no decoupling of its own. The benches feed vdda and vddd through 10 Ω each, and the current into vdda has spikes near 1 mA at the clock edges. At the slow corner and -40 °C that ripple puts a flat floor into the band (67.3 dB over a 128-code transistor record, against 77.0 dB with a stiff supply), so vdda must be decoupled on chip right at the pin. The amount that is enough has not been simulated yet. vddd carries only the controller and can share the chip's digital supply at the same level.
+Supplies. The macro has no decoupling of its own. The benches feed vdda and vddd through 10 Ω each, and the current into vdda has spikes near 1 mA at the clock edges. In the whole-circuit runs only the vdda feed carries current, because the controller's outputs take their high level from the vddd parameter. At the slow corner and -40 °C that ripple puts a flat floor into the band (67.3 dB over a 128-code transistor record, against 77.0 dB with a stiff supply), so vdda must be decoupled on chip right at the pin. The amount that is enough has not been simulated yet. vddd carries only the controller and can share the chip's digital supply at the same level.
 
 Power-down. Raise pd between bursts. In power-down every plate and bias node is tied to a rail, the comparator clock is held in reset and ibias is pulled to vdda, so the bias source should tolerate its output at vdda. The current from vdda, ibias and vref is at most 0.23 µA at ff_hot (pd_current row), and the clock may keep running. A wake-up takes 1.83 µs at most to the first valid code.
 

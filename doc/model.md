@@ -40,7 +40,7 @@ Noise is drawn from seeded generators, one a source, all from the plusarg model_
 
 ## What is left out
 
-The model has ideal supplies. The in-band floor that the first transistor records showed came from the simulator's tolerances, not from the circuit (design note on the in-band floor), so the model leaves it out.
+The model has ideal supplies, so it leaves out the in-band floor that the transistor records show when vdda is fed through the benches' 10 Ohm. That floor is the circuit's, not the simulator's. At ss_cold the 128-code record with the 10 Ohm feed gave 67.7 dB at the usual numerics, 67.3 dB at trtol 1 with reltol 1e-4 and 67.4 dB with gear integration, and 77.0 dB with 1 mOhm in place of the vdda feed, against 77.8 dB for the model over the same record (design note on the in-band floor). A model of that floor needs its path through the supply, which is not known yet.
 
 The agreement bench compares the 16-code mean, which the loop's noise transfer makes almost blind to the zeros and the comparator offset: the mean of 16 codes of `s - (u[n] - 2 u[n-1] + u[n-2])` telescopes, so a wrong gain or offset moves it by a few hundredths of an LSB. The bench therefore also prints how many of the 16 codes differ by more than 1 LSB, and the spectrum records compare the in-band SNDR of the model with that of the transistors.
 
