@@ -11,7 +11,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CELLS := $(patsubst cells/%.sch,%,$(wildcard cells/volcas_*.sch))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlist rtl model flow layout layout-png test test-rtl test-scripts sine signoff crossings \
+.PHONY: all netlist rtl model flow layout layout-png test test-rtl test-model-portable test-scripts sine signoff crossings \
 	spectrum spectrum-runs spectrum-accurate floor card-spread clean
 all: netlist rtl model flow layout
 
@@ -53,6 +53,16 @@ build/model/volcas_model.vvp: model/volcas_model_tb.sv model/volcas_model.sv rtl
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
 
+# The same bench in Verilator, single-threaded at its default optimisation. volcas_model.vlt
+# silences WIDTHEXPAND in the controller only. --sched-zero-delay keeps IEEE semantics for the
+# bench's computed delays, which Verilator otherwise flags with ZERODLY.
+build/verilator/volcas_model_tb: model/volcas_model.vlt model/volcas_model_tb.sv model/volcas_model.sv rtl/volcas_ctrl.sv
+	@mkdir -p $(@D)
+	@TIMEFORMAT="verilator build: %U s user and %S s system CPU, %R s wall"; \
+	time verilator --binary --timing -j 1 --sched-zero-delay --top-module volcas_model_tb \
+	  -Mdir $(@D)/obj -o $(abspath $@) $^ > $(@D)/build.log 2>&1 \
+	  || { tail -n 30 $(@D)/build.log; echo "verilator could not build the model, see $(@D)/build.log"; exit 1; }
+
 build/rtl/volcas_ctrl_tb: tests/rtl/volcas_ctrl_tb.sv rtl/volcas_ctrl.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $^
@@ -75,7 +85,7 @@ build/flow/volcas_ctrl_routed.spice: rtl/volcas_ctrl.sv flow/flow.sh flow/config
 	bash flow/flow.sh
 
 # tests
-test: test-rtl test-scripts signoff
+test: test-rtl test-model-portable test-scripts signoff
 
 # Both controller benches; failures and reset_unknown are their sums. Under signoff the target
 # exits 0 once the figures are printed, because signoff reads no figure from a failed command.
@@ -84,6 +94,13 @@ test-rtl: build/rtl/volcas_ctrl_tb build/rtl/volcas_loop_tb build/rtl/ideal_para
 	vvp -n build/rtl/volcas_loop_tb +model_params=build/rtl/ideal_params.txt +model_noise=0 \
 	  > build/rtl/volcas_loop_tb.log 2>&1; \
 	bash tests/rtl/figures.sh build/rtl/volcas_ctrl_tb.log build/rtl/volcas_loop_tb.log || test -n "$$SIGNOFF_CORNER"
+
+# The model in Icarus and in Verilator, code for code, with noise off and at two seeds, on the
+# parameters of the tt model bench.
+test-model-portable: build/model/volcas_model.vvp build/verilator/volcas_model_tb
+	$(PYTHON) scripts/model_portable.py --icarus build/model/volcas_model.vvp \
+	  --verilator build/verilator/volcas_model_tb --params tests/cases/model/tt_params.txt \
+	  --codes 256 --seed 3 --out build/portable
 
 test-scripts:
 	$(PYTHON) -m pytest -q tests/scripts

@@ -53,10 +53,12 @@ module volcas_model #(
     real w1 = 0.0, w2 = 0.0;
     bit written = 1'b0;
 
-    // noise generators, one seed a source
+    // noise sources, one generator state a source
     typedef enum int {KTC, CMP, BF1, BF2} source_t;
+    localparam real PI = 3.14159265358979323846;
     bit noise_on = 1'b1;
-    int seed_ktc, seed_cmp, seed_bf1, seed_bf2;
+    bit seeded = 1'b0;
+    logic [63:0] state [4];
 
     function automatic real dac_level();
         real level = 0.0;
@@ -131,29 +133,53 @@ module volcas_model #(
 
     initial begin
         string path;
-        int seed;
 
         path = PARAMS;
         void'($value$plusargs("model_params=%s", path));
         load(path);
         if ($test$plusargs("model_noise=0")) noise_on = 1'b0;
-        seed = 1;
-        void'($value$plusargs("model_seed=%d", seed));
-        seed_ktc = 4 * seed;
-        seed_cmp = 4 * seed + 1;
-        seed_bf1 = 4 * seed + 2;
-        seed_bf2 = 4 * seed + 3;
     end
 
+    // splitmix64, which spreads neighbouring seeds over the whole state
+    function automatic logic [63:0] mix(input logic [63:0] x);
+        logic [63:0] z;
+        z = x + 64'h9E3779B97F4A7C15;
+        z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
+        z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
+        return z ^ (z >> 31);
+    endfunction
+
+    // Seeded at the first draw, so the order of the initial blocks cannot matter. mix maps
+    // only 64'h61C8864680B583EB to zero, which no seed and source index reach.
+    function automatic void seed_sources();
+        int seed = 1;
+        void'($value$plusargs("model_seed=%d", seed));
+        for (int source = 0; source < 4; source++)
+            state[source] = mix({seed, source});
+        seeded = 1'b1;
+    endfunction
+
+    // xorshift64*, uniform in (0, 1) from the top 53 bits
+    function automatic real uniform(input source_t source);
+        logic [63:0] x;
+        x = state[source];
+        x ^= x >> 12;
+        x ^= x << 25;
+        x ^= x >> 27;
+        state[source] = x;
+        x *= 64'h2545F4914F6CDD1D;
+        return (real'(x >> 11) + 0.5) / 2.0 ** 53;
+    endfunction
+
+    // Box-Muller. The two uniforms are drawn in separate statements, because a simulator
+    // may evaluate the operands of one expression in either order.
     function automatic real gauss(input source_t source, input real sigma);
+        real u1, u2;
         if (!noise_on || sigma == 0.0) return 0.0;
-        // $dist_normal takes its seed only as a plain variable
-        case (source)
-            KTC: return sigma * $dist_normal(seed_ktc, 0, 1000000) * 1.0e-6;
-            CMP: return sigma * $dist_normal(seed_cmp, 0, 1000000) * 1.0e-6;
-            BF1: return sigma * $dist_normal(seed_bf1, 0, 1000000) * 1.0e-6;
-            default: return sigma * $dist_normal(seed_bf2, 0, 1000000) * 1.0e-6;
-        endcase
+        if (!seeded) seed_sources();
+        u1 = uniform(source);
+        u2 = uniform(source);
+        return sigma * $sqrt(-2.0 * $ln(u1)) * $cos(2.0 * PI * u2);
     endfunction
 
     // Each side's top plate moves by its own gain from its input, and by the vref

@@ -74,19 +74,28 @@ def write_params(params, path):
             handle.write(f"{name} {value}\n" if isinstance(value, str) else f"{name} {value:.9g}\n")
 
 
-def run(vvp, params, workdir, name, codes, vdiff=0.0, amplitude=0.0, tone_bin=0, points=4096,
-        t_pd_ns=30.0, vdd=1.8, seed=1):
-    """Run the model once and return its codes. Noise is off unless params carry a sigma."""
+def run(simulation, params, workdir, name, codes, vdiff=0.0, amplitude=0.0, tone_bin=0, points=4096,
+        t_pd_ns=30.0, vdd=1.8, seed=1, noise=True):
+    """Run the model once and return its codes. Noise is on where params carry a sigma and noise is set.
+
+    simulation is the bench built by Icarus (a .vvp file) or by Verilator (an executable)."""
     workdir = os.path.abspath(workdir)
     param_file = os.path.join(workdir, f"{name}.params")
     code_file = os.path.join(workdir, f"{name}.codes")
     write_params(params, param_file)
     if os.path.exists(code_file):
         os.remove(code_file)
-    command = ["vvp", "-n", vvp, f"+model_params={param_file}", f"+out={code_file}",
+    simulation = os.path.abspath(simulation)
+    simulator = ["vvp", "-n", simulation] if simulation.endswith(".vvp") else [simulation]
+    command = [*simulator, f"+model_params={param_file}", f"+out={code_file}",
                f"+codes={codes}", f"+vdiff={vdiff}", f"+amplitude={amplitude}", f"+bin={tone_bin}",
                f"+points={points}", f"+t_pd_ns={t_pd_ns}", f"+vdd={vdd}", f"+model_seed={seed}"]
-    done = subprocess.run(command, capture_output=True, text=True, cwd=workdir)
+    if not noise:
+        command.append("+model_noise=0")
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, cwd=workdir)
+    except OSError as error:
+        raise ModelError(f"cannot start {simulator[0]} for the model run {name}: {error.strerror}")
     with open(os.path.join(workdir, f"{name}.log"), "w") as handle:
         handle.write(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
