@@ -149,8 +149,8 @@ module volcas_model #(
         return z ^ (z >> 31);
     endfunction
 
-    // Seeded at the first draw, so the order of the initial blocks cannot matter. mix maps
-    // only 64'h61C8864680B583EB to zero, which no seed and source index reach.
+    // Seeded at the first draw, so the order of the initial blocks cannot matter. A zero state
+    // would stay zero, and mix gives zero only with the source index 32'h80B583EB.
     function automatic void seed_sources();
         int seed = 1;
         void'($value$plusargs("model_seed=%d", seed));

@@ -89,6 +89,8 @@ def test_noise_is_seeded_and_switchable(vvp, tmp_path):
     assert first == again
     assert first != other
     assert silent == ideal
+    switched = model_run.run(vvp, params, str(tmp_path), "switched", 64, vdiff=0.1, seed=3, noise=False)
+    assert switched == ideal
 
 
 @pytest.mark.parametrize("name", ["missing_params.txt", "garbled_params.txt"])

@@ -59,7 +59,7 @@ Only `SIGNOFF PASS` from the `signoff` command is a sign-off. The table comes fr
 
 ## Using it
 
-The project needs the machine image's open EDA tools (ngspice 45 with d_cosim and Icarus Verilog's libvvp, xschem, Icarus Verilog, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default), Magic, Netgen and KLayout with its Python module), the SKY130 PDK under `$PDK_ROOT` (`/opt/pdk` by default), Python 3 with pytest and numpy for the script tests and the model benches, and `signoff`, the sign-off command of this design flow. `signoff` judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+The project needs the machine image's open EDA tools (ngspice 45 with d_cosim and Icarus Verilog's libvvp, xschem, Icarus Verilog, Verilator 5.046, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default), Magic, Netgen and KLayout with its Python module), the SKY130 PDK under `$PDK_ROOT` (`/opt/pdk` by default), Python 3 with pytest and numpy for the script tests and the model benches, and `signoff`, the sign-off command of this design flow. `signoff` judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
 Main job, the whole circuit on transistors converting a -1 dBFS sine at tt and printing its codes and the rms error figure:
 
@@ -69,11 +69,11 @@ Tests, which CI runs through `.ci/run`:
 
     make test
 
-`make test` builds the netlists, the controller for d_cosim, the model, the routed controller (`make flow`, the kit's stock OpenROAD flow through flow/flow.sh) and the integrator layout, runs the two controller testbenches in Icarus (the controller alone and the controller inside the model), the script tests and the schematic check, and then `signoff run` on both configurations in signoff/ over every corner: signoff/integrator.toml for the drawn core alone and signoff/volcas.toml for the macro.
+`make test` builds the netlists, the controller for d_cosim, the model, the routed controller (`make flow`, the kit's stock OpenROAD flow through flow/flow.sh) and the integrator layout, runs the two controller testbenches in Icarus (the controller alone and the controller inside the model), runs the model bench in Icarus and in Verilator and compares their codes (`make test-model-portable`), the script tests and the schematic check, and then `signoff run` on both configurations in signoff/ over every corner: signoff/integrator.toml for the drawn core alone and signoff/volcas.toml for the macro.
 
 Other targets: `make layout-png` renders doc/img/volcas_integrator_layout.png from the built layout, `make crossings` runs the crossing corners outside CI, `make spectrum` runs the spectrum records (`make spectrum-runs`, `make floor` and `make card-spread` run its parts) and writes doc/spectrum.md, and `make plots` draws the datasheet's plots in doc/img from those runs, the model bench at each corner and a wake run (it installs matplotlib from doc/requirements.txt). `python3 scripts/results_table.py` writes the results tables of the README and the datasheet from the values.csv files that `signoff run` leaves in build/signoff.
 
-The model for a chip simulation is model/volcas_model.sv with rtl/volcas_ctrl.sv, compiled with `iverilog -g2012` (`make model` builds it with its bench). Its analog pins are real-valued ports in volts (ibias in amperes), and it reads its parameters from a file of `name value` lines, which the model bench writes to model_params.txt in its run folder for the corner it was given (`signoff sim signoff/volcas.toml model --corner tt`). Plusargs: `+model_params=FILE`, `+model_noise=0` to turn every noise source off, and `+model_seed=N`.
+The model for a chip simulation is model/volcas_model.sv with rtl/volcas_ctrl.sv, compiled with `iverilog -g2012` (`make model` builds it with its bench) or with Verilator 5.046 (`verilator --binary --timing --sched-zero-delay` with model/volcas_model.vlt, as `make build/verilator/volcas_model_tb` does), which give the same codes for one seed. Its analog pins are real-valued ports in volts (ibias in amperes), and it reads its parameters from a file of `name value` lines, which the model bench writes to model_params.txt in its run folder for the corner it was given (`signoff sim signoff/volcas.toml model --corner tt`). Plusargs: `+model_params=FILE`, `+model_noise=0` to turn every noise source off, and `+model_seed=N`.
 
 ## Pins, timing and layout
 

@@ -172,4 +172,4 @@ Supplies. The macro has no decoupling of its own. The benches feed vdda and vddd
 
 Power-down. Raise pd between bursts. In power-down every plate and bias node is tied to a rail, the comparator clock is held in reset and ibias is pulled to vdda, so the bias source should tolerate its output at vdda. The current from vdda, ibias and vref is at most 0.23 µA at ff_hot (pd_current row), and the clock may keep running. A wake-up takes 1.83 µs at most to the first valid code.
 
-Chip simulation. model/volcas_model.sv with rtl/volcas_ctrl.sv is the real-number model of the whole converter, with the macro's pins (analog pins as real ports in volts, ibias in amperes). It reads a parameter file written by the model bench at the corner (`signoff sim signoff/volcas.toml model --corner tt` leaves model_params.txt in its run folder). Plusargs: `+model_params=FILE`, `+model_noise=0` to turn every noise source off, and `+model_seed=N`. Its equations are in Real-number model of the loop, section Loop equations.
+Chip simulation. model/volcas_model.sv with rtl/volcas_ctrl.sv is the real-number model of the whole converter, with the macro's pins (analog pins as real ports in volts, ibias in amperes). It reads a parameter file written by the model bench at the corner (`signoff sim signoff/volcas.toml model --corner tt` leaves model_params.txt in its run folder). Plusargs: `+model_params=FILE`, `+model_noise=0` to turn every noise source off, and `+model_seed=N`. It runs in Icarus (`iverilog -g2012`) and in Verilator 5.046 (`verilator --timing` with model/volcas_model.vlt), and both give the same codes for one seed. Its equations are in Real-number model of the loop, section Loop equations.

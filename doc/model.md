@@ -36,7 +36,13 @@ Every parameter comes from a short block run at the corner (and mismatch sample)
 | sigma_bf1, sigma_bf2 | integrator, .noise with the write path closed | estimate: thermal noise on the written capacitor, integrated above the frame rate, because the chopping moves the followers' flicker noise and offset to fs/2 (the offset is in c) |
 | sigma_ktc | CDAC, .noise with the top plate held at vtcm | estimate: sampled noise of the top plates |
 
-Noise is drawn from seeded generators, one a source, all from the plusarg model_seed (1 in every bench), and every source can be turned off (+model_noise=0), which the agreement bench does.
+## Noise sources
+
+Each of the four noise sources (ktc, cmp, bf1 and bf2) has a generator of its own, a 64-bit xorshift64* state. Two successive outputs give two uniform numbers in (0, 1) from their top 53 bits, and the Box-Muller transform turns them into one draw, `n = sigma * sqrt(-2 ln u1) * cos(2 pi u2)`, so sigma is the standard deviation in volts and the mean is zero. The states are seeded at the first draw from the plusarg model_seed (1 by default and in every bench) and the source's index, through splitmix64, so that neighbouring seeds give unrelated streams. +model_noise=0 turns every source off, which the agreement bench does.
+
+The model used to draw with $dist_normal. Verilator 5.046 treats the seed argument of that function as written but not read, so it kept the model's seed variables local to each process and restarted them at zero on every event, and the model gave the same codes for every seed (design note on the model's noise seed). Our generator is plain 64-bit logic and real arithmetic, which Icarus and Verilator evaluate alike. Each source draws in one process only, so the order in which the simulator runs the processes cannot change a stream.
+
+`make test-model-portable` runs the model bench in Icarus and in Verilator over a 256-code record of the tt parameters (tests/cases/model/tt_params.txt), with noise off and at seeds 3 and 4, and fails on any code that differs. tests/scripts/test_model_noise.py checks the draws against the equations and checks their mean, rms and tails over 20000 draws a source.
 
 ## What is left out
 
