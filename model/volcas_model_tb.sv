@@ -39,15 +39,20 @@ module volcas_model_tb;
         vddd = vdda;
     end
 
-    // clock edges where the transistor benches cross half swing; the input is
-    // set half a cycle ahead to its value at the next edge
+    // Clock edges where the transistor benches cross half swing. The input moves SETTLE after
+    // each edge to its value at the next one: the model samples on the fall of smp_top, which
+    // the controller updates in the clock edge's own time step, so an input changed at the edge
+    // would be read half a cycle late.
+    localparam real FIRST_EDGE = 0.6;
+    localparam real SETTLE = HALF / 4.0;
+
     initial begin
-        drive(0.6);
-        #0.6;
-        forever begin
+        drive(FIRST_EDGE);
+        for (int edge_index = 0; ; edge_index++) begin
+            #(FIRST_EDGE + edge_index * HALF - $realtime);
             clk = ~clk;
-            drive($realtime + HALF);
-            #(HALF);
+            #(SETTLE);
+            drive(FIRST_EDGE + (edge_index + 1) * HALF);
         end
     end
 
@@ -58,6 +63,26 @@ module volcas_model_tb;
     initial begin
         #(t_pd + 0.5) pd = 1'b0;
     end
+
+    // Each sample with the time of its edge, read before the first decision
+    string samples = "";
+
+    initial
+        if ($value$plusargs("samples=%s", samples)) begin
+            int fd;
+            real at;
+            fd = $fopen(samples, "w");
+            if (fd == 0) $fatal(1, "volcas_model_tb: cannot write %s", samples);
+            forever begin
+                @(negedge dut.smp_top);
+                at = $realtime;
+                #(1.5 * HALF);
+                if (!dut.pd_a) begin
+                    $fwrite(fd, "%.6f %.12f\n", at, dut.sampled);
+                    $fflush(fd);
+                end
+            end
+        end
 
     // codes, read a quarter frame after each load as the transistor benches do
     initial begin

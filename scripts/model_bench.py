@@ -20,10 +20,11 @@ def sndr(vvp, params, workdir, name, vdd):
 
 def main():
     notes = []
+    blocks = {}
     try:
         run = model_params.signoff_environment()
         workdir, vdd = run["workdir"], run["vdd"]
-        params = model_params.measure(run["header"], run["netlist"], workdir, vdd, run["vddd"], notes)
+        params = model_params.measure(run["header"], run["netlist"], workdir, vdd, run["vddd"], notes, bench=blocks)
         model_run.write_params(params, os.path.join(workdir, "model_params.txt"))
         vvp = model_run.build(workdir)
 
@@ -40,6 +41,8 @@ def main():
         print(f"param_{name} = {value:.6g}")
     for note in notes:
         print(f"* {note}")
+    for name, value in blocks.items():
+        print(f"{name} = {value:.4g}")
     for source, spectrum in alone.items():
         print(f"sndr_{source}_only_db = {spectrum.sndr_db:.2f}")
     print(f"sndr_noise_off_db = {silent.sndr_db:.2f}")

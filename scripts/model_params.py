@@ -31,8 +31,10 @@ COMPARATOR_NOISE_FROM = 1e6
 BUFFER_NOISE_BAND = (1e6, 10e9)
 SAMPLING_NOISE_BAND = (1e3, 100e9)
 
-# frames of the integrator deck; vph falls in the first, so even k has int_ph low
+# Frames of the integrator deck. The controller's first swap after its integrator reset raises
+# int_ph, so the first frame, which gives q_reset, must have int_ph high.
 FRAMES = 8
+FIRST_PHASE = 1
 
 ERROR_LINE = re.compile(r"Error\b|simulation\(s\) aborted|no simulations run")
 
@@ -123,10 +125,22 @@ def cdac_params(steps, caps):
     return params
 
 
+def dac_settling(log):
+    """How far a top plate of the dac_weights deck still moves in the last 5 ns before a step, in uV."""
+    return figures(log, ["settle_uv"], "the dac_weights deck")["settle_uv"]
+
+
+def frozen_weights(params):
+    """Each p-side bottom plate's share of the top plate, a_s<i> and a_r<i>, for the sampling noise deck."""
+    shares = [f"a_{half}{cap}={params[f'step_p_{half}_{cap}'] / VREF:.9g}"
+              for cap in range(CAPS - 1, -1, -1) for half in "sr"]
+    return ".param " + " ".join(shares)
+
+
 # Integrator
 
 def read_frames(log, count=FRAMES, source="the integrator frames deck"):
-    """The deck's per-frame table, frame k = 0 to count - 1, in volts."""
+    """The deck's per-frame table, frame k = 0 to count - 1, states in volts with each frame's int_ph."""
     lines = log.splitlines()
     starts = [index for index, line in enumerate(lines) if re.match(r"\s*frame\s+r\s+in1\s+in2\s", line)]
     if len(starts) != 1:
@@ -135,15 +149,17 @@ def read_frames(log, count=FRAMES, source="the integrator frames deck"):
     frames = []
     for k, line in enumerate(lines[starts[0] + 1:starts[0] + 1 + count]):
         fields = line.split()
-        if len(fields) != 1 + len(columns) or fields[0] != str(k + 1):
+        if len(fields) != 2 + len(columns) or fields[0] != str(k + 1):
             raise ParamError(f"{source} frame table row {k + 1} reads {line.strip()!r}")
         try:
-            values = [float(field) * 1e-3 for field in fields[1:]]
+            values = [float(field) * 1e-3 for field in fields[1:-1]]
         except ValueError:
             raise ParamError(f"{source} frame table row {k + 1} is not numeric")
         if not all(math.isfinite(value) for value in values):
             raise ParamError(f"{source} frame table row {k + 1} is not finite")
-        frames.append(dict(zip(columns, values)))
+        if fields[-1] not in ("0", "1"):
+            raise ParamError(f"{source} frame table row {k + 1} gives int_ph as {fields[-1]!r}")
+        frames.append(dict(zip(columns, values), ph=int(fields[-1])))
     if len(frames) != count:
         raise ParamError(f"{source} frame table has {len(frames)} rows, not {count}")
     return frames
@@ -160,16 +176,22 @@ def least_squares(rows, targets, names, what):
 
 
 def integrator_params(log):
-    """Write and stacking coefficients of both integrators from the frames deck.
+    """Write and stacking coefficients of both integrators from the frames deck, and the rms that
+    each of the four fits leaves.
 
-    Frame k has int_ph = k mod 2. The seen states s1 and s2 are what the stacked capacitors add to
-    the residue r at the followers' inputs, and they carry a share beta of r because the far
-    plates share charge with their parasitics. So s = t * (state written in the last frame) +
-    beta * r + q[ph], and the writes are w1 = g1_r r + g1_s1 s1 + c1[ph] and
-    w2 = g2_r r + g2_s1 s1 + g2_s2 s2 + c2[ph]. Frame 0 follows the reset and gives q_reset.
+    The seen states s1 and s2 are what the stacked capacitors add to the residue r at the
+    followers' inputs, and they carry a share beta of r because the far plates share charge with
+    their parasitics. So s = t * (state written in the last frame) + beta * r + q[ph], and the
+    writes are w1 = g1_r r + g1_s1 s1 + c1[ph] and w2 = g2_r r + g2_s1 s1 + g2_s2 s2 + c2[ph].
+    Frame 0 follows the reset and gives q_reset, for the controller's first swap.
     """
     frames = read_frames(log)
-    phase = [k % 2 for k in range(len(frames))]
+    phase = [frame["ph"] for frame in frames]
+    if phase[0] != FIRST_PHASE:
+        raise ParamError(f"the integrator deck's first frame has int_ph {phase[0]}, but the controller's "
+                         f"first swap after reset gives {FIRST_PHASE}")
+    if any(phase[k] == phase[k - 1] for k in range(1, len(phase))):
+        raise ParamError(f"the integrator deck's frames do not swap every frame (int_ph {phase})")
     params = collections.OrderedDict()
     residuals = collections.OrderedDict()
     for buffer in (1, 2):
@@ -331,10 +353,12 @@ def integrate_noise(spectrum, low, high):
 
 # All blocks
 
-def measure(header, netlist, workdir, vdd, vddd, notes=None, noise=True):
+def measure(header, netlist, workdir, vdd, vddd, notes=None, noise=True, bench=None):
     """Every model parameter at the corner and sample of header, in the model's order.
-    With noise false the three .noise decks are not run and every sigma is zero."""
+    With noise false the three .noise decks are not run and every sigma is zero. Figures of the
+    block runs that are no parameters (fit residuals, DAC settling) go into bench when given."""
     notes = [] if notes is None else notes
+    bench = collections.OrderedDict() if bench is None else bench
     runner = Runner(workdir)
     try:
         with open(netlist) as handle:
@@ -344,12 +368,13 @@ def measure(header, netlist, workdir, vdd, vddd, notes=None, noise=True):
     params = collections.OrderedDict()
 
     # CDAC
-    runner.run("dac_weights", deck_text(os.path.join(ROOT, "benches/dac_weights.sp"), header, netlist),
-               ["dac_steps.txt"])
+    log = runner.run("dac_weights", deck_text(os.path.join(ROOT, "benches/dac_weights.sp"), header, netlist),
+                     ["dac_steps.txt"])
     try:
         params.update(cdac_params(*read_steps(os.path.join(workdir, "dac_steps.txt"))))
     except WeightError as error:
         raise ParamError(str(error))
+    bench["dac_settle_uv"] = dac_settling(log)
 
     # integrator gains and stacking
     log = runner.run("integrator_frames", deck_text(os.path.join(ROOT, "benches/model/integrator_frames.sp"),
@@ -357,7 +382,7 @@ def measure(header, netlist, workdir, vdd, vddd, notes=None, noise=True):
     integrator, residuals = integrator_params(log)
     params.update(integrator)
     for name, left in residuals.items():
-        notes.append(f"{name} fit leaves {left * 1e3:.3f} mV rms over the frames")
+        bench[f"fit_residual_{name}_mv"] = left * 1e3
 
     # comparator offset, coarse then fine
     offset_deck = os.path.join(ROOT, "benches/model/comparator_offset.sp")
@@ -412,15 +437,22 @@ def measure(header, netlist, workdir, vdd, vddd, notes=None, noise=True):
                  f"write them (int_ph low), {BUFFER_NOISE_BAND[0]:.3g} to {BUFFER_NOISE_BAND[1]:.3g} Hz")
 
     # sampling noise, each side apart
+    outputs = ["sampling_noise.txt", "sampling_noise_top.txt"]
     log = runner.run("sampling_noise", deck_text(os.path.join(ROOT, "benches/model/sampling_noise.sp"),
-                                                 header, netlist), ["sampling_noise.txt"])
-    total = figures(log, ["onoise_total_top"], "the sampling noise deck")["onoise_total_top"]
-    side = integrate_noise(read_spectrum(os.path.join(workdir, "sampling_noise.txt")), *SAMPLING_NOISE_BAND)
-    if abs(side - total) > 0.02 * total:
-        raise ParamError(f"the top plate's noise integrates to {side:.4g} V but ngspice gives {total:.4g} V")
-    params["sigma_ktc"] = math.sqrt(2) * side
-    notes.append(f"sigma_ktc estimate, noise on one tracking top plate from {SAMPLING_NOISE_BAND[0]:.3g} to "
-                 f"{SAMPLING_NOISE_BAND[1]:.3g} Hz, times the square root of 2 for the two sides")
+                                                 header, netlist, frozen_weights(params)), outputs)
+    totals = figures(log, ["onoise_total_frozen", "onoise_total_top"], "the sampling noise deck")
+    sides = {}
+    for name, output in zip(("frozen", "top"), outputs):
+        sides[name] = integrate_noise(read_spectrum(os.path.join(workdir, output)), *SAMPLING_NOISE_BAND)
+        total = totals[f"onoise_total_{name}"]
+        if abs(sides[name] - total) > 0.02 * total:
+            raise ParamError(f"the sampled {name} noise integrates to {sides[name]:.4g} V but ngspice gives {total:.4g} V")
+    params["sigma_ktc"] = math.sqrt(2) * sides["frozen"]
+    bench["ktc_tracking_top_uv"] = math.sqrt(2) * sides["top"] * 1e6
+    notes.append(f"sigma_ktc estimate from .noise, the charge that one top plate keeps when smp_top opens (its "
+                 f"voltage less the bottom plates' shares) from {SAMPLING_NOISE_BAND[0]:.3g} to "
+                 f"{SAMPLING_NOISE_BAND[1]:.3g} Hz, times the square root of 2 for the two sides; "
+                 f"ktc_tracking_top_uv is the tracking top plate's own noise alike")
 
     for name, seconds in runner.cpu.items():
         notes.append(f"{name} deck, {seconds:.1f} s of CPU")

@@ -78,12 +78,15 @@ rltn tn vtcm 1g
 ccp fp vss 10f
 ccn fn vss 10f
 
-* controls, frame 1 starts at t0 with int_ph low
-vsmp smp_top 0 pulse(0 {vddd} {t0+h-edge/2} {edge} {edge} {2*h-edge} {frame})
-vbias bias_en 0 pulse(0 {vddd} {t0+19*h-frame-edge/2} {edge} {edge} {5*h-edge} {frame})
-vinten int_en 0 pulse(0 {vddd} {t0+21*h-frame-edge/2} {edge} {edge} {3*h-edge} {frame})
-vph int_ph 0 pulse({vddd} 0 {t0+2*h-edge/2} {edge} {edge} {frame-edge} {2*frame})
-vrst int_rst 0 pwl(0 {vddd} {t0+h-edge/2} {vddd} {t0+h+edge/2} 0)
+* Controls in the controller's order after its integrator reset. The reset and the top-plate hold
+* end together at t0, where frame 1 starts, and the first swap raises int_ph at half 2, so frame 1
+* gives q_reset for the swap into int_ph high. vsmp_rst adds the hold in series with the frames' pulses.
+vsmp smp_frames 0 pulse(0 {vddd} {t0+h-edge/2} {edge} {edge} {2*h-edge} {frame})
+vsmp_rst smp_top smp_frames pwl(0 {vddd} {t0-edge/2} {vddd} {t0+edge/2} 0)
+vbias bias_en 0 pulse(0 {vddd} {t0+19*h-edge/2} {edge} {edge} {5*h-edge} {frame})
+vinten int_en 0 pulse(0 {vddd} {t0+21*h-edge/2} {edge} {edge} {3*h-edge} {frame})
+vph int_ph 0 pulse(0 {vddd} {t0+2*h-edge/2} {edge} {edge} {frame-edge} {2*frame})
+vrst int_rst 0 pwl(0 {vddd} {t0-edge/2} {vddd} {t0+edge/2} 0)
 vpd pd_a 0 0
 
 xdut tp tn fp fn vbp vtcm bias_en int_en int_ph int_rst pd_a vdda vss volcas_integrator
@@ -92,18 +95,18 @@ xdut tp tn fp fn vbp vtcm bias_en int_en int_ph int_rst pd_a vdda vss volcas_int
 .option klu
 .control
 set num_threads=1
-save v(tp) v(tn) v(fp) v(fn) v(xdut.co1_f) v(xdut.co1_n) v(xdut.ce1_f) v(xdut.ce1_n) v(xdut.co2_f) v(xdut.co2_n) v(xdut.ce2_f) v(xdut.ce2_n)
+save v(tp) v(tn) v(fp) v(fn) v(int_ph) v(xdut.co1_f) v(xdut.co1_n) v(xdut.ce1_f) v(xdut.ce1_n) v(xdut.co2_f) v(xdut.co2_n) v(xdut.ce2_f) v(xdut.ce2_n)
 let tstop = t0c + 8*framec + 15n
 tran 0.1n $&tstop 0 1n
 
 * Per frame k: the inputs just before the followers connect and the written states after the
-* write switches open. Frame k has int_ph low for even k, so the followers read fp - tn and write
-* the e capacitors; odd k reads tp - fn and writes the o capacitors.
-echo "frame  r  in1  in2  v1_written  v2_written  v1_seen  v2_seen (mV)"
+* write switches open. With int_ph high the followers read tp - fn and write the o capacitors,
+* with int_ph low they read fp - tn and write the e capacitors.
+echo "frame  r  in1  in2  v1_written  v2_written  v1_seen  v2_seen (mV)  int_ph"
 foreach k 0 1 2 3 4 5 6 7
   let tin = t0c + $k*framec + 21*h - 0.3n
   let tw = t0c + ($k + 1)*framec + 12n
-  foreach node tp tn fp fn
+  foreach node tp tn fp fn int_ph
     meas tran $node$k find v($node) at=$&tin > /dev/null
   end
   foreach plate co1_f co1_n ce1_f ce1_n co2_f co2_n ce2_f ce2_n
@@ -111,8 +114,8 @@ foreach k 0 1 2 3 4 5 6 7
   end
   let r = tp$k - tn$k
   let in2 = fp$k - fn$k
-  let odd = $k - 2*floor($k/2)
-  if odd > 0.5
+  let ph = int_ph$k gt half
+  if ph > 0.5
     let in1 = tp$k - fn$k
     let w1 = co1_f$k - co1_n$k
     let w2 = co2_n$k - co2_f$k
@@ -129,7 +132,7 @@ foreach k 0 1 2 3 4 5 6 7
   let x4 = 1000 * w2
   let x5 = 1000 * (in1 - r)
   let x6 = 1000 * (in2 - in1)
-  echo "$&frame_number  $&x0  $&x1  $&x2  $&x3  $&x4  $&x5  $&x6"
+  echo "$&frame_number  $&x0  $&x1  $&x2  $&x3  $&x4  $&x5  $&x6  $&ph"
 end
 .endc
 .end

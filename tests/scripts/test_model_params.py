@@ -61,11 +61,18 @@ def test_cdac_wrong_count():
 
 # Integrator
 
-# frames_known.log is exact linear data from these coefficients (r = 20, -40, 0, 30, -10, 0, 50, -30 mV)
+# frames_known.log is exact linear data from these coefficients (r = 20, -40, 0, 30, -10, 0, 50, -30 mV),
+# with int_ph high in the first frame as the controller gives it after reset
 KNOWN = {"t1": 0.95, "beta1": -0.03, "q1_ph0": 0.018, "q1_ph1": -0.017, "q1_reset": 0.0013,
          "t2": 0.97, "beta2": -0.02, "q2_ph0": -0.016, "q2_ph1": 0.019, "q2_reset": -0.0024,
          "g1_r": 0.90, "g1_s1": 0.86, "c1_ph0": 0.008, "c1_ph1": -0.007,
          "g2_r": 0.88, "g2_s1": 0.85, "g2_s2": 0.92, "c2_ph0": 0.004, "c2_ph1": -0.005}
+
+
+def frame_rows(log):
+    lines = log.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("frame"))
+    return lines[:start + 1], lines[start + 1:start + 9]
 
 
 def test_frame_table():
@@ -73,6 +80,7 @@ def test_frame_table():
     assert len(frames) == 8
     assert frames[0]["r"] == pytest.approx(0.020)
     assert frames[6]["r"] == pytest.approx(0.050)
+    assert [frame["ph"] for frame in frames] == [1, 0, 1, 0, 1, 0, 1, 0]
 
 
 def test_integrator_known():
@@ -80,19 +88,52 @@ def test_integrator_known():
     assert set(params) == set(KNOWN)
     for name, value in KNOWN.items():
         assert params[name] == pytest.approx(value, abs=1e-5), name
+    assert list(residuals) == ["stack1", "stack2", "write1", "write2"]
     assert max(residuals.values()) < 1e-6
 
 
 def test_integrator_phases_swapped():
-    log = text("frames_known.log")
-    lines = log.splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith("frame"))
-    rows = lines[start + 1:start + 9]
-    # one frame later in the phase pattern: the intercepts trade places and the fit no longer closes
-    shifted = [f"{k + 1}  " + "  ".join(row.split()[1:]) for k, row in enumerate(rows[1:] + rows[:1])]
-    params, residuals = model_params.integrator_params("\n".join(lines[:start + 1] + shifted))
+    head, rows = frame_rows(text("frames_known.log"))
+    # the states one frame later against the same int_ph column: the intercepts trade places
+    # and the fit no longer closes
+    shifted = [f"{k + 1}  " + "  ".join(data.split()[1:-1] + [phase.split()[-1]])
+               for k, (data, phase) in enumerate(zip(rows[1:] + rows[:1], rows))]
+    params, residuals = model_params.integrator_params("\n".join(head + shifted))
     assert params["c1_ph0"] != pytest.approx(KNOWN["c1_ph0"], abs=1e-3)
     assert max(residuals.values()) > 1e-4
+
+
+def test_integrator_residual_of_one_fit():
+    head, rows = frame_rows(text("frames_known.log"))
+    # 1 mV more on v2_written in frame 4 shows in the write fit of BF2 and in the stacking of integrator 2
+    fields = rows[3].split()
+    fields[5] = f"{float(fields[5]) + 1.0:.6f}"
+    rows[3] = "  ".join(fields)
+    _, residuals = model_params.integrator_params("\n".join(head + rows))
+    assert residuals["stack1"] < 1e-6 and residuals["write1"] < 1e-6
+    assert 1e-4 < residuals["write2"] < 1e-3
+    assert 1e-5 < residuals["stack2"] < 1e-3
+
+
+def test_integrator_old_phase_order_fails():
+    # int_ph low in the first frame gives q_reset for a swap that the controller never makes
+    with pytest.raises(ParamError, match="first frame has int_ph 0"):
+        model_params.integrator_params(text("frames_old_order.log"))
+
+
+def test_integrator_frames_without_swap_fail():
+    head, rows = frame_rows(text("frames_known.log"))
+    rows[1] = rows[1][:-1] + "1"
+    with pytest.raises(ParamError, match="do not swap every frame"):
+        model_params.integrator_params("\n".join(head + rows))
+
+
+@pytest.mark.parametrize("phase, words", [("0.5", "gives int_ph as '0.5'"), ("", "row 3 reads")])
+def test_frame_table_bad_phase(phase, words):
+    head, rows = frame_rows(text("frames_known.log"))
+    rows[2] = " ".join(rows[2].split()[:-1] + ([phase] if phase else []))
+    with pytest.raises(ParamError, match=words):
+        model_params.read_frames("\n".join(head + rows))
 
 
 def test_integrator_residue_free_frames_fail():
@@ -286,3 +327,103 @@ def test_environment_garbled_supply(monkeypatch, tmp_path):
 def test_missing_header(tmp_path):
     with pytest.raises(ParamError, match="cannot read"):
         model_params.measure(str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"), str(tmp_path), 1.8, 1.8)
+
+
+# DAC settling and the bench's block figures
+
+def test_dac_settling():
+    assert model_params.dac_settling(text("dac_weights_settled.log")) == pytest.approx(0.740357)
+
+
+@pytest.mark.parametrize("name, words", [("dac_weights_no_settle.log", "prints no settle_uv"),
+                                         ("dac_weights_garbled.log", "prints settle_uv as '0.74O357'")])
+def test_dac_settling_missing_or_garbled(name, words):
+    with pytest.raises(ParamError, match=words):
+        model_params.dac_settling(text(name))
+
+
+def test_frozen_weights():
+    steps, caps = model_params.read_steps(case("dac_steps_known.txt"))
+    params = model_params.cdac_params(steps, caps)
+    line = model_params.frozen_weights(params)
+    assert line.startswith(".param a_s11=")
+    shares = dict(field.split("=") for field in line.split()[1:])
+    assert len(shares) == 24
+    # the p side's own steps over vref, never the n side's
+    for cap in range(12):
+        for half in "sr":
+            assert float(shares[f"a_{half}{cap}"]) == pytest.approx(params[f"step_p_{half}_{cap}"] / 1.5, rel=1e-8)
+    assert params["step_p_s_11"] != params["step_n_s_11"] or params["step_p_r_3"] != params["step_n_r_3"]
+
+
+class FakeRunner:
+    """Block runs that return case logs and copy case outputs, keyed by deck name."""
+
+    runs = {}
+    texts = {}
+
+    def __init__(self, workdir):
+        self.workdir = workdir
+        self.cpu = {}
+
+    def run(self, name, deck, outputs=()):
+        log, files = self.runs[name]
+        self.texts[name] = deck
+        assert sorted(outputs) == sorted(files), name
+        for output, source in files.items():
+            with open(case(source)) as handle, open(os.path.join(self.workdir, output), "w") as copy:
+                copy.write(handle.read())
+        self.cpu[name] = 0.0
+        return log
+
+
+def fake_runs(settle_log="dac_weights_settled.log"):
+    band = math.sqrt(1e-18 * (1e10 - 1e6))
+    return {
+        "dac_weights": (text(settle_log), {"dac_steps.txt": "dac_steps_known.txt"}),
+        "integrator_frames": (text("frames_known.log"), {}),
+        "comparator_coarse": ("integration_s = 1E-9\n", {"comparator_ramp.txt": "ramp_rising.txt"}),
+        "comparator_fine": ("integration_s = 1E-9\n", {"comparator_ramp.txt": "ramp_rising.txt"}),
+        "comparator_noise": ("", {"comparator_noise.txt": "noise_wide_flat.txt"}),
+        "integrator_noise": (f"onoise_total_bf1 = {band}\nonoise_total_bf2 = {band}\n",
+                             {"integrator_noise_bf1.txt": "noise_wide_flat.txt",
+                              "integrator_noise_bf2.txt": "noise_wide_flat.txt"}),
+        "sampling_noise": ("onoise_total_frozen = 3.16228E-04\nonoise_total_top = 6.32456E-04\n",
+                           {"sampling_noise.txt": "noise_wide_flat.txt",
+                            "sampling_noise_top.txt": "noise_wide_double.txt"}),
+    }
+
+
+def test_measure_block_figures(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_params, "Runner", FakeRunner)
+    monkeypatch.setattr(FakeRunner, "runs", fake_runs())
+    bench = {}
+    params = model_params.measure("header.spice", case("comparator.spice"), str(tmp_path), VDD, VDD, bench=bench)
+    assert list(bench) == ["dac_settle_uv", "fit_residual_stack1_mv", "fit_residual_stack2_mv",
+                           "fit_residual_write1_mv", "fit_residual_write2_mv", "ktc_tracking_top_uv"]
+    assert bench["dac_settle_uv"] == pytest.approx(0.740357)
+    assert max(bench[name] for name in bench if name.startswith("fit_residual")) < 1e-3
+    assert params["q1_reset"] == pytest.approx(KNOWN["q1_reset"], abs=1e-5)
+
+    # the sample keeps the frozen charge's noise, not the tracking top plate's
+    assert params["sigma_ktc"] == pytest.approx(math.sqrt(2) * 3.16228e-4, rel=1e-4)
+    assert bench["ktc_tracking_top_uv"] == pytest.approx(math.sqrt(2) * 632.456, rel=1e-4)
+    assert ".param a_s11=" in FakeRunner.texts["sampling_noise"]
+
+
+@pytest.mark.parametrize("name", ["dac_weights_no_settle.log", "dac_weights_garbled.log"])
+def test_measure_without_settling_fails(tmp_path, monkeypatch, name):
+    monkeypatch.setattr(model_params, "Runner", FakeRunner)
+    monkeypatch.setattr(FakeRunner, "runs", fake_runs(name))
+    with pytest.raises(ParamError, match="settle_uv"):
+        model_params.measure("header.spice", case("comparator.spice"), str(tmp_path), VDD, VDD, noise=False)
+
+
+def test_measure_sampling_totals_disagree(tmp_path, monkeypatch):
+    runs = fake_runs()
+    runs["sampling_noise"] = ("onoise_total_frozen = 6.32456E-04\nonoise_total_top = 3.16228E-04\n",
+                              runs["sampling_noise"][1])
+    monkeypatch.setattr(model_params, "Runner", FakeRunner)
+    monkeypatch.setattr(FakeRunner, "runs", runs)
+    with pytest.raises(ParamError, match="sampled frozen noise integrates to"):
+        model_params.measure("header.spice", case("comparator.spice"), str(tmp_path), VDD, VDD)
