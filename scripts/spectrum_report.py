@@ -1,12 +1,16 @@
 #!/usr/bin/env python3
-"""Write doc/spectrum.md from the spectrum, floor and card-spread runs in build/."""
+"""Write doc/spectrum.md from the spectrum, floor and card-spread runs in build/, with the transistor
+figures of records that are not there carried from a committed table."""
 
 import argparse
+import dataclasses
 import glob
+import math
 import os
 import re
 import statistics
 import sys
+import tomllib
 
 import fft
 
@@ -26,6 +30,111 @@ FLOOR_RUNS = [
 
 class ReportError(Exception):
     pass
+
+
+# Transistor figures carried from the table
+
+TABLE_HEADER = """# Transistor figures of the spectrum records, for doc/spectrum.md. Written by scripts/spectrum_report.py.
+# With --transistors it carries a figure from here when its record is not in build/, and with
+# --save-transistors it writes back the figures of the records that are. The records take hours of CPU
+# and build/ is not committed, so the model columns can be rebuilt without them.
+"""
+KEYS = {"spectrum": ("corner",), "floor": ("name",), "accurate": ("corner", "codes")}
+FIGURES = {"spectrum": ("sndr_db", "sfdr_db", "tone_bin", "decoupling"), "floor": ("sndr_db", "sfdr_db"),
+           "accurate": ("sndr_db", "sfdr_db", "tone_bin")}
+TEXTS = ("origin", "command")
+
+
+@dataclasses.dataclass
+class Figures:
+    """A transistor record's figures, from its codes or from the table."""
+    sndr_db: float
+    sfdr_db: float
+    tone_bin: int = 0
+    decoupling: str = ""
+    cpu_s: float = None
+    origin: str = ""
+    command: str = ""
+    carried: bool = False
+
+
+def read_table(path):
+    """Entries of the transistor table by (section, key...), or an empty table when path is None."""
+    if path is None:
+        return {}
+    try:
+        with open(path, "rb") as handle:
+            records = tomllib.load(handle).get("record")
+    except OSError as error:
+        raise ReportError(f"cannot read {path}: {error.strerror}")
+    except tomllib.TOMLDecodeError as error:
+        raise ReportError(f"{path} is not TOML: {error}")
+    if not isinstance(records, list) or not records:
+        raise ReportError(f"{path} holds no [[record]] entries")
+    table = {}
+    for number, entry in enumerate(records, start=1):
+        section = entry.get("section")
+        if section not in KEYS:
+            raise ReportError(f"{path} record {number} has the section {section!r}")
+        wanted = set(KEYS[section]) | set(FIGURES[section]) | set(TEXTS) | {"section"}
+        allowed = wanted | {"cpu_s"}
+        missing, unknown = sorted(wanted - set(entry)), sorted(set(entry) - allowed)
+        if missing or unknown:
+            raise ReportError(f"{path} record {number} lacks {missing} or has unknown {unknown}")
+        for name in ("sndr_db", "sfdr_db", "cpu_s"):
+            value = entry.get(name, 0.0)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise ReportError(f"{path} record {number} gives {name} as {value!r}")
+        for name in ("tone_bin", "codes"):
+            if name in entry and (isinstance(entry[name], bool) or not isinstance(entry[name], int) or entry[name] <= 0):
+                raise ReportError(f"{path} record {number} gives {name} as {entry[name]!r}")
+        if section == "spectrum" and entry["decoupling"] not in ("with", "without"):
+            raise ReportError(f"{path} record {number} gives decoupling as {entry['decoupling']!r}")
+        key = (section, *(entry[name] for name in KEYS[section]))
+        if key in table:
+            raise ReportError(f"{path} holds {' '.join(map(str, key))} twice")
+        table[key] = Figures(sndr_db=float(entry["sndr_db"]), sfdr_db=float(entry["sfdr_db"]),
+                             tone_bin=entry.get("tone_bin", 0), decoupling=entry.get("decoupling", ""),
+                             cpu_s=entry.get("cpu_s"), origin=entry["origin"], command=entry["command"],
+                             carried=True)
+    return table
+
+
+def table_text(table):
+    """The transistor table as TOML, in the report's order."""
+    lines = [TABLE_HEADER]
+    sections = list(KEYS)
+    places = {**{("spectrum", corner): index for index, corner in enumerate(CORNERS)},
+              **{("floor", name): index for index, (name, _) in enumerate(FLOOR_RUNS)}}
+    for key in sorted(table, key=lambda key: (sections.index(key[0]), places.get(key, len(places)), key[1:])):
+        figures = table[key]
+        lines += ["[[record]]", f'section = "{key[0]}"']
+        lines += [f"{name} = {quoted(value)}" for name, value in zip(KEYS[key[0]], key[1:])]
+        lines += [f"{name} = {quoted(getattr(figures, name))}" for name in FIGURES[key[0]]]
+        if figures.cpu_s is not None:
+            lines.append(f"cpu_s = {figures.cpu_s:.0f}")
+        lines += [f"{name} = {quoted(getattr(figures, name))}" for name in TEXTS]
+        lines.append("")
+    return "\n".join(lines)
+
+
+def quoted(value):
+    if isinstance(value, str):
+        if '"' in value or "\\" in value or "\n" in value:
+            raise ReportError(f"cannot write {value!r} to the transistor table")
+        return f'"{value}"'
+    return f"{value:.1f}" if isinstance(value, float) else str(value)
+
+
+def source_words(found, carried_from):
+    """Which rows of a table carry their transistor figures from the committed table."""
+    carried = [name for name, figures in found if figures.carried]
+    if not carried:
+        return "The transistor columns come from the records in build/."
+    origins = sorted({figures.origin for _, figures in found if figures.carried})
+    return (f"The transistor columns of {', '.join(carried)} are carried from {carried_from} "
+            f"({'; '.join(origins)}), whose entries name the commands that made them; the other columns "
+            "come from the runs in build/.")
 
 
 def user_seconds(path):
@@ -108,7 +217,19 @@ def agreement_words(result, model_path):
     return f"{model.sndr_db:.1f} | {gap:+.1f} | {verdict}"
 
 
-def spectrum_section(root, lines):
+def transistors(path, table, key, cpu, command, decoupling=None):
+    """A record's figures from its codes in build/, which also go into the table, or else from the table."""
+    if path is not None and os.path.exists(path):
+        result, _ = coherent(path)
+        figures = Figures(sndr_db=result.sndr_db, sfdr_db=result.sfdr_db, tone_bin=result.tone_bin,
+                          decoupling=decoupling(path) if decoupling else "", cpu_s=cpu(),
+                          origin=f"{os.path.relpath(path)}, read by scripts/spectrum_report.py", command=command)
+        table[key] = figures
+        return figures
+    return table.get(key)
+
+
+def spectrum_section(root, lines, table, table_path):
     lines += ["## Transistor records and the model", "",
               "Each record is the whole circuit (controller RTL through d_cosim, integrator extracted, other cells "
               "schematic, nominal devices) converting a -1 dBFS tone of exactly 5 periods in 256 valid codes after "
@@ -118,18 +239,25 @@ def spectrum_section(root, lines):
               "| Corner | vdda decoupling | Transistors SNDR (dB) | SFDR (dB) | Tone bin | Model SNDR (dB) | Model minus transistors (dB) "
               f"| Within {AGREE_DB:g} dB | Model over 24 wake-up instants, least / median / greatest (dB) | Transistor CPU |",
               "|---|---|---|---|---|---|---|---|---|---|"]
+    found = []
     for corner, words in CORNERS.items():
         path = record(os.path.join(root, "spectrum", corner, "spec", "spectrum", "*", "post.log"))
         model_path = os.path.join(root, "spectrum", f"model_{corner}.codes")
-        cpu = user_seconds(os.path.join(root, "spectrum", f"{corner}.time"))
         spread = spread_words(read_spread(os.path.join(root, "spectrum", f"spread_{corner}.txt")))
-        if path is None:
+        command = (f"make spectrum-runs: signoff sim benches/spectrum.toml spectrum --corner {corner} "
+                   "--samples 0 -j 1 --at codes=256 --at bin=5")
+        figures = transistors(path, table, ("spectrum", corner),
+                              lambda: user_seconds(os.path.join(root, "spectrum", f"{corner}.time")),
+                              command, decoupling_words)
+        if figures is None:
             lines.append(f"| {words} | no record | not run | | | | | | {spread} | |")
             continue
-        result, _ = coherent(path)
-        lines.append(f"| {words} | {decoupling_words(path)} | {result.sndr_db:.1f} | {result.sfdr_db:.1f} | {result.tone_bin} | "
-                     f"{agreement_words(result, model_path)} | {spread} | {cpu_words(cpu)} |")
+        found.append((corner, figures))
+        lines.append(f"| {words} | {figures.decoupling} | {figures.sndr_db:.1f} | {figures.sfdr_db:.1f} | "
+                     f"{figures.tone_bin} | {agreement_words(figures, model_path)} | {spread} | "
+                     f"{cpu_words(figures.cpu_s)} |")
     ideal = read_spread(os.path.join(root, "spectrum", "spread_ideal.txt"))
+    lines += ["", source_words(found, table_path)]
     lines += ["", "One record of 256 codes holds only 15 noise bins in the band, and the loop's in-band error is not "
               "white, so the figure of one record depends on where the tone meets the frames. The architecture's "
               f"ideal loop over the same record and 24 wake-up instants one clock apart gives {spread_words(ideal)} dB "
@@ -138,53 +266,73 @@ def spectrum_section(root, lines):
     lines += ["", "Commands: `make spectrum-runs` (scripts/spectrum_runs.sh), which runs "
               "`signoff sim benches/spectrum.toml spectrum --corner CORNER --samples 0 -j 1 --at codes=256 --at bin=5` "
               "and `signoff sim signoff/volcas.toml model --corner CORNER`, then scripts/model_run.py on the "
-              "parameters. CPU is the user time of the signoff command from GNU time.", ""]
+              "parameters. `make spectrum-model` (scripts/spectrum_model_runs.sh) runs the model side alone: the "
+              "model bench at tt and ss_cold, scripts/model_run.py and scripts/record_spread.py on its parameters "
+              "for every record here, and the card spread. CPU is the user time of the signoff command from GNU "
+              "time.", ""]
 
 
-def floor_section(root, lines):
+def floor_section(root, lines, table, table_path):
     lines += ["## Controlled runs of the in-band floor", "",
               "Each run is a 128-code record at tt with the tone in bin 3 (band bins 1 to 8), changed in one way "
               "from the first row. `make floor` (scripts/floor_runs.sh) runs them. The design note on the in-band "
-              "floor reads them.", "",
+              "floor reads them. The last row is the model at tt with noise off over the same record.", "",
               "| Run | Change | SNDR (dB) | SFDR (dB) | CPU |", "|---|---|---|---|---|"]
+    found = []
     for name, words in FLOOR_RUNS:
-        path = os.path.join(root, "floor", f"{name}.codes")
-        if not os.path.exists(path):
+        def cpu():
+            seconds = user_seconds(os.path.join(root, "floor", name, "time.log"))
+            return user_seconds(os.path.join(root, "floor", f"{name}.time")) if seconds is None else seconds
+
+        figures = transistors(os.path.join(root, "floor", f"{name}.codes"), table, ("floor", name), cpu,
+                              f"make floor: scripts/floor_runs.sh, run {name}")
+        if figures is None:
             lines.append(f"| {name} | {words} | no record | | |")
             continue
-        cpu = user_seconds(os.path.join(root, "floor", name, "time.log"))
-        if cpu is None:
-            cpu = user_seconds(os.path.join(root, "floor", f"{name}.time"))
-        result, _ = coherent(path)
-        lines.append(f"| {name} | {words} | {result.sndr_db:.1f} | {result.sfdr_db:.1f} | {cpu_words(cpu)} |")
-    lines.append("")
+        found.append((name, figures))
+        lines.append(f"| {name} | {words} | {figures.sndr_db:.1f} | {figures.sfdr_db:.1f} | {cpu_words(figures.cpu_s)} |")
+    model_path = os.path.join(root, "floor", "model.codes")
+    if os.path.exists(model_path):
+        model, _ = coherent(model_path)
+        lines.append(f"| model | the model at tt, noise off, same tone and wake-up | {model.sndr_db:.1f} | "
+                     f"{model.sfdr_db:.1f} | model only |")
+    else:
+        lines.append("| model | the model at tt, noise off, same tone and wake-up | not run | | |")
+    lines += ["", source_words(found, table_path), ""]
 
 
-def accurate_section(root, lines):
+def accurate_section(root, lines, table, table_path):
     """Records of `make spectrum-accurate`, one folder build/accurate_CORNER_CODES each."""
-    folders = sorted(glob.glob(os.path.join(root, "accurate_*")))
+    records = {}
+    for folder in sorted(glob.glob(os.path.join(root, "accurate_*"))):
+        match = re.fullmatch(r"accurate_(\w+?)_(\d+)", os.path.basename(folder))
+        if not match:
+            raise ReportError(f"{folder} is not named accurate_CORNER_CODES")
+        records[match.group(1), int(match.group(2))] = folder
+    for key in table:
+        if key[0] == "accurate":
+            records.setdefault(key[1:], os.path.join(root, f"accurate_{key[1]}_{key[2]}"))
     lines += ["## Records at tight numerics", ""]
-    if not folders:
+    if not records:
         lines += ["Not run (`make spectrum-accurate`).", ""]
         return
     lines += ["Each record is the whole circuit as in the first section, with trtol 1 and reltol 1e-4 in place of "
               "xtrtol 2 and reltol 1e-3, and the model over the same record with noise off.", "",
               "| Record | Transistors SNDR (dB) | SFDR (dB) | Tone bin | Model SNDR (dB) | Model minus transistors (dB) | "
               "Within 2 dB | Transistor CPU |", "|---|---|---|---|---|---|---|---|"]
-    for folder in folders:
-        match = re.fullmatch(r"accurate_(\w+?)_(\d+)", os.path.basename(folder))
-        if not match:
-            raise ReportError(f"{folder} is not named accurate_CORNER_CODES")
-        corner, codes = match.groups()
-        path = os.path.join(folder, "record.codes")
-        if not os.path.exists(path):
+    found = []
+    for (corner, codes), folder in sorted(records.items()):
+        figures = transistors(os.path.join(folder, "record.codes"), table, ("accurate", corner, codes),
+                              lambda: user_seconds(os.path.join(folder, "run", "time.log")),
+                              f"make spectrum-accurate ACCURATE='{corner} {codes} BIN': scripts/accurate_record.sh")
+        if figures is None:
             lines.append(f"| {corner}, {codes} codes | no record | | | | | | |")
             continue
-        result, _ = coherent(path)
-        cpu = user_seconds(os.path.join(folder, "run", "time.log"))
-        lines.append(f"| {corner}, {codes} codes | {result.sndr_db:.1f} | {result.sfdr_db:.1f} | {result.tone_bin} | "
-                     f"{agreement_words(result, os.path.join(folder, 'model.codes'))} | {cpu_words(cpu)} |")
-    lines += ["", "Command: `make spectrum-accurate ACCURATE='CORNER CODES BIN'` (scripts/accurate_record.sh).", ""]
+        found.append((f"{corner}, {codes} codes", figures))
+        lines.append(f"| {corner}, {codes} codes | {figures.sndr_db:.1f} | {figures.sfdr_db:.1f} | {figures.tone_bin} | "
+                     f"{agreement_words(figures, os.path.join(folder, 'model.codes'))} | {cpu_words(figures.cpu_s)} |")
+    lines += ["", source_words(found, table_path), "",
+              "Command: `make spectrum-accurate ACCURATE='CORNER CODES BIN'` (scripts/accurate_record.sh).", ""]
 
 
 def spread_section(root, lines):
@@ -220,20 +368,31 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--build", default="build")
     parser.add_argument("--out", default="doc/spectrum.md")
+    parser.add_argument("--transistors", help="table of transistor figures, carried for records not in build/")
+    parser.add_argument("--save-transistors", action="store_true",
+                        help="write the figures of the records in build/ back into the --transistors table")
     args = parser.parse_args(argv)
+    if args.save_transistors and not args.transistors:
+        parser.error("--save-transistors needs --transistors")
     lines = ["# Spectrum of the loop", "",
-             "This file is generated by scripts/spectrum_report.py from the runs of `make spectrum`; edit the "
-             "generator, not this file.", ""]
+             "This file is generated by scripts/spectrum_report.py from the runs of `make spectrum`, or of "
+             "`make spectrum-model` with the transistor figures carried from doc/spectrum_transistors.toml; edit "
+             "the generator, not this file. Each table says where its transistor columns come from.", ""]
     try:
-        spectrum_section(args.build, lines)
-        floor_section(args.build, lines)
-        accurate_section(args.build, lines)
+        table = read_table(args.transistors)
+        spectrum_section(args.build, lines, table, args.transistors)
+        floor_section(args.build, lines, table, args.transistors)
+        accurate_section(args.build, lines, table, args.transistors)
         spread_section(args.build, lines)
+        saved = table_text(table) if args.save_transistors else None
     except (ReportError, OSError) as error:
         print(f"spectrum_report.py: {error}", file=sys.stderr)
         return 1
     with open(args.out, "w") as handle:
         handle.write("\n".join(lines))
+    if saved is not None:
+        with open(args.transistors, "w") as handle:
+            handle.write(saved)
     return 0
 
 

@@ -138,3 +138,129 @@ def test_accurate_folder_misnamed(tmp_path, capsys):
     write(os.path.join(build, "accurate_ss_cold/record.codes"), "codes: 1 2\n")
     assert spectrum_report.main(["--build", build, "--out", str(tmp_path / "spectrum.md")]) == 1
     assert "accurate_CORNER_CODES" in capsys.readouterr().err
+
+
+# Transistor figures carried from the table
+
+TABLE = """[[record]]
+section = "spectrum"
+corner = "tt"
+sndr_db = 30.5
+sfdr_db = 40.0
+tone_bin = 5
+decoupling = "without"
+cpu_s = 9000
+origin = "an earlier report"
+command = "make spectrum-runs"
+
+[[record]]
+section = "floor"
+name = "supply"
+sndr_db = 27.0
+sfdr_db = 35.0
+origin = "an earlier report"
+command = "make floor"
+
+[[record]]
+section = "accurate"
+corner = "ss_cold"
+codes = 128
+sndr_db = 20.0
+sfdr_db = 30.0
+tone_bin = 3
+cpu_s = 7891
+origin = "an earlier report"
+command = "make spectrum-accurate"
+"""
+
+
+def model_only_tree(root):
+    """The model side of the runs alone: no transistor record in build/."""
+    write(os.path.join(root, "spectrum/model_tt.codes"), "codes: " + " ".join(map(str, tone_record(256, 5, 3.6, 11))) + "\n")
+    write(os.path.join(root, "floor/model.codes"), "codes: " + " ".join(map(str, tone_record(128, 3, 1.0, 7))) + "\n")
+    write(os.path.join(root, "accurate_ss_cold_128/model.codes"),
+          "codes: " + " ".join(map(str, tone_record(128, 3, 1.0, 7))) + "\n")
+
+
+def carried_report(tmp_path, table=TABLE, save=False):
+    table_path = tmp_path / "transistors.toml"
+    table_path.write_text(table)
+    out = tmp_path / "spectrum.md"
+    argv = ["--build", str(tmp_path / "build"), "--out", str(out), "--transistors", str(table_path)]
+    status = spectrum_report.main(argv + (["--save-transistors"] if save else []))
+    return status, (out.read_text() if status == 0 else ""), table_path
+
+
+def test_carried_transistor_figures(tmp_path):
+    model_only_tree(str(tmp_path / "build"))
+    status, text, _ = carried_report(tmp_path)
+    assert status == 0
+    cells = row(text, "| tt,")
+    assert cells[1:5] == ["without", "30.5", "40.0", "5"]
+    # the model's 3.6 LSB spur gives 28.9 dB against the carried 30.5
+    assert float(cells[5]) == pytest.approx(28.9, abs=0.3)
+    assert float(cells[6]) == pytest.approx(-1.6, abs=0.3)
+    assert "2.50 h (9000 s)" in cells[9]
+    assert "The transistor columns of tt are carried from" in text and "(an earlier report)" in text
+    assert row(text, "| supply ")[2:4] == ["27.0", "35.0"]
+    assert "no record" in row(text, "| base ")[2]
+    assert float(row(text, "| model ")[2]) == pytest.approx(40.0, abs=1.0)
+    accurate = row(text, "| ss_cold, 128 codes")
+    assert accurate[1] == "20.0" and float(accurate[4]) == pytest.approx(40.0, abs=1.0)
+    assert accurate[6] == "not met"
+
+
+def test_record_in_build_wins_and_is_saved(tmp_path):
+    build_tree(str(tmp_path / "build"), 3.6)
+    status, text, table_path = carried_report(tmp_path, save=True)
+    assert status == 0
+    # the record's 3 LSB spur, not the carried 40 dB SFDR
+    cells = row(text, "| tt,")
+    assert cells[1] == "with" and float(cells[3]) != pytest.approx(40.0, abs=1.0)
+    assert "The transistor columns of tt are carried" not in text
+    saved = spectrum_report.read_table(str(table_path))
+    assert saved["spectrum", "tt"].decoupling == "with"
+    assert saved["spectrum", "tt"].sndr_db == pytest.approx(float(cells[2]), abs=0.051)
+    assert "post.log, read by scripts/spectrum_report.py" in saved["spectrum", "tt"].origin
+    assert saved["floor", "base"].cpu_s is None
+    # entries with no record in build/ stay as they were
+    assert saved["floor", "supply"].sndr_db == 27.0 and saved["accurate", "ss_cold", 128].cpu_s == 7891
+
+
+def test_committed_table_is_in_the_writers_form():
+    path = os.path.join(ROOT, "doc", "spectrum_transistors.toml")
+    with open(path) as handle:
+        assert spectrum_report.table_text(spectrum_report.read_table(path)) == handle.read()
+
+
+@pytest.mark.parametrize("damage, words", [
+    ('sndr_db = 30.5', 'sndr_db = nan'),
+    ('sndr_db = 30.5', 'sndr_db = "30.5"'),
+    ('section = "floor"', 'section = "flor"'),
+    ('decoupling = "without"', 'decoupling = "some"'),
+    ('origin = "an earlier report"\ncommand = "make floor"', 'command = "make floor"'),
+    ('tone_bin = 3', 'tone_bin = 3\ncolour = "red"'),
+    ('codes = 128', 'codes = 0'),
+    ('[[record]]\nsection = "floor"', '[[record]\nsection = "floor"'),
+])
+def test_garbled_table_fails(tmp_path, damage, words):
+    model_only_tree(str(tmp_path / "build"))
+    assert damage in TABLE
+    status, _, _ = carried_report(tmp_path, TABLE.replace(damage, words, 1))
+    assert status == 1
+
+
+def test_table_twice_fails(tmp_path):
+    model_only_tree(str(tmp_path / "build"))
+    status, _, _ = carried_report(tmp_path, TABLE + "\n" + TABLE.split("\n\n")[0] + "\n")
+    assert status == 1
+
+
+def test_missing_table_fails(tmp_path, capsys):
+    model_only_tree(str(tmp_path / "build"))
+    argv = ["--build", str(tmp_path / "build"), "--out", str(tmp_path / "out.md"),
+            "--transistors", str(tmp_path / "absent.toml")]
+    assert spectrum_report.main(argv) == 1
+    assert "cannot read" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        spectrum_report.main(["--build", str(tmp_path / "build"), "--save-transistors"])
