@@ -133,7 +133,7 @@ ACCURATE ?= ss_cold 128 3
 spectrum-accurate: all
 	bash scripts/accurate_record.sh $(ACCURATE)
 
-# the model side of doc/spectrum.md alone, about 15 CPU-minutes on two cores
+# the model side of doc/spectrum.md alone, about 12 CPU-minutes and 6 minutes on two cores
 spectrum-model: netlist layout rtl model
 	bash scripts/spectrum_model_runs.sh build $(ACCURATE)
 

@@ -130,11 +130,11 @@ def source_words(found, carried_from):
     """Which rows of a table carry their transistor figures from the committed table."""
     carried = [name for name, figures in found if figures.carried]
     if not carried:
-        return "The transistor columns come from the records in build/."
+        return "The transistor figures come from the records in build/, as do the model's."
     origins = sorted({figures.origin for _, figures in found if figures.carried})
-    return (f"The transistor columns of {', '.join(carried)} are carried from {carried_from} "
-            f"({'; '.join(origins)}), whose entries name the commands that made them; the other columns "
-            "come from the runs in build/.")
+    names = carried[0] if len(carried) == 1 else f"{', '.join(carried[:-1])} and {carried[-1]}"
+    return (f"The transistor figures of {names} are carried from {carried_from} ({'; '.join(origins)}), "
+            "whose entries name the commands that made them. The model figures come from the runs in build/.")
 
 
 def user_seconds(path):
@@ -361,7 +361,7 @@ def spread_section(root, lines):
               "| Draws | Worst (dB) | Median (dB) | Under 66 dB |", "|---|---|---|---|",
               f"| {len(values)} | {min(values):.1f} | {statistics.median(values):.1f} | "
               f"{under} ({100 * under / len(values):.0f} %) |", "",
-              "Command: `make card-spread` (scripts/card_spread.py).", ""]
+              "Command: `make card-spread` or `make spectrum-model` (scripts/card_spread.py).", ""]
 
 
 def main(argv=None):

@@ -201,7 +201,7 @@ def test_carried_transistor_figures(tmp_path):
     assert float(cells[5]) == pytest.approx(28.9, abs=0.3)
     assert float(cells[6]) == pytest.approx(-1.6, abs=0.3)
     assert "2.50 h (9000 s)" in cells[9]
-    assert "The transistor columns of tt are carried from" in text and "(an earlier report)" in text
+    assert "The transistor figures of tt are carried from" in text and "(an earlier report)" in text
     assert row(text, "| supply ")[2:4] == ["27.0", "35.0"]
     assert "no record" in row(text, "| base ")[2]
     assert float(row(text, "| model ")[2]) == pytest.approx(40.0, abs=1.0)
@@ -217,7 +217,7 @@ def test_record_in_build_wins_and_is_saved(tmp_path):
     # the record's 3 LSB spur, not the carried 40 dB SFDR
     cells = row(text, "| tt,")
     assert cells[1] == "with" and float(cells[3]) != pytest.approx(40.0, abs=1.0)
-    assert "The transistor columns of tt are carried" not in text
+    assert "The transistor figures of tt are carried" not in text
     saved = spectrum_report.read_table(str(table_path))
     assert saved["spectrum", "tt"].decoupling == "with"
     assert saved["spectrum", "tt"].sndr_db == pytest.approx(float(cells[2]), abs=0.051)

@@ -46,14 +46,16 @@ Transistor spectrum records are too long for CI. `make spectrum` runs 256 codes 
 
 | Spectrum record (outside CI) | Transistors | Model, same record, noise off | Numerics |
 |---|---|---|---|
-| 256 codes, tone in bin 5, tt | 70.5 dB | 79.7 dB | xtrtol 2, reltol 1e-3 |
-| 256 codes, tone in bin 5, ss_cold | 75.3 dB | 78.2 dB | xtrtol 2, reltol 1e-3 |
-| 128 codes, tone in bin 3, tt | 77.2 dB | 74.5 dB | trtol 1, reltol 1e-4 |
-| 128 codes, tone in bin 3, ss_cold | 67.3 dB | 77.8 dB | trtol 1, reltol 1e-4 |
-| 128 codes, tone in bin 3, ss_cold, 1 mOhm supply feeds | 77.0 dB | 77.8 dB | xtrtol 2, reltol 1e-3 |
-| Card spread, 128 draws of the model card's MIM spread, tt | | 73.5 dB worst, 76.9 dB median | model only |
+| 256 codes, tone in bin 5, tt | 70.5 dB | 79.4 dB | xtrtol 2, reltol 1e-3 |
+| 256 codes, tone in bin 5, ss_cold | 75.3 dB | 83.2 dB | xtrtol 2, reltol 1e-3 |
+| 128 codes, tone in bin 3, tt | 77.2 dB | 72.4 dB | trtol 1, reltol 1e-4 |
+| 128 codes, tone in bin 3, ss_cold | 67.3 dB | 73.9 dB | trtol 1, reltol 1e-4 |
+| 128 codes, tone in bin 3, ss_cold, 1 mOhm supply feeds | 77.0 dB | 73.9 dB | xtrtol 2, reltol 1e-3 |
+| Card spread, 128 draws of the model card's MIM spread, tt | | 72.9 dB worst, 77.0 dB median | model only |
 
-One record of 256 codes holds only 15 noise bins in the band, and the ideal loop itself gives 70.3 to 84.4 dB over 24 wake-up instants of the same record, so one record places the loop's SNDR only roughly. The 2 dB agreement between the model's spectrum and the transistors' that the design review asked for is not shown. The ss_cold record at tight numerics keeps a flat in-band floor that the model does not have, and the same record with stiff supplies does not (77.0 dB against 77.8 dB for the model), so at the slow corner the floor comes in through the 10 Ohm supply feed of the benches. With that feed and no decoupling the transistor spectrum at ss_cold stands at 67.3 dB against the specification's 66 dB, and the datasheet asks for vdda decoupling (design note on the in-band floor). [signoff/pending](signoff/pending) has the three attempts.
+The transistor figures are those of the records' runs. The model figures come from `make spectrum-model`, which reruns the model side alone, after the model bench was corrected to sample its input where the circuit does (design note on the model bench's sampling instant).
+
+One record of 256 codes holds only 15 noise bins in the band, and the ideal loop itself gives 70.1 to 84.1 dB over 24 wake-up instants of the same record, so one record places the loop's SNDR only roughly. The 2 dB agreement between the model's spectrum and the transistors' that the design review asked for is not shown. The ss_cold record at tight numerics keeps a flat in-band floor, and the same record with stiff supplies does not (77.0 dB, against 73.9 dB for the model on that record), so at the slow corner the floor comes in through the 10 Ohm supply feed of the benches. With that feed and no decoupling the transistor spectrum at ss_cold stands at 67.3 dB against the specification's 66 dB, and the datasheet asks for vdda decoupling (design note on the in-band floor). [signoff/pending](signoff/pending) has the three attempts.
 
 Only `SIGNOFF PASS` from the `signoff` command is a sign-off. The table comes from the clean-clone CI run of commit 6f80c83 (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clone with the shared lock beside it, on an 8-core machine that also ran one 128-code spectrum record), which ended `SIGNOFF PASS` for both configurations. The macro passed 21 of 21 spec items and caught 3 of 3 planted faults, and the drawn core passed DRC, LVS, extraction, the LEF check and 2 of 2 spec items and caught its planted layout fault. The job took 39 min 33 s of wall time and 14,658 s of user CPU (244 CPU-minutes), exit 0. The build took about 3 minutes, of which the controller's flow takes 2.5 while the drawn core's sign-off already runs, the macro's spec check 2014 s and its faults 178 s. The same job on a clean clone of commit 4fd80ea (later than 6f80c83 by documentation only) with nothing beside it took 37 min 59 s and 14,689 s of user CPU, exit 0, and also ended `SIGNOFF PASS` for both configurations, with the lock check not applicable. Both runs are over the 30 minutes the job aims at, and the whole-circuit runs set it (design note on whole-circuit run time). [signoff/pending](signoff/pending), which CI prints, holds the project's open items that signoff does not judge: two crossing cases and the spectrum agreement. The crossing runs of the ranges are outside CI; `make crossings` runs them and writes [doc/crossings.md](doc/crossings.md).
 
@@ -71,7 +73,7 @@ Tests, which CI runs through `.ci/run`:
 
 `make test` builds the netlists, the controller for d_cosim, the model, the routed controller (`make flow`, the kit's stock OpenROAD flow through flow/flow.sh) and the integrator layout, runs the two controller testbenches in Icarus (the controller alone and the controller inside the model), the script tests and the schematic check, and then `signoff run` on both configurations in signoff/ over every corner: signoff/integrator.toml for the drawn core alone and signoff/volcas.toml for the macro.
 
-Other targets: `make layout-png` renders doc/img/volcas_integrator_layout.png from the built layout, `make crossings` runs the crossing corners outside CI, `make spectrum` runs the spectrum records (`make spectrum-runs`, `make floor` and `make card-spread` run its parts) and writes doc/spectrum.md, and `make plots` draws the datasheet's plots in doc/img from those runs, the model bench at each corner and a wake run (it installs matplotlib from doc/requirements.txt). `python3 scripts/results_table.py` writes the results tables of the README and the datasheet from the values.csv files that `signoff run` leaves in build/signoff.
+Other targets: `make layout-png` renders doc/img/volcas_integrator_layout.png from the built layout, `make crossings` runs the crossing corners outside CI, `make spectrum` runs the spectrum records (`make spectrum-runs`, `make floor` and `make card-spread` run its parts) and writes doc/spectrum.md, `make spectrum-model` reruns only its model side with the transistor figures carried from doc/spectrum_transistors.toml, and `make plots` draws the datasheet's plots in doc/img from those runs, the model bench at each corner and a wake run (it installs matplotlib from doc/requirements.txt). `python3 scripts/results_table.py` writes the results tables of the README and the datasheet from the values.csv files that `signoff run` leaves in build/signoff.
 
 The model for a chip simulation is model/volcas_model.sv with rtl/volcas_ctrl.sv, compiled with `iverilog -g2012` (`make model` builds it with its bench). Its analog pins are real-valued ports in volts (ibias in amperes), and it reads its parameters from a file of `name value` lines, which the model bench writes to model_params.txt in its run folder for the corner it was given (`signoff sim signoff/volcas.toml model --corner tt`). Plusargs: `+model_params=FILE`, `+model_noise=0` to turn every noise source off, and `+model_seed=N`.
 

@@ -132,7 +132,7 @@ The SNDR rows come from the model, because a transistor record long enough for a
 
 ![Model spectra](img/volcas_spectrum_model.png)
 
-Transistor records are made outside CI by `make spectrum-runs`, 256 valid codes of a -1 dBFS tone at tt and ss_cold, with the model over the same record beside them. One record of 256 codes holds only 15 noise bins in the band, so its figure depends on where the tone meets the frames. The ideal loop gives 70.3 to 84.4 dB over 24 wake-up instants of the same record. The spectrum report (Spectrum of the loop) has the records, their numerics and the controlled runs of an in-band floor. At tt the floor went away with tight numerics (trtol 1, reltol 1e-4, 77.2 dB over 128 codes against 74.5 dB for the model). At ss_cold a 128-code record at the same numerics gave 67.3 dB with a flat in-band floor, against 77.8 dB for the model over the same record (`make spectrum-accurate`). With 1 mOhm in place of the benches' 10 Ohm supply feeds the same record gave 77.0 dB, so at the slow corner the floor comes in through the supply. The SNDR of the specification therefore assumes a stiff vdda (see Integration). With the benches' 10 Ohm feed and no decoupling, the transistor spectrum at ss_cold is 67 dB, just above the 66 dB of the specification.
+Transistor records are made outside CI by `make spectrum-runs`, 256 valid codes of a -1 dBFS tone at tt and ss_cold, with the model over the same record beside them. One record of 256 codes holds only 15 noise bins in the band, so its figure depends on where the tone meets the frames. The ideal loop gives 70.1 to 84.1 dB over 24 wake-up instants of the same record. The spectrum report (Spectrum of the loop) has the records, their numerics and the controlled runs of an in-band floor. At tt the floor went away with tight numerics (trtol 1, reltol 1e-4, 77.2 dB over 128 codes against 72.4 dB for the model). At ss_cold a 128-code record at the same numerics gave 67.3 dB with a flat in-band floor, against 73.9 dB for the model over the same record (`make spectrum-accurate`, model figures from `make spectrum-model`). With 1 mOhm in place of the benches' 10 Ohm supply feeds the same record gave 77.0 dB, so at the slow corner the floor comes in through the supply. The SNDR of the specification therefore assumes a stiff vdda (see Integration). With the benches' 10 Ohm feed and no decoupling, the transistor spectrum at ss_cold is 67 dB, just above the 66 dB of the specification.
 
 ![Transistor records](img/volcas_spectrum_records.png)
 
@@ -144,7 +144,7 @@ The model's SNDR rises by 1 dB for each dB of input up to about -0.5 dBFS at eve
 
 ### DAC matching
 
-The top three bits are seven equal 16-unit elements picked by data-weighted averaging, so their mismatch is shaped out of band. The kit's combined models, which the sign-off benches simulate, draw 0.22 % for each MIM instance. The model card gives 1.4 % for a 2 µm × 2 µm unit, and over 128 draws of that larger spread on every CDAC capacitor half the model at tt gave 73.5 dB at worst and 76.9 dB median, none under 66 dB (`make card-spread`).
+The top three bits are seven equal 16-unit elements picked by data-weighted averaging, so their mismatch is shaped out of band. The kit's combined models, which the sign-off benches simulate, draw 0.22 % for each MIM instance. The model card gives 1.4 % for a 2 µm × 2 µm unit, and over 128 draws of that larger spread on every CDAC capacitor half the model at tt gave 72.9 dB at worst and 77.0 dB median, none under 66 dB (`make spectrum-model`, which runs the card spread).
 
 ![Card-spread SNDR](img/volcas_card_spread.png)
 
@@ -172,4 +172,4 @@ Supplies. The macro has no decoupling of its own. The benches feed vdda and vddd
 
 Power-down. Raise pd between bursts. In power-down every plate and bias node is tied to a rail, the comparator clock is held in reset and ibias is pulled to vdda, so the bias source should tolerate its output at vdda. The current from vdda, ibias and vref is at most 0.23 µA at ff_hot (pd_current row), and the clock may keep running. A wake-up takes 1.83 µs at most to the first valid code.
 
-Chip simulation. model/volcas_model.sv with rtl/volcas_ctrl.sv is the real-number model of the whole converter, with the macro's pins (analog pins as real ports in volts, ibias in amperes). It reads a parameter file written by the model bench at the corner (`signoff sim signoff/volcas.toml model --corner tt` leaves model_params.txt in its run folder). Plusargs: `+model_params=FILE`, `+model_noise=0` to turn every noise source off, and `+model_seed=N`. Its equations are in Real-number model of the loop, section Loop equations.
+Chip simulation. model/volcas_model.sv with rtl/volcas_ctrl.sv is the real-number model of the whole converter, with the macro's pins (analog pins as real ports in volts, ibias in amperes). It reads a parameter file written by the model bench at the corner (`signoff sim signoff/volcas.toml model --corner tt` leaves model_params.txt in its run folder). Plusargs: `+model_params=FILE`, `+model_noise=0` to turn every noise source off, and `+model_seed=N`. The model samples vinp and vinn on the falling clock edge that ends half 3, as the circuit does, so a testbench must change them between clock edges, never in the time step of an edge. Its equations are in Real-number model of the loop, sections Loop equations and Where the model samples.

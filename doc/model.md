@@ -20,7 +20,13 @@ The residue is a function of the sample and the controller's bits at every insta
 
 Each side's bottom plates all follow its input while they track and return to their reset levels at half 4, so that side's top plate moves by `k_p * vinp` (with `k_p = (sum S_p + sum R_p) / 1.5 V`, the top-plate gain of the side) and by the vref halves' share of the reference. With matched sides and a common mode of vref / 2 the two terms cancel.
 
-With ideal parameters (every g and t 1, beta, c and q 0, exact weights) the states give the architecture's noise transfer `(1 - z^-1)^2` and the code is the SAR's code. The write offset c (the followers' chopped offset and the charge of the write switches) and the fixed charge q that the swap leaves on a stacked plate both change sign with the phase, and together they give the fs/2 alternation of the codes. At tt and 0.3 V the model with noise off gives 148, 159, 147, 158 and a 16-code mean 0.025 LSB above the input, where the wake bench gives 147, 159, 148, 158 and 0.025 LSB.
+With ideal parameters (every g and t 1, beta, c and q 0, exact weights) the states give the architecture's noise transfer `(1 - z^-1)^2` and the code is the SAR's code. The write offset c (the followers' chopped offset and the charge of the write switches) and the fixed charge q that the swap leaves on a stacked plate both change sign with the phase, and together they give the fs/2 alternation of the codes. At tt and 0.3 V the model with noise off gives 148, 158, 148, 159 and a 16-code mean 0.025 LSB above the input, where the transistors give 147, 159, 148, 158 and 0.025 LSB (agreement bench, tt).
+
+## Where the model samples
+
+The circuit samples at the fall of smp_top. The controller drops it on the falling clock edge that ends half 3 (smp_top_n in rtl/volcas_ctrl.sv), the top-plate switches open there and fix the charge, and smp_in opens one half later without changing it. The model takes `s` on the same edge from the values of vinp and vinn at that instant. A testbench must therefore never change the inputs in the time step of a clock edge, because the controller moves smp_top with a nonblocking assignment in that time step and the model would read the new value. The model bench (model/volcas_model_tb.sv) changes its input a quarter clock after each edge (SETTLE) to the value of the tone at the next edge, with the edges at 0.6 ns plus whole half cycles, where the transistor benches' clock crosses half swing. With `+samples=FILE` it writes every sample with the time of its edge, and tests/scripts/test_model_sampling.py reads that log against the input at each edge (design note on the model bench's sampling instant).
+
+The circuit's sample is of a slightly earlier input, because the bottom plates track the source through the benches' 1 kOhm and the input switches: the sample equals the source 4.3 ns before smp_top falls at tt, 5.1 ns at ss_cold and 3.6 ns at ff_hot (`signoff sim benches/sampling.toml sampling_instant --corner CORNER --samples 0 -j 1`, schematic CDAC and bootstrap). The model leaves that lag out. On the records' tones it is at most 1 mV at the top plate.
 
 ## Parameters and where they come from
 
@@ -29,19 +35,32 @@ Every parameter comes from a short block run at the corner (and mismatch sample)
 | Parameter | Block run | Method |
 |---|---|---|
 | S_p[i], R_p[i], S_n[i], R_n[i] (i = 11 to 0) | both CDAC sides, the dac_weights deck | top-plate step of each half, 20 ns apart |
-| t1, t2, beta1, beta2, q1[ph], q2[ph], q1_reset, q2_reset | integrator, an eight-frame deck (benches/model/integrator_frames.sp) with residues from -40 to +50 mV and one zero-residue frame in each phase | least-squares fit of the seen state against the state written in the last frame, the residue and one intercept a phase; frame 0, which follows the reset, gives q_reset |
+| t1, t2, beta1, beta2, q1[ph], q2[ph], q1_reset, q2_reset | integrator, an eight-frame deck (benches/model/integrator_frames.sp) with residues from -40 to +50 mV and one zero-residue frame in each phase, its controls in the controller's order after the reset | least-squares fit of the seen state against the state written in the last frame, the residue and one intercept a phase, the phase read from the deck's int_ph column; frame 0, which follows the reset with int_ph rising as the controller's first swap does, gives q_reset |
 | g1_r, g1_s1, g2_r, g2_s1, g2_s2, c1[ph], c2[ph] | the same run | least-squares fit of each written state against the residue and the seen states, with one intercept a phase |
 | v_os | comparator, a slow differential ramp with the comparator clocked | input at which the decision turns |
 | sigma_cmp | comparator, .noise | estimate: input-referred noise of the input pair over the integration window before regeneration |
 | sigma_bf1, sigma_bf2 | integrator, .noise with the write path closed | estimate: thermal noise on the written capacitor, integrated above the frame rate, because the chopping moves the followers' flicker noise and offset to fs/2 (the offset is in c) |
-| sigma_ktc | CDAC, .noise with the top plate held at vtcm | estimate: sampled noise of the top plates |
+| sigma_ktc | one CDAC side tracking behind the 1 kOhm source, .noise (benches/model/sampling_noise.sp) | estimate: noise of the charge that the top plate keeps when smp_top opens, `v(top) - sum_i a_i v(b_i)` with a_i the DAC step of bottom plate b_i over vref, times the square root of 2 for the two sides |
+
+q_reset is the charge of the first swap after a reset, into int_ph high. It is not the swap charge q[1] of a running loop, because the reset pair has all four plates at vtcm. At tt it is -4.04 mV for the first integrator and +4.04 mV for the second (model bench, tt). The sampling noise counts what the sample keeps. Once smp_top is open the top plate holds its charge, and when the bottom plates return to their fixed levels that charge sets the top plate at `v(top) - sum_i a_i v(b_i)`, so noise that moves the top plate and the bottom plates together is not kept, and noise of the source and the input switches on the bottom plates is. The deck also prints the tracking top plate's own noise, which the model used before (ktc_tracking_top_uv). At tt the kept noise is 39.4 uV differential and the top plate's 52.3 uV, so the old figure was an upper bound. ngspice has no periodic noise analysis, so both are estimates from .noise of the tracking state.
+
+The model bench prints these figures of the block runs beside the parameters:
+
+| Figure | Meaning |
+|---|---|
+| fit_residual_stack1_mv, fit_residual_stack2_mv | rms left by the stacking fits (seen state of integrator 1 and 2) over the eight frames |
+| fit_residual_write1_mv, fit_residual_write2_mv | rms left by the write fits of BF1 and BF2 over the eight frames |
+| dac_settle_uv | largest move of a top plate in the dac_weights deck over the last 5 ns before each step, 20 ns after the previous one (settle_uv of the deck) |
+| ktc_tracking_top_uv | the tracking top plate's noise, times the square root of 2, for comparison with sigma_ktc |
+
+A residual of a few tenths of a millivolt is what the linear model leaves out (below). dac_settle_uv says whether the DAC steps were settled when the deck read them, which the model's weights assume. A missing or unreadable settle_uv line fails the bench.
 
 Noise is drawn from seeded generators, one a source, all from the plusarg model_seed (1 in every bench), and every source can be turned off (+model_noise=0), which the agreement bench does.
 
 ## What is left out
 
-The model has ideal supplies. The in-band floor that the first transistor records showed came from the simulator's tolerances, not from the circuit (design note on the in-band floor), so the model leaves it out.
+The model has ideal supplies, so it leaves out the in-band floor that reaches the transistor records at ss_cold through the benches' 10 Ohm supply feed (design note on the in-band floor).
 
 The agreement bench compares the 16-code mean, which the loop's noise transfer makes almost blind to the zeros and the comparator offset: the mean of 16 codes of `s - (u[n] - 2 u[n-1] + u[n-2])` telescopes, so a wrong gain or offset moves it by a few hundredths of an LSB. The bench therefore also prints how many of the 16 codes differ by more than 1 LSB, and the spectrum records compare the in-band SNDR of the model with that of the transistors.
 
-The model is linear in its states. At tt the fits leave 0.36 mV rms in BF1's write, 0.07 mV in BF2's and 0.16 and 0.30 mV in the two stacking lines, over frames whose states reach 50 mV, and that part (switch and follower nonlinearity, the level-dependent part of the swap charge) is not in the model. In the running loop the states stay within a few mV of their offsets, so the part left out is smaller there. Timing is ideal, so a DAC step that has not settled at a decision is not modelled. The block runs show settled steps at 20 ns (settle_uv in the dac_weights deck).
+The model is linear in its states. At tt the fits leave 0.28 mV rms in BF1's write, 0.05 mV in BF2's and 0.11 and 0.27 mV in the two stacking lines (fit_residual_*_mv of the model bench), over frames whose states reach 50 mV, and that part (switch and follower nonlinearity, the level-dependent part of the swap charge) is not in the model. In the running loop the states stay within a few mV of their offsets, so the part left out is smaller there. Timing is ideal, so a DAC step that has not settled at a decision is not modelled. The dac_weights deck reads its steps 20 ns apart, and dac_settle_uv shows them settled to 0.7 uV at tt and ff_hot and 39 uV at ss_cold, under 1 % of a top-plate LSB (5.9 mV).

@@ -52,3 +52,8 @@ The third record was a 128-code record at ss_cold (tone in bin 3) with trtol 1 a
 The model's own loss against the ideal loop is real and is in the model. Over 4096 points at tt with noise off it gives 80.7 dB against 82.2 dB for the ideal loop (model bench, sndr_noise_off_db). Most of that came from writes that weigh the residue and the stacked states differently (the followers load the floating far plates when they connect) and from the residue share beta of the stacked states, which move the noise transfer's zeros apart. The estimated noise sources take it to 78.9 dB (sndr_db).
 
 An earlier form of the model read the write gain of each phase from two frames of the buffer deck and gave 0.90 and 0.95 for BF1 and 0.88 and 0.98 for BF2. Those were not phase effects. The four-frame deck could not tell the residue's share of the stacked states from the swap charge, and its 16-code mean at 0.3 V came out 0.29 LSB low against the transistors' 0.025 LSB high. The eight-frame deck with zero-residue frames in each phase and a least-squares fit gives phase-independent slopes, and the same mean as the transistors (0.025 LSB at tt and ss_cold).
+
+## The model figures since the sampling fix
+
+Every model figure above was made with a model bench that sampled its input half a clock after the circuit, and with q_reset taken for the wrong swap direction (design notes on the model bench's sampling instant and on the reset swap order). Rerun with both corrected (`make spectrum-model`, noise off, the same records), the model gives 79.4 dB on the 256-code record at tt and 83.2 dB at ss_cold (70.5 and 75.3 dB on transistors), 72.4 dB on the 128-code record at tt (77.2 dB on transistors at tight numerics) and 73.9 dB on the 128-code record at ss_cold (67.3 dB at tight numerics and 77.0 dB with the 1 mOhm feeds). Over 24 wake-up instants the model at tt now gives 70.8 / 79.3 / 83.8 dB and the ideal loop 70.1 / 80.4 / 84.1 dB on the 256-code record (least / median / greatest). So the supply run at ss_cold no longer lands within 1 dB of the model. It lies 3.1 dB above it, inside the spread that one record has, and the conclusion that the floor at ss_cold comes in through the supply rests on the transistor runs alone (67.3 dB with the 10 Ohm feeds at tight numerics, 77.0 dB with 1 mOhm feeds).
+
