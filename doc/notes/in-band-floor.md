@@ -53,9 +53,13 @@ The model's own loss against the ideal loop is real and is in the model. Over 40
 
 An earlier form of the model read the write gain of each phase from two frames of the buffer deck and gave 0.90 and 0.95 for BF1 and 0.88 and 0.98 for BF2. Those were not phase effects. The four-frame deck could not tell the residue's share of the stacked states from the swap charge, and its 16-code mean at 0.3 V came out 0.29 LSB low against the transistors' 0.025 LSB high. The eight-frame deck with zero-residue frames in each phase and a least-squares fit gives phase-independent slopes, and the same mean as the transistors (0.025 LSB at tt and ss_cold).
 
+## The model figures since the sampling fix
+
+Every model figure above was made with a model bench that sampled its input half a clock after the circuit, and with q_reset taken for the wrong swap direction (design notes on the model bench's sampling instant and on the reset swap order). Rerun with both corrected (`make spectrum-model`, noise off, the same records), the model gives 79.4 dB on the 256-code record at tt and 83.2 dB at ss_cold (70.5 and 75.3 dB on transistors), 72.4 dB on the 128-code record at tt (77.2 dB on transistors at tight numerics) and 73.9 dB on the 128-code record at ss_cold (67.3 dB at tight numerics and 77.0 dB with the 1 mOhm feeds). Over 24 wake-up instants the model at tt now gives 70.8 / 79.3 / 83.8 dB and the ideal loop 70.1 / 80.4 / 84.1 dB on the 256-code record (least / median / greatest). So the supply run at ss_cold no longer lands within 1 dB of the model. It lies 3.1 dB above it, inside the spread that one record has, and the conclusion that the floor at ss_cold comes in through the supply rests on the transistor runs alone (67.3 dB with the 10 Ohm feeds at tight numerics, 77.0 dB with 1 mOhm feeds).
+
 ## The floor at ss_cold is the circuit's
 
-The design review of the converter signed off (Review of the converter signed off, row 21) ran the 128-code ss_cold record (tone in bin 3, nominal devices, integrator extracted) once more with one change each. With the 10 Ohm feeds it gave 67.7 dB at the usual numerics (xtrtol 2, reltol 1e-3), 67.3 dB at trtol 1 with reltol 1e-4 and 67.4 dB with `.option method=gear`, and 77.0 dB with 1 mOhm in place of the vdda feed. The floor therefore does not come from the integration method or the tolerances. It is the circuit's response to the current it draws through a soft vdda feed, and the model, which has ideal supplies, does not carry it.
+The design review of the converter signed off (Review of the converter signed off, row 21) ran the 128-code ss_cold record (tone in bin 3, nominal devices, integrator extracted) once more with one change each. With the 10 Ohm feeds it gave 67.7 dB at the usual numerics (xtrtol 2, reltol 1e-3), 67.3 dB at trtol 1 with reltol 1e-4 and 67.4 dB with `.option method=gear`, and 77.0 dB with 1 mOhm in place of the vdda feed (the model over the same record gives 73.9 dB, noise off). The floor therefore does not come from the integration method or the tolerances. It is the circuit's response to the current it draws through a soft vdda feed, and the model, which has ideal supplies, does not carry it.
 
 The same runs narrowed the path. With one block's vdda at a time on an ideal source inside volcas_core and the rest on the 10 Ohm feed, the floor stayed for the integrator (66.1 dB), the CDACs with the bootstraps (68.6 dB) and the bias cell (66.4 dB), and largely went for the comparator (74.4 dB). With every block on an ideal source but the comparator, which alone stayed on the feed, the record gave 78.1 dB. So the floor needs the comparator and the other blocks on one feed. The likeliest reading is that the comparator's code-dependent current moves the shared vdda and more than one other block turns that movement into an unshaped error. The other reading, several blocks' currents moving the comparator, fits these runs as well. The path is not yet traced to a device, and the circuit is not yet mended.
 
