@@ -51,7 +51,7 @@ Transistor spectrum records are too long for CI. `make spectrum` runs 256 codes 
 | 128 codes, tone in bin 3, tt | 77.2 dB | 72.4 dB | trtol 1, reltol 1e-4 |
 | 128 codes, tone in bin 3, ss_cold | 67.3 dB | 73.9 dB | trtol 1, reltol 1e-4 |
 | 128 codes, tone in bin 3, ss_cold, 1 mOhm supply feeds | 77.0 dB | 73.9 dB | xtrtol 2, reltol 1e-3 |
-| Card spread, 128 draws of the model card's MIM spread, tt | | 72.9 dB worst, 77.0 dB median | model only |
+| Card spread, 128 draws of the model card's MIM spread, tt | | 73.7 dB worst, 77.1 dB median | model only |
 
 The transistor figures are those of the records' runs. The model figures come from `make spectrum-model`, which reruns the model side alone, after the model bench was corrected to sample its input where the circuit does (design note on the model bench's sampling instant).
 

@@ -144,7 +144,7 @@ The model's SNDR rises by 1 dB for each dB of input up to about -0.5 dBFS at eve
 
 ### DAC matching
 
-The top three bits are seven equal 16-unit elements picked by data-weighted averaging, so their mismatch is shaped out of band. The kit's combined models, which the sign-off benches simulate, draw 0.22 % for each MIM instance. The model card gives 1.4 % for a 2 µm × 2 µm unit, and over 128 draws of that larger spread on every CDAC capacitor half the model at tt gave 72.9 dB at worst and 77.0 dB median, none under 66 dB (`make spectrum-model`, which runs the card spread).
+The top three bits are seven equal 16-unit elements picked by data-weighted averaging, so their mismatch is shaped out of band. The kit's combined models, which the sign-off benches simulate, draw 0.22 % for each MIM instance. The model card gives 1.4 % for a 2 µm × 2 µm unit, and over 128 draws of that larger spread on every CDAC capacitor half the model at tt gave 73.7 dB at worst and 77.1 dB median, none under 66 dB (`make spectrum-model`, which runs the card spread).
 
 ![Card-spread SNDR](img/volcas_card_spread.png)
 

@@ -50,6 +50,6 @@ The model at tt with noise on, over 128 fixed-seed draws of the kit's model-card
 
 | Draws | Worst (dB) | Median (dB) | Under 66 dB |
 |---|---|---|---|
-| 128 | 72.9 | 77.0 | 0 (0 %) |
+| 128 | 73.7 | 77.1 | 0 (0 %) |
 
 Command: `make card-spread` or `make spectrum-model` (scripts/card_spread.py).
