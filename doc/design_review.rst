@@ -14,7 +14,7 @@ Before any circuit was drawn, the plan was read against the specification by rev
    * - BF1 compared the floating far plate fp with the bare top plate tn. A stacked capacitor is written at the follower output level and drops by \|Vgs\| when it is stacked, so its far-plate parasitic (about 10 fF) pushes 8 to 22 mV onto fp and nothing onto tn. The follower enable kick adds to it. The 16-code mean moved by 1.2 to 3.5 LSB, so dc_mean, function and agreement failed at every corner.
      - serious
      - The chop phase mirrors the whole network between the two stacks, so integrator 1 sits on tp in odd frames and on tn in even ones. Every fixed charge on a stacked plate then changes sign from frame to frame and lands at fs/2. All four capacitors are 1 pF, so the two integrators' errors also cancel within a frame. Capacitors are reset to vtcm.
-     - The stack bench (own row stack_mean, at every corner) and the wake bench at vdiff 0.3 V (dc_mean, every corner). In the schematic sign-off run the stack mean was 0.24 to 0.29 mV over the three corners and dc_mean -0.04 to 0.03 LSB.
+     - The stack bench (own row stack_mean, at every corner) and the agreement bench's whole-circuit run at vdiff 0.3 V (dc_mean, every corner). In the schematic sign-off run the stack mean was 0.24 to 0.29 mV over the three corners and dc_mean -0.04 to 0.03 LSB.
    * - The comparator evaluated whenever the clock was low, including the integration halves 21 and 23. A regenerated StrongARM leaves about 2 fC on its inputs with the sign of the last decision, which BF1 copies unshaped (about 50 dB SNDR).
      - serious
      - clkc evaluates only in the low halves 5 to 19 and holds the comparator in reset otherwise.

@@ -48,13 +48,18 @@ def transistor_codes(header, netlist, workdir, vdd, vddd, vdiff):
         handle.write(log)
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small", log):
         raise AgreeError(f"the transistor run failed, see {folder}/wake.log")
+    return read_transistors(os.path.join(folder, "codes.txt"))
+
+
+def read_transistors(path):
+    """Codes of the transistor run, the mean of their ideal values and the wake-up time in ns."""
     try:
-        record = code_reader.read_record(os.path.join(folder, "codes.txt"))
-        _, _, codes, ideal = code_reader.read_codes(record, COUNT, 500e-9, 250e-9, 19 * 500e-9 / 24,
-                                                    LSB, 127.5)
+        record = code_reader.read_record(path)
+        pd_fall, valid_rise, codes, ideal = code_reader.read_codes(record, COUNT, 500e-9, 250e-9,
+                                                                   19 * 500e-9 / 24, LSB, 127.5)
     except code_reader.RecordError as error:
         raise AgreeError(f"transistor codes: {error}")
-    return codes, sum(ideal) / COUNT
+    return codes, sum(ideal) / COUNT, code_reader.wakeup_ns(pd_fall, valid_rise)
 
 
 def compare(model, transistors):
@@ -67,6 +72,7 @@ def compare(model, transistors):
 
 
 def main():
+    errors = (AgreeError, model_params.ParamError, model_run.ModelError, OSError)
     try:
         run = model_params.signoff_environment()
         header, netlist, workdir, vdd = run["header"], run["netlist"], run["workdir"], run["vdd"]
@@ -74,19 +80,27 @@ def main():
             vdiff = float(os.environ["SIGNOFF_VDIFF"])
         except (KeyError, ValueError) as error:
             raise AgreeError(f"the signoff environment gives no input level ({error})")
-        transistors, wanted = transistor_codes(header, netlist, workdir, vdd, run["vddd"], vdiff)
+        transistors, wanted, wakeup = transistor_codes(header, netlist, workdir, vdd, run["vddd"], vdiff)
+    except errors as error:
+        print(f"agree.py: {error}", file=sys.stderr)
+        return 1
+
+    # transistor figures first, so that a failed model run leaves them in the log
+    print("transistor codes: " + " ".join(map(str, transistors)))
+    print(f"transistor_error_lsb = {sum(transistors) / COUNT - wanted:.4f}")
+    print(f"wakeup_ns = {wakeup:.2f}", flush=True)
+
+    try:
         params = model_params.measure(header, netlist, workdir, vdd, run["vddd"], noise=False)
         vvp = model_run.build(workdir)
         model = model_run.run(vvp, model_run.quiet(params, set()), workdir, "agree", COUNT,
                               vdiff=vdiff, t_pd_ns=T_PD_NS, vdd=vdd)
         difference, apart = compare(model, transistors)
-    except (AgreeError, model_params.ParamError, model_run.ModelError, OSError) as error:
+    except errors as error:
         print(f"agree.py: {error}", file=sys.stderr)
         return 1
 
-    print("transistor codes: " + " ".join(map(str, transistors)))
     print("model codes: " + " ".join(map(str, model)))
-    print(f"transistor_error_lsb = {sum(transistors) / COUNT - wanted:.4f}")
     print(f"model_error_lsb = {sum(model) / COUNT - wanted:.4f}")
     print(f"codes_apart = {apart}")
     print(f"mean_diff_lsb = {difference:.4f}")

@@ -104,6 +104,11 @@ def read_codes(record, count, frame, settle, lead, lsb, vcm_code):
     return pd_fall, valid_rise, codes, ideal
 
 
+def wakeup_ns(pd_fall, valid_rise):
+    """pd falling to the first valid code, in ns."""
+    return (valid_rise - pd_fall) * 1e9
+
+
 def half_rate_lsb(codes, ideal):
     """Half the difference between the mean errors of odd and even codes, counted from 1."""
     if len(codes) < 2 or len(codes) % 2:
@@ -160,7 +165,7 @@ def main(argv=None):
     print("codes: " + " ".join(str(code) for code in codes))
     mean_error = sum(codes) / count - sum(ideal) / count
     if args.mode == "wake":
-        print(f"wakeup_ns = {(valid_rise - pd_fall) * 1e9:.2f}")
+        print(f"wakeup_ns = {wakeup_ns(pd_fall, valid_rise):.2f}")
         print(f"mean_error_lsb = {mean_error:.4f}")
         print(f"half_rate_lsb = {half_rate:.4f}")
         print(f"code_low = {min(codes)}")

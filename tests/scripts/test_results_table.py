@@ -36,6 +36,13 @@ def test_signs_and_order_kept():
     assert "0.013 LSB, -0.013 LSB" in row
 
 
+def test_agreement_run_rows():
+    text = results_table.table(values())
+    assert line(text, "Mean of 16 codes after wake-up").split(" | ")[1:] == ["", "", "0.087 LSB",
+                                                                             "transistors, agree bench |"]
+    assert line(text, "Wake-up, pd falling").split(" | ")[1:] == ["", "1818 ns", "", "transistors, agree bench |"]
+
+
 def test_integrator_config_apart():
     text = results_table.table(values())
     assert line(text, "Integrator buffer gain, drawn core").split(" | ")[1:4] == ["0.969", "0.972", "0.969"]

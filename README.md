@@ -28,8 +28,8 @@ The integrator is drawn in Magic and every row that holds it simulates its extra
 | Integrator buffer gain (0.93 to 0.99) | 0.969 | 0.969 | 0.969 | extracted integrator, buffer bench |
 | Buffer gain under mismatch (0.93 to 0.99) | 0.953 to 0.972 over 20 samples | 0.968 to 0.972 over 20 samples | 0.968 to 0.975 over 20 samples | extracted integrator, buffer bench |
 | Buffer settling 40 ns after a one-LSB step (at most 100 uV) | 67.9 uV | 41.0 uV | 84.4 uV | extracted integrator, settle bench |
-| Mean of 16 codes after wake-up minus the input, 0.3 V (within 0.5 LSB) | 0.025 LSB | 0.025 LSB | 0.087 LSB | transistors, wake bench |
-| Wake-up, pd falling to the first valid code (at most 2000 ns) | 1818 ns | 1818 ns | 1818 ns | transistors, wake bench |
+| Mean of 16 codes after wake-up minus the input, 0.3 V (within 0.5 LSB) | 0.025 LSB | 0.025 LSB | 0.087 LSB | transistors, agree bench |
+| Wake-up, pd falling to the first valid code (at most 2000 ns) | 1818 ns | 1818 ns | 1818 ns | transistors, agree bench |
 | 16-code mean error at -1.35 and +1.35 V (within 1 LSB) | 0.075 LSB, 0.050 LSB | 0.013 LSB, -0.013 LSB | 0.013 LSB, -0.075 LSB | transistors, wake bench |
 | -1 dBFS sine, rms error of the 8-code average (at most 0.5 LSB) | 0.207 LSB |  |  | transistors, sine bench |
 | Power-down current, vdda, ibias and vref (at most 1 uA) | 0.0021 uA | 0.0007 uA | 0.2276 uA | transistors, pd bench |
