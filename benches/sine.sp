@@ -1,5 +1,6 @@
 VOLCAS -1 dBFS sine, whole circuit with the RTL controller
-* 125 kHz, 1.337 V differential peak; 16 valid codes after wake-up, one period.
+* 125 kHz, 1.337 V differential peak; 16 valid codes after wake-up, one period. The last is
+* read 25 ns after it loads, near 9.37 us.
 
 .param vcm = 0.75
 .param amplitude = {0.891 * 1.5}
@@ -15,7 +16,7 @@ vrst rst_n 0 pwl(0 0 20n 0 21n {vddd})
 
 .control
 save v(pd) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vinp_src) v(vinn_src) v(vddd)
-tran 2n 9.7u
+tran 2n 9.45u
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(pd) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vinp_src) v(vinn_src) v(vddd)

@@ -1,5 +1,6 @@
 VOLCAS wake-up and DC mean, whole circuit with the RTL controller
-* pd falls at 100 ns; the first 16 valid codes after wake-up are averaged.
+* pd falls at 100 ns; the first 16 valid codes after wake-up are averaged. The last is read
+* 25 ns after it loads, near 9.44 us, so the run stops at 9.5 us.
 
 .param vdiff = 0.3
 .param vcm = 0.75
@@ -14,7 +15,7 @@ vrst rst_n 0 pwl(0 0 20n 0 21n {vddd})
 
 .control
 save v(pd) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vinp_src) v(vinn_src) v(vddd)
-tran 2n 9.75u
+tran 2n 9.5u
 set wr_singlescale
 set wr_vecnames
 wrdata codes.txt v(pd) v(valid) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(vinp_src) v(vinn_src) v(vddd)

@@ -55,7 +55,7 @@ def read_transistors(path):
     """Codes of the transistor run, the mean of their ideal values and the wake-up time in ns."""
     try:
         record = code_reader.read_record(path)
-        pd_fall, valid_rise, codes, ideal = code_reader.read_codes(record, COUNT, 500e-9, 250e-9,
+        pd_fall, valid_rise, codes, ideal = code_reader.read_codes(record, COUNT, 500e-9, code_reader.SETTLE_NS * 1e-9,
                                                                    19 * 500e-9 / 24, LSB, 127.5)
     except code_reader.RecordError as error:
         raise AgreeError(f"transistor codes: {error}")

@@ -6,6 +6,9 @@ import math
 import os
 import sys
 
+# The code bits change within 0.1 ns of valid's rise, so a code is read soon after it loads and
+# a deck can stop just after its last code.
+SETTLE_NS = 25.0
 CODE_BITS = [f"v(code{bit})" for bit in range(7, -1, -1)]
 COLUMNS = ["v(pd)", "v(valid)", *CODE_BITS, "v(vinp_src)", "v(vinn_src)", "v(vddd)"]
 
@@ -139,7 +142,7 @@ def main(argv=None):
     parser.add_argument("--record", default=None, help="wrdata file (default: codes.txt in $SIGNOFF_DIR)")
     parser.add_argument("--codes", type=count_argument, default=None, help="valid codes to read (16)")
     parser.add_argument("--frame-ns", type=float, default=500.0)
-    parser.add_argument("--settle-ns", type=float, default=250.0, help="read delay after the code loads")
+    parser.add_argument("--settle-ns", type=float, default=SETTLE_NS, help="read delay after the code loads")
     parser.add_argument("--lead-ns", type=float, default=19 * 500.0 / 24,
                         help="sampling instant (h3) before the code loads (h22)")
     parser.add_argument("--vref", type=float, default=1.5)
