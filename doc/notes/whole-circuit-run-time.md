@@ -85,3 +85,47 @@ The clean-clone CI job of commit 6f80c83 (`HOME=$(mktemp -d) CI=true /usr/bin/ti
 The run folders put the spec check at about 15,700 slot-seconds (the wall time of each run, summed): wake 5894 (nine runs, 655 s each on average, 694 s at most), buffer 2385 (63), agree 2193 (three, 745 s at most), model 1274 (11), offset 1262 (5), power 794 (one, now the routed controller's deck after the analog one), sine 660, pd 517 (3), stack 371 (3), stack_skew 313 (2), settle 65 (3). Spread over 8 slots that is 1960 s, so the job is still bound by the sum of the work. The 22 whole-circuit runs (wake, agree, offset, sine, power, pd) hold about 11,300 slot-seconds of it, and every one of them is set by a row's record length at xtrtol 2. The job stays over its 30-minute aim, and at 244 CPU-minutes it would need about 122 minutes on a 2-core machine, just over the 120 that CI has there. A further cut has to come from the cost of a whole-circuit time step (about 70 s of CPU a simulated microsecond, three quarters of it in the evaluation of about 740 MOSFETs, 442 of them in the two CDAC sides), not from the benches' lengths.
 
 The same job on a clean clone of commit 4fd80ea (documentation changes only) with nothing beside it, started when the first ended, took 37 min 59 s and 14,689 s of user CPU, exit 0, with the spec check at 1874 s and the faults at 200 s.
+
+## With the wake-up figures from the agreement run
+
+The locked limits now read dc_mean and wakeup from the agreement bench (transistor_error_lsb and wakeup_ns of its whole-circuit run at 0.3 V), so the wake bench runs only at -1.35 and +1.35 V for the function row. `signoff sim signoff/volcas.toml wake --corner tt` now starts tt_vdiff_-1.35 and tt_vdiff_1.35 and no run at 0.3 V. The agreement bench prints its transistor figures before it builds the model, and at tt (`signoff sim signoff/volcas.toml agree --corner tt`) it gave the codes of the wake bench's 0.3 V run of the baseline below, one for one, with transistor_error_lsb 0.0250 and wakeup_ns 1817.98 against dc_mean 0.0250 and wakeup 1817.98 there.
+
+### Baseline
+
+The clean-clone CI job of commit 5fa5fa2 (`/usr/bin/time -v bash .ci/run`, no shared lock beside the clone) took 59 min 58 s of wall time and 15,823 s of user CPU, exit 0, SIGNOFF PASS for both configurations. Other work kept the 8-core machine at a load of 11 to 14 for most of it, so its wall times say little. The macro's spec check took 3230 s and its faults 146 s.
+
+signoff's runs print no CPU time, so the split below comes from the run folders. Each run's wall time (its command file to its last file) was summed per bench, 25,493 slot-seconds in all, and scaled by 0.59 so that the sum matches the job's user CPU less the build, the flow (about 270 s), the script tests, the drawn core's sign-off (about 130 s) and the faults (about 350 s). The scaling is only an estimate. The same integrator frames deck took 67 s of CPU at the start of the spec check, with every slot busy, and 32 to 38 s in the fault phase, so a run's CPU moves by up to a factor of 2 with the load on the machine.
+
+| Bench | Runs | Slot-seconds | CPU, estimate (s) |
+|---|---|---|---|
+| wake | 9 (three corners, vdiff 0.3, -1.35 and +1.35 V) | 9180 | 5400 |
+| buffer | 63 (three nominal, 60 mismatch samples) | 4393 | 2580 |
+| agree | 3 | 4227 | 2490 |
+| model | 11 (three nominal, 8 samples at ff_hot) | 1788 | 1050 |
+| offset | 5 samples at tt | 1506 | 890 |
+| power (analog and routed-controller decks) | 1 | 1310 | 770 |
+| sine | 1 | 1026 | 600 |
+| pd | 3 | 908 | 530 |
+| stack | 3 | 626 | 370 |
+| stack_skew | 2 | 387 | 230 |
+| settle | 3 | 133 | 80 |
+| logic, flow | 2 | 7 | 5 |
+
+The whole-circuit runs (wake, agree, sine, offset, pd and power) hold about 70 % of it. In the power bench the routed controller alone (1.5 us) took 15.5 minutes of wall time against 6.3 for the analog deck; a 0.3 us cut of it spent 20 s reading the kit's cell library and 76 s on 491 time points.
+
+### Cuts
+
+| Cut | Benches | Evidence | Saving, estimate (s) |
+|---|---|---|---|
+| dc_mean and wakeup read from the agreement run (locked limits) | wake at 0.3 V, three runs no longer made | above | 1830 |
+| codes read 25 ns after they load instead of 250 ns, and each deck stopped after its last code: wake and agreement runs at 9.5 us (9.75 before), sine at 9.45 us (9.7), offset at 3.5 us (3.8) | wake (6 runs), agree (3), sine, offset (5) | The code bits change within 0.1 ns of valid's rise in the baseline's wake record at tt and 0.3 V. The wake run at tt and -1.35 V, the sine run at tt and offset samples 1 and 2 at tt wrote records equal to the baseline's line for line up to the new stop time (the sine record's last point aside, which the stop time sets), and every figure is the same. | 230 (wake 90, agree 55, sine 15, offset 70) |
+| each noise source alone only at the nominal corners; a mismatch sample (SIGNOFF_SEED set) runs the model with noise off and with every source | model, 8 samples | ff_hot samples 1 and 2: parameters, sndr_noise_off_db, sfdr_db, signal_dbfs and sndr_db as in the baseline (77.02 and 76.71 dB), the four sndr_*_only_db figures left out; the nominal ff_hot run unchanged | 80 |
+| own rows ordered longest first (offset, stack_mean, stack_skew, sndr_mismatch, pd_floating, agree_codes) | none | signoff starts the runs in the order of the rows that need them, the locked rows first: in the baseline the model, agreement and buffer runs started first although the configuration listed the wake bench first | wall time on few cores only |
+
+Together these take about 2150 s off the baseline, 14 %, so the job should cost about 13,700 s of user CPU on that machine, about 0.86 of the baseline. That is short of three quarters. The runs measured for the table, one at a time beside one other run of ours and the other work on the machine, took 531 s of CPU for the wake run at tt and -1.35 V, 573 s for the sine run, 191 s for an offset sample, 611 s for the agreement bench at tt (its transistor run ended 560 s into 625 s of wall time) and 231 s for the model bench at ff_hot with two samples.
+
+Most of the rest is fixed by the rows: the 19 whole-circuit runs at their record lengths and the whole-circuit numerics, and the buffer bench's 60 mismatch samples, which stop after the fourth frame that the gains read (a direct run at tt took 30 s, 29 of them in the transient). Three smaller items remain, none of them taken here:
+
+- The integrator frames deck of the model's parameters runs eight frames at reltol 1e-4 in each of the 11 model runs, the three agreement runs and the three model runs of the CDAC fault, about 55 s each, or 940 s a job. Fewer frames would leave the fits with fewer spare rows, so the fits' residual notes would check less.
+- The agreement bench measures the same block decks as the model bench at each nominal corner (60 to 85 s of CPU a corner, about 200 s a job), because benches share no results.
+- The flow took 270 s of CPU at one and at two threads alike, with the same reports and routed netlist, and about half of it is the stock flow's pin access, which runs once before global routing and again before detailed routing.
