@@ -68,7 +68,7 @@ The first working circuit was read as netlists and waveforms after a clean-clone
    * - The mirrored swap error is moved to fs/2, not removed. The codes alternated by 5 to 8 LSB peak to peak in the schematic runs, and part of it grows with the held voltage.
      - minor
      - Printed as half_rate_lsb by the wake and offset benches, with code_low and code_high. On the extracted integrator the far-plate wiring makes the alternation larger (-5.2 to -6.5 LSB over the nine wake runs of that CI run, against about -4 on the schematic; the codes stayed between 6 and 249 at vdiff -1.35 and +1.35 V). It is not reduced at its source in this layout; the README shows the code range that is left.
-     - The wake bench at vdiff 0.3, -1.35 and +1.35 V at every corner (code_low, code_high and the function row). The far-plate wiring of the layout set most of the growth; matching it (design note on the integrator layout) brought the alternation back from about -7.5 to -5.2 to -6.5 LSB.
+     - The wake bench at vdiff -1.35 and +1.35 V at every corner (code_low, code_high and the function row) and the codes that the agreement bench prints at 0.3 V. The far-plate wiring of the layout set most of the growth; matching it (design note on the integrator layout) brought the alternation back from about -7.5 to -5.2 to -6.5 LSB.
    * - The converter's untrimmed offset was never measured, because every whole-circuit run used nominal devices.
      - minor
      - The offset bench converts vdiff 0 V with mismatch and prints the 4-code mean after wake-up (an even count, so the fs/2 alternation cancels), held to 1 LSB by an own row.
