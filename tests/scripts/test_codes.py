@@ -135,6 +135,14 @@ def test_truncated_record(tmp_path, capsys):
     assert "ends after 10 of 16" in error
 
 
+@pytest.mark.parametrize("after_last_ns, status", [(30, 0), (20, 1)])
+def test_record_may_end_just_after_the_last_code(tmp_path, capsys, after_last_ns, status):
+    # the decks stop soon after the last code loads, because each code is read 25 ns after it
+    record = tmp_path / "codes.txt"
+    write_record(record, [100] * 16, [100.0] * 16, end=VALID_RISE + 15 * FRAME + after_last_ns * 1e-9)
+    assert figures(capsys, ["wake", "--record", str(record)])[0] == status
+
+
 def test_no_valid_edge(tmp_path, capsys):
     record = tmp_path / "codes.txt"
     write_record(record, [100] * 16, [100.0] * 16, end=1500e-9)
