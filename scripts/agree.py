@@ -55,8 +55,8 @@ def read_transistors(path):
     """Codes of the transistor run, the mean of their ideal values and the wake-up time in ns."""
     try:
         record = code_reader.read_record(path)
-        pd_fall, valid_rise, codes, ideal = code_reader.read_codes(record, COUNT, 500e-9, code_reader.SETTLE_NS * 1e-9,
-                                                                   19 * 500e-9 / 24, LSB, 127.5)
+        pd_fall, valid_rise, codes, ideal = code_reader.read_codes(
+            record, COUNT, 500e-9, code_reader.SETTLE_NS * 1e-9, 19 * 500e-9 / 24, LSB, 127.5)
     except code_reader.RecordError as error:
         raise AgreeError(f"transistor codes: {error}")
     return codes, sum(ideal) / COUNT, code_reader.wakeup_ns(pd_fall, valid_rise)
