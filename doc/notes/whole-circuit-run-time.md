@@ -111,7 +111,7 @@ signoff's runs print no CPU time, so the split below comes from the run folders.
 | settle | 3 | 133 | 80 |
 | logic, flow | 2 | 7 | 5 |
 
-The whole-circuit runs (wake, agree, sine, offset, pd and power) hold about 70 % of it. In the power bench the routed controller alone (1.5 us) took 15.5 minutes of wall time against 6.3 for the analog deck; a 0.3 us cut of it spent 20 s reading the kit's cell library and 76 s on 491 time points.
+The whole-circuit runs (wake, agree, sine, offset, pd and power) hold about 70 % of it. In the power bench the routed controller alone (1.5 us) took 15.5 minutes of wall time against 6.3 for the analog deck. A 0.3 us cut of it spent 20 s reading the kit's cell library and 76 s on 491 time points.
 
 ### Cuts
 
@@ -119,10 +119,10 @@ The whole-circuit runs (wake, agree, sine, offset, pd and power) hold about 70 %
 |---|---|---|---|
 | dc_mean and wakeup read from the agreement run (locked limits) | wake at 0.3 V, three runs no longer made | above | 1830 |
 | codes read 25 ns after they load instead of 250 ns, and each deck stopped after its last code: wake and agreement runs at 9.5 us (9.75 before), sine at 9.45 us (9.7), offset at 3.5 us (3.8) | wake (6 runs), agree (3), sine, offset (5) | The code bits change within 0.1 ns of valid's rise in the baseline's wake record at tt and 0.3 V. The wake run at tt and -1.35 V, the sine run at tt and offset samples 1 and 2 at tt wrote records equal to the baseline's line for line up to the new stop time (the sine record's last point aside, which the stop time sets), and every figure is the same. | 230 (wake 90, agree 55, sine 15, offset 70) |
-| each noise source alone only at the nominal corners; a mismatch sample (SIGNOFF_SEED set) runs the model with noise off and with every source | model, 8 samples | ff_hot samples 1 and 2: parameters, sndr_noise_off_db, sfdr_db, signal_dbfs and sndr_db as in the baseline (77.02 and 76.71 dB), the four sndr_*_only_db figures left out; the nominal ff_hot run unchanged | 80 |
+| each noise source alone only at the nominal corners, while a mismatch sample (SIGNOFF_SEED set) runs the model with noise off and with every source | model, 8 samples | ff_hot samples 1 and 2: parameters, sndr_noise_off_db, sfdr_db, signal_dbfs and sndr_db as in the baseline (77.02 and 76.71 dB), the four sndr_*_only_db figures left out, and the nominal ff_hot run unchanged | 80 |
 | own rows ordered longest first (offset, stack_mean, stack_skew, sndr_mismatch, pd_floating, agree_codes) | none | signoff starts the runs in the order of the rows that need them, the locked rows first: in the baseline the model, agreement and buffer runs started first although the configuration listed the wake bench first | wall time on few cores only |
 
-Together these take about 2150 s off the baseline, 14 %, so the job should cost about 13,700 s of user CPU on that machine, about 0.86 of the baseline. That is short of three quarters. The runs measured for the table, one at a time beside one other run of ours and the other work on the machine, took 531 s of CPU for the wake run at tt and -1.35 V, 573 s for the sine run, 191 s for an offset sample, 611 s for the agreement bench at tt (its transistor run ended 560 s into 625 s of wall time) and 231 s for the model bench at ff_hot with two samples. The agreement bench at tt with the 9.5 us deck gave the same codes and figures as with the 9.75 us one, but took 700 s of CPU while other work raised the load to 9, so single runs on this machine cannot show a cut of a few percent; the saving of the shorter decks is estimated from the simulated time they leave out.
+Together these take about 2150 s off the baseline, 14 %, so the job should cost about 13,700 s of user CPU on that machine, about 0.86 of the baseline. That is short of three quarters. The runs measured for the table, one at a time beside one other run of ours and the other work on the machine, took 531 s of CPU for the wake run at tt and -1.35 V, 573 s for the sine run, 191 s for an offset sample, 611 s for the agreement bench at tt (its transistor run ended 560 s into 625 s of wall time) and 231 s for the model bench at ff_hot with two samples. The agreement bench at tt with the 9.5 us deck gave the same codes and figures as with the 9.75 us one, but took 700 s of CPU while other work raised the load to 9, so single runs on this machine cannot show a cut of a few percent. The saving of the shorter decks is estimated from the simulated time they leave out.
 
 Most of the rest is fixed by the rows: the 19 whole-circuit runs at their record lengths and the whole-circuit numerics, and the buffer bench's 60 mismatch samples, which stop after the fourth frame that the gains read (a direct run at tt took 30 s, 29 of them in the transient). Three smaller items remain, none of them taken here:
 
