@@ -14,7 +14,7 @@ Before any circuit was drawn, the plan was read against the specification by rev
    * - BF1 compared the floating far plate fp with the bare top plate tn. A stacked capacitor is written at the follower output level and drops by \|Vgs\| when it is stacked, so its far-plate parasitic (about 10 fF) pushes 8 to 22 mV onto fp and nothing onto tn. The follower enable kick adds to it. The 16-code mean moved by 1.2 to 3.5 LSB, so dc_mean, function and agreement failed at every corner.
      - serious
      - The chop phase mirrors the whole network between the two stacks, so integrator 1 sits on tp in odd frames and on tn in even ones. Every fixed charge on a stacked plate then changes sign from frame to frame and lands at fs/2. All four capacitors are 1 pF, so the two integrators' errors also cancel within a frame. Capacitors are reset to vtcm.
-     - The stack bench (own row stack_mean, at every corner) and the wake bench at vdiff 0.3 V (dc_mean, every corner). In the schematic sign-off run the stack mean was 0.24 to 0.29 mV over the three corners and dc_mean -0.04 to 0.03 LSB.
+     - The stack bench (own row stack_mean, at every corner) and the agreement bench's whole-circuit run at vdiff 0.3 V (dc_mean, every corner). In the schematic sign-off run the stack mean was 0.24 to 0.29 mV over the three corners and dc_mean -0.04 to 0.03 LSB.
    * - The comparator evaluated whenever the clock was low, including the integration halves 21 and 23. A regenerated StrongARM leaves about 2 fC on its inputs with the sign of the last decision, which BF1 copies unshaped (about 50 dB SNDR).
      - serious
      - clkc evaluates only in the low halves 5 to 19 and holds the comparator in reset otherwise.
@@ -68,7 +68,7 @@ The first working circuit was read as netlists and waveforms after a clean-clone
    * - The mirrored swap error is moved to fs/2, not removed. The codes alternated by 5 to 8 LSB peak to peak in the schematic runs, and part of it grows with the held voltage.
      - minor
      - Printed as half_rate_lsb by the wake and offset benches, with code_low and code_high. On the extracted integrator the far-plate wiring makes the alternation larger (-5.2 to -6.5 LSB over the nine wake runs of that CI run, against about -4 on the schematic; the codes stayed between 6 and 249 at vdiff -1.35 and +1.35 V). It is not reduced at its source in this layout; the README shows the code range that is left.
-     - The wake bench at vdiff 0.3, -1.35 and +1.35 V at every corner (code_low, code_high and the function row). The far-plate wiring of the layout set most of the growth; matching it (design note on the integrator layout) brought the alternation back from about -7.5 to -5.2 to -6.5 LSB.
+     - The wake bench at vdiff -1.35 and +1.35 V at every corner (code_low, code_high and the function row) and the codes that the agreement bench prints at 0.3 V. The far-plate wiring of the layout set most of the growth; matching it (design note on the integrator layout) brought the alternation back from about -7.5 to -5.2 to -6.5 LSB.
    * - The converter's untrimmed offset was never measured, because every whole-circuit run used nominal devices.
      - minor
      - The offset bench converts vdiff 0 V with mismatch and prints the 4-code mean after wake-up (an even count, so the fs/2 alternation cancels), held to 1 LSB by an own row.

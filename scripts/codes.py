@@ -6,6 +6,9 @@ import math
 import os
 import sys
 
+# The code bits change within 0.1 ns of valid's rise, so a code is read soon after it loads and
+# a deck can stop just after its last code.
+SETTLE_NS = 25.0
 CODE_BITS = [f"v(code{bit})" for bit in range(7, -1, -1)]
 COLUMNS = ["v(pd)", "v(valid)", *CODE_BITS, "v(vinp_src)", "v(vinn_src)", "v(vddd)"]
 
@@ -104,6 +107,11 @@ def read_codes(record, count, frame, settle, lead, lsb, vcm_code):
     return pd_fall, valid_rise, codes, ideal
 
 
+def wakeup_ns(pd_fall, valid_rise):
+    """pd falling to the first valid code, in ns."""
+    return (valid_rise - pd_fall) * 1e9
+
+
 def half_rate_lsb(codes, ideal):
     """Half the difference between the mean errors of odd and even codes, counted from 1."""
     if len(codes) < 2 or len(codes) % 2:
@@ -134,7 +142,7 @@ def main(argv=None):
     parser.add_argument("--record", default=None, help="wrdata file (default: codes.txt in $SIGNOFF_DIR)")
     parser.add_argument("--codes", type=count_argument, default=None, help="valid codes to read (16)")
     parser.add_argument("--frame-ns", type=float, default=500.0)
-    parser.add_argument("--settle-ns", type=float, default=250.0, help="read delay after the code loads")
+    parser.add_argument("--settle-ns", type=float, default=SETTLE_NS, help="read delay after the code loads")
     parser.add_argument("--lead-ns", type=float, default=19 * 500.0 / 24,
                         help="sampling instant (h3) before the code loads (h22)")
     parser.add_argument("--vref", type=float, default=1.5)
@@ -160,7 +168,7 @@ def main(argv=None):
     print("codes: " + " ".join(str(code) for code in codes))
     mean_error = sum(codes) / count - sum(ideal) / count
     if args.mode == "wake":
-        print(f"wakeup_ns = {(valid_rise - pd_fall) * 1e9:.2f}")
+        print(f"wakeup_ns = {wakeup_ns(pd_fall, valid_rise):.2f}")
         print(f"mean_error_lsb = {mean_error:.4f}")
         print(f"half_rate_lsb = {half_rate:.4f}")
         print(f"code_low = {min(codes)}")
