@@ -47,7 +47,7 @@ build/rtl/volcas_ctrl_cosim.vvp: spice/volcas_ctrl_cosim.sv rtl/volcas_ctrl.sv
 	iverilog -g2012 -o $@ $^
 
 # real-number model of the whole loop, with its bench
-model: build/model/volcas_model.vvp
+model: build/model/volcas_model.vvp build/verilator/volcas_model_tb
 
 build/model/volcas_model.vvp: model/volcas_model_tb.sv model/volcas_model.sv rtl/volcas_ctrl.sv
 	@mkdir -p $(@D)
@@ -102,7 +102,7 @@ test-model-portable: build/model/volcas_model.vvp build/verilator/volcas_model_t
 	  --verilator build/verilator/volcas_model_tb --params tests/cases/model/tt_params.txt \
 	  --codes 256 --seed 3 --out build/portable
 
-test-scripts:
+test-scripts: build/verilator/volcas_model_tb
 	$(PYTHON) -m pytest -q tests/scripts
 	PYTHON=$(PYTHON) bash tests/schematics/check_generated.sh
 

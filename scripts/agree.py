@@ -92,7 +92,7 @@ def main():
 
     try:
         params = model_params.measure(header, netlist, workdir, vdd, run["vddd"], noise=False)
-        vvp = model_run.build(workdir)
+        vvp = model_run.bench()
         model = model_run.run(vvp, model_run.quiet(params, set()), workdir, "agree", COUNT,
                               vdiff=vdiff, t_pd_ns=T_PD_NS, vdd=vdd)
         difference, apart = compare(model, transistors)

@@ -79,7 +79,7 @@ def main(argv=None):
     try:
         params = read_params(args.params)
         os.makedirs(args.out, exist_ok=True)
-        vvp = model_run.build(args.out)
+        vvp = model_run.bench()
 
         def one(seed):
             codes = model_run.run(vvp, draw(params, seed), args.out, f"draw{seed}", POINTS,

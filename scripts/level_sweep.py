@@ -60,7 +60,7 @@ def main(argv=None):
                                           "the trend")
         params = {corner: model_run.read_params(path) for corner, path in corners.items()}
         os.makedirs(workdir, exist_ok=True)
-        vvp = model_run.build(workdir)
+        vvp = model_run.bench()
 
         def one(job):
             corner, level = job

@@ -26,7 +26,7 @@ def main():
         workdir, vdd = run["workdir"], run["vdd"]
         params = model_params.measure(run["header"], run["netlist"], workdir, vdd, run["vddd"], notes, bench=blocks)
         model_run.write_params(params, os.path.join(workdir, "model_params.txt"))
-        vvp = model_run.build(workdir)
+        vvp = model_run.bench()
 
         # Each noise source alone, then none and all. A mismatch sample (signoff gives it a seed) is
         # judged on sndr_db only, so the sources alone are left to the nominal corners.

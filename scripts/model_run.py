@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Build and run the real-number model in Icarus and read its codes."""
+"""Build and run the real-number model and read its codes."""
 
 import os
 import subprocess
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SOURCES = ["model/volcas_model_tb.sv", "model/volcas_model.sv", "rtl/volcas_ctrl.sv"]
+VERILATED = os.path.join(ROOT, "build/verilator/volcas_model_tb")
 
 # -1 dBFS, as the transistor sine benches drive it
 AMPLITUDE = 0.891 * 1.5
@@ -40,6 +41,16 @@ def build(workdir):
     if done.returncode != 0 or not os.path.exists(target):
         raise ModelError(f"iverilog could not build the model: {done.stderr.strip()[-400:]}")
     return target
+
+
+def bench():
+    """The model bench as Verilator builds it (make model).
+
+    It gives the codes of the Icarus build (make test-model-portable) about fifty times faster,
+    which the many 4096-point records of the sign-off benches need."""
+    if not os.access(VERILATED, os.X_OK):
+        raise ModelError(f"{VERILATED} is not built, run make model")
+    return VERILATED
 
 
 def quiet(params, keep):

@@ -52,7 +52,7 @@ def main(argv=None):
         if not args.noise:
             params = model_run.quiet(params, set())
         os.makedirs(args.out, exist_ok=True)
-        vvp = model_run.build(args.out)
+        vvp = model_run.bench()
         values = []
         for index, t_pd in enumerate(wake_instants(args.records)):
             codes = model_run.run(vvp, params, args.out, f"record{index}", args.codes,

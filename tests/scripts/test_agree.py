@@ -115,7 +115,7 @@ def run_main(monkeypatch, tmp_path, capsys, record, measure):
 
 def test_transistor_figures_before_the_model(monkeypatch, tmp_path, capsys):
     record = write_record(tmp_path / "codes.txt", [150, 157] * 8)
-    monkeypatch.setattr(agree.model_run, "build", lambda workdir: "volcas_model.vvp")
+    monkeypatch.setattr(agree.model_run, "bench", lambda: "volcas_model.vvp")
     monkeypatch.setattr(agree.model_run, "run", lambda *args, **keywords: [151, 157] * 8)
     status, lines, _ = run_main(monkeypatch, tmp_path, capsys, record, lambda *args, **keywords: {})
     assert status == 0

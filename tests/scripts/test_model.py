@@ -135,3 +135,9 @@ def test_relative_folder(vvp, tmp_path, monkeypatch):
     os.makedirs("runs")
     codes = model_run.run(model_run.build("runs"), read_params("ideal_params.txt"), "runs", "relative", 16, vdiff=0.3)
     assert abs(mean_error(codes, 0.3)) < 0.05
+
+
+def test_unbuilt_bench_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(model_run, "VERILATED", str(tmp_path / "volcas_model_tb"))
+    with pytest.raises(model_run.ModelError, match="is not built, run make model"):
+        model_run.bench()

@@ -22,7 +22,7 @@ def bench(monkeypatch, tmp_path):
     monkeypatch.delenv("SIGNOFF_SEED", raising=False)
     monkeypatch.setattr(model_params, "signoff_environment",
                         lambda: {"header": "h", "netlist": "n", "workdir": str(tmp_path), "vdd": 1.8, "vddd": 1.8})
-    monkeypatch.setattr(model_run, "build", lambda workdir: "model.vvp")
+    monkeypatch.setattr(model_run, "bench", lambda: "model.vvp")
     calls = []
 
     def sndr(vvp, params, workdir, name, vdd):
@@ -77,7 +77,7 @@ def run_bench(monkeypatch, capsys, seed, tmp_path):
                                  "vdd": 1.89, "vddd": 1.89})
     monkeypatch.setattr(model_bench.model_params, "measure",
                         lambda *args, **keywords: {"v_os": 1e-3, "sigma_ktc": 2e-4, "sigma_cmp": 3e-4})
-    monkeypatch.setattr(model_bench.model_run, "build", lambda workdir: "volcas_model.vvp")
+    monkeypatch.setattr(model_bench.model_run, "bench", lambda: "volcas_model.vvp")
     runs = []
 
     def sndr(vvp, params, workdir, name, vdd):
@@ -118,7 +118,7 @@ def test_failed_run_exits_non_zero(monkeypatch, capsys, tmp_path):
                         lambda: {"header": "/h.spice", "netlist": "/n.spice", "workdir": str(tmp_path),
                                  "vdd": 1.8, "vddd": 1.8})
     monkeypatch.setattr(model_bench.model_params, "measure", lambda *args, **keywords: {"v_os": 0.0})
-    monkeypatch.setattr(model_bench.model_run, "build", lambda workdir: "volcas_model.vvp")
+    monkeypatch.setattr(model_bench.model_run, "bench", lambda: "volcas_model.vvp")
     assert model_bench.main() == 1
     output = capsys.readouterr()
     assert output.out == "" and "12 of 4096" in output.err

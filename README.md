@@ -75,7 +75,7 @@ Tests, which CI runs through `.ci/run`:
 
 Other targets: `make layout-png` renders doc/img/volcas_integrator_layout.png from the built layout, `make crossings` runs the crossing corners outside CI, `make spectrum` runs the spectrum records (`make spectrum-runs`, `make floor` and `make card-spread` run its parts) and writes doc/spectrum.md, `make spectrum-model` reruns only its model side with the transistor figures carried from doc/spectrum_transistors.toml, and `make plots` draws the datasheet's plots in doc/img from those runs, the model bench at each corner and a wake run (it installs matplotlib from doc/requirements.txt). `python3 scripts/results_table.py` writes the results tables of the README and the datasheet from the values.csv files that `signoff run` leaves in build/signoff.
 
-The model for a chip simulation is model/volcas_model.sv with rtl/volcas_ctrl.sv, compiled with `iverilog -g2012` (`make model` builds it with its bench) or with Verilator 5.046 (`verilator --binary --timing --sched-zero-delay` with model/volcas_model.vlt, as `make build/verilator/volcas_model_tb` does), which give the same codes for one seed. Its analog pins are real-valued ports in volts (ibias in amperes), and it reads its parameters from a file of `name value` lines, which the model bench writes to model_params.txt in its run folder for the corner it was given (`signoff sim signoff/volcas.toml model --corner tt`). Plusargs: `+model_params=FILE`, `+model_noise=0` to turn every noise source off, and `+model_seed=N`.
+The model for a chip simulation is model/volcas_model.sv with rtl/volcas_ctrl.sv, compiled with `iverilog -g2012` or with Verilator 5.046 (`verilator --binary --timing --sched-zero-delay` with model/volcas_model.vlt), which give the same codes for one seed. `make model` builds its bench both ways. The model and agreement benches and the scripts that run model records use the Verilator build, which runs a 4096-point record in about 0.1 s of CPU against 7 s in Icarus. Its analog pins are real-valued ports in volts (ibias in amperes), and it reads its parameters from a file of `name value` lines, which the model bench writes to model_params.txt in its run folder for the corner it was given (`signoff sim signoff/volcas.toml model --corner tt`). Plusargs: `+model_params=FILE`, `+model_noise=0` to turn every noise source off, and `+model_seed=N`.
 
 ## Pins, timing and layout
 
