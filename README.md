@@ -50,18 +50,18 @@ Transistor spectrum records are too long for CI. `make spectrum` runs 256 codes 
 | 256 codes, tone in bin 5, ss_cold | 75.3 dB | 83.2 dB | xtrtol 2, reltol 1e-3 |
 | 128 codes, tone in bin 3, tt | 77.2 dB | 72.4 dB | trtol 1, reltol 1e-4 |
 | 128 codes, tone in bin 3, ss_cold | 67.3 dB | 73.9 dB | trtol 1, reltol 1e-4 |
-| 128 codes, tone in bin 3, ss_cold, 1 mOhm supply feeds | 77.0 dB | 73.9 dB | xtrtol 2, reltol 1e-3 |
+| 128 codes, tone in bin 3, ss_cold, 1 mOhm vdda feed | 77.0 dB | 73.9 dB | xtrtol 2, reltol 1e-3 |
 | Card spread, 128 draws of the model card's MIM spread, tt | | 73.7 dB worst, 77.1 dB median | model only |
 
 The transistor figures are those of the records' runs. The model figures come from `make spectrum-model`, which reruns the model side alone, after the model bench was corrected to sample its input where the circuit does (design note on the model bench's sampling instant).
 
-One record of 256 codes holds only 15 noise bins in the band, and the ideal loop itself gives 70.1 to 84.1 dB over 24 wake-up instants of the same record, so one record places the loop's SNDR only roughly. The 2 dB agreement between the model's spectrum and the transistors' that the design review asked for is not shown. The ss_cold record at tight numerics keeps a flat in-band floor, and the same record with stiff supplies does not (77.0 dB, against 73.9 dB for the model on that record), so at the slow corner the floor comes in through the 10 Ohm supply feed of the benches. With that feed and no decoupling the transistor spectrum at ss_cold stands at 67.3 dB against the specification's 66 dB, and the datasheet asks for vdda decoupling (design note on the in-band floor). [signoff/pending](signoff/pending) has the three attempts.
+One record of 256 codes holds only 15 noise bins in the band, and the ideal loop itself gives 70.1 to 84.1 dB over 24 wake-up instants of the same record, so one record places the loop's SNDR only roughly. The 2 dB agreement between the model's spectrum and the transistors' that the design review asked for is not shown. The ss_cold record keeps a flat in-band floor at tight numerics and with gear integration (67.3 and 67.4 dB), and the same record with 1 mOhm in place of the 10 Ohm vdda feed does not (77.0 dB, against 73.9 dB for the model on that record), so at the slow corner the floor is the circuit's and comes in through vdda. Only the vdda feed acts in these runs, because the controller's outputs take their high level from the vddd parameter and the vddd feed drives no device. With that feed and no decoupling the transistor spectrum at ss_cold stands at 67.3 dB against the specification's 66 dB, and the datasheet asks for vdda decoupling (design note on the in-band floor). [signoff/pending](signoff/pending) has the four recorded attempts.
 
 Only `SIGNOFF PASS` from the `signoff` command is a sign-off. The table comes from the clean-clone CI run of commit 6f80c83 (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clone with the shared lock beside it, on an 8-core machine that also ran one 128-code spectrum record), which ended `SIGNOFF PASS` for both configurations. The macro passed 21 of 21 spec items and caught 3 of 3 planted faults, and the drawn core passed DRC, LVS, extraction, the LEF check and 2 of 2 spec items and caught its planted layout fault. The job took 39 min 33 s of wall time and 14,658 s of user CPU (244 CPU-minutes), exit 0. The build took about 3 minutes, of which the controller's flow takes 2.5 while the drawn core's sign-off already runs, the macro's spec check 2014 s and its faults 178 s. The same job on a clean clone of commit 4fd80ea (later than 6f80c83 by documentation only) with nothing beside it took 37 min 59 s and 14,689 s of user CPU, exit 0, and also ended `SIGNOFF PASS` for both configurations, with the lock check not applicable. Both runs are over the 30 minutes the job aims at, and the whole-circuit runs set it (design note on whole-circuit run time). [signoff/pending](signoff/pending), which CI prints, holds the project's open items that signoff does not judge: two crossing cases and the spectrum agreement. The crossing runs of the ranges are outside CI; `make crossings` runs them and writes [doc/crossings.md](doc/crossings.md).
 
 ## Using it
 
-The project needs the machine image's open EDA tools (ngspice 45 with d_cosim and Icarus Verilog's libvvp, xschem, Icarus Verilog, Verilator 5.046, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default), Magic, Netgen and KLayout with its Python module), the SKY130 PDK under `$PDK_ROOT` (`/opt/pdk` by default), Python 3 with pytest and numpy for the script tests and the model benches, and `signoff`, the sign-off command of this design flow. `signoff` judges every row of the specification. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+The project needs the machine image's open EDA tools (ngspice 45 with d_cosim and Icarus Verilog's libvvp, xschem, Icarus Verilog, Verilator 5.046, Yosys with read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (`/opt/orfs/flow` by default), Magic, Netgen and KLayout with its Python module), the SKY130 PDK under `$PDK_ROOT` (`/opt/pdk` by default), Python 3 with pytest and numpy for the script tests and the model benches, and `signoff`, the sign-off command of this design flow. `signoff` judges the rows that the configurations in signoff/ hold, which are every binding and stretch row of the specification and the project's own rows. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. The crossing runs of the ranges and the spectrum agreement are not judged by it. They are the project's own make targets (`make crossings`, `make spectrum`), and their open items stand in signoff/pending.
 
 Main job, the whole circuit on transistors converting a -1 dBFS sine at tt and printing its codes and the rms error figure:
 
