@@ -211,3 +211,57 @@ Faults found while building the model and the spectrum records
      - serious
      - Not mended yet. With 1 mOhm in place of the 10 Ohm supply feeds the same ss_cold record gave 77.0 dB against 77.8 dB for the model (only the vdda feed acts there, because the vddd feed drives no device in the whole-circuit decks), so the floor comes in through the supply and depends on the supply impedance that the chip gives. The datasheet asks for decoupling next to vdda. The amount needed, and a supply term in the model, are the next steps (design note on the in-band floor). The SNDR rows are the model's and do not see it.
      - `make spectrum-accurate`; the pending list's spectrum agreement.
+
+Review of the converter signed off
+----------------------------------
+
+The signed-off converter was read again after a clean-clone CI run, with its model, the parameter decks, the supply feeds of the benches, the FFT script and the datasheet, and controlled 128-code transistor records at ss_cold, tt and ff_hot with one change each. The findings and what became of them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - The model bench set its input at each clock toggle to the value of the next edge, and the model read it at the fall of smp_top in the same time step, so the model sampled half a clock (20.8 ns) after the circuit. On the spectrum records the model's figure moved by up to 6 dB when this was corrected.
+     - serious
+     - The bench's clock edges sit at fixed times, and the input moves a quarter clock after each edge to its value at the next one, so it has settled when the model samples on the falling edge that ends half 3 (design note on the model bench's sampling instant). Model bench at tt, ss_cold and ff_hot: 78.66, 79.67 and 77.89 dB against 78.99, 78.90 and 77.18 dB before.
+     - tests/scripts/test_model_sampling.py, which compares every sample the model logs with the input at its edge and fails for an input that moves on the edge, for sampling on the fall of smp_in and on the rise of smp_top.
+   * - The circuit's sample equals the source 3.6 to 5.1 ns before smp_top falls (tt 4.30, ss_cold 5.09, ff_hot 3.56 ns), because the bottom plates track through the 1 kOhm source and the switches. The model takes the input at the edge.
+     - minor
+     - Not modelled. On the records' tones the lag is at most 1 mV at the top plate.
+     - The sampling-instant deck outside CI (`signoff sim benches/sampling.toml sampling_instant`), with its script test.
+   * - The integrator frames deck raised int_ph during reset and swapped from 1 to 0, released int_rst half a cycle late and wrote the integrators during reset. The controller clears int_ph in reset and its first swap goes from 0 to 1, so q_reset was measured for the wrong swap (+1.84 and -1.91 mV at tt, against -4.04 and +4.04 mV in the controller's order).
+     - moderate
+     - The deck follows the controller's sequence and prints each frame's int_ph, and the fit reads the phase from that column and refuses a first frame with int_ph low or frames that do not alternate (design note on the reset swap order).
+     - tests/scripts/test_integrator_frames.py, which runs the deck's control sources in ngspice and the RTL in Icarus and compares six controls in every half cycle.
+   * - sigma_ktc was the noise of one tracking top plate, which also holds noise that moves the top and bottom plates together and is not kept when the sample is taken (52.3 uV at tt).
+     - minor
+     - sigma_ktc is now the .noise of the frozen charge, the top plate minus the bottom plates weighted by their DAC steps over vref (39.4 uV at tt). The old figure is printed beside it as ktc_tracking_top_uv and is an upper bound. Both are estimates from .noise.
+     - The model parameter tests, with the noise spectra of two known cases.
+   * - The model bench computed the residuals of its integrator fits and the settling of the DAC deck but printed neither, so a fit that leaves millivolts or a step read before it settles would pass unseen.
+     - minor
+     - The model bench prints fit_residual_stack1_mv, fit_residual_stack2_mv, fit_residual_write1_mv, fit_residual_write2_mv and dac_settle_uv at every corner (tt: 0.108, 0.269, 0.285 and 0.048 mV, and 0.74 uV). A missing or unreadable settle line fails the bench.
+     - The model bench tests and the parameter tests with a garbled and a missing settle line.
+   * - Under Verilator 5.046 the model with noise on gave the same codes for every seed. Verilator takes the seed argument of $dist_normal as written and never read, so it made the four seed variables local to each process and reset them to zero on every event, and every draw was one fixed offset.
+     - moderate
+     - The model draws from generators of its own, one xorshift64* state a source with a Box-Muller transform, seeded at the first draw from model_seed and the source index (design note on the model's noise seed). Over seeds 1 to 8 at tt the model gives 78.64 dB on average, as the old generator did in Icarus (78.60 dB).
+     - `make test-model-portable` in `make test`, which runs the model bench in Icarus and in Verilator over 256 codes with noise off and at two seeds and fails on any code that differs, and tests/scripts/test_model_noise.py.
+   * - scripts/fft.py with --coherent read the first 100 codes of a 256-code record, 1.95 periods of the tone, and printed 22.45 dB with the tone in bin 2, the leakage of a tone off its bin counted as noise.
+     - minor
+     - A coherent record is refused when one real tone off its bin by up to half a bin explains more than 90 % of what would be counted as in-band noise. The script fits the tone's offset to the band's DFT and names it in the error. A smaller leak cannot be told from the noise of one record (over 64 white-noise records of 128 codes, the fit explained at most 61 %).
+     - tests/scripts/test_fft.py: a shaped record of 1.95 periods (tests/cases/fft/partial_periods.txt) is refused with its offset of -0.047 bins, tones 0.02 and 0.2 bins off either side are refused, and shaped records of whole periods at 24 phases and white-noise records are read.
+   * - The documents called the in-band floor the simulator's. At ss_cold the 128-code record with the 10 Ohm feeds gave 67.7 dB at the usual numerics, 67.3 dB at trtol 1 with reltol 1e-4 and 67.4 dB with gear integration, against 77.0 dB with 1 mOhm in place of the vdda feed, so the floor is the circuit's. The 1 mOhm run changed the vdda feed only, because the whole-circuit decks take the bridges' high level from the vddd parameter and the vddd feed drives no device.
+     - moderate
+     - The model description, the floor note, the datasheet and this table say that the floor comes in through vdda and name the feed that was changed. The floor itself is not mended here. It stays on the pending list as the spectrum agreement.
+     - The design note on the in-band floor, the pending row spectrum-agreement.
+   * - The datasheet gave a tracking window of 62.5 ns (41.7 ns in the RTL, half cycles 1 and 2), a wake-up of 1.82 to 1.83 us (1.79 to 1.83 us with the synchroniser's wait), a sine error of 0.19 LSB (0.207 LSB in the CI run) and an fs/2 alternation of plus and minus 5 LSB (11 to 12 LSB from peak to peak).
+     - minor
+     - The datasheet gives the RTL's and the CI run's figures.
+     - The datasheet's results table, generated from the CI run.
+   * - One 128- or 256-code record places the loop's SNDR only roughly. The ideal loop spreads from 70.1 to 84.1 dB over 24 wake-up instants of the 256-code record, and after the sampling and reset-order corrections the model's figure on single records moved by up to 11 dB with parameters that changed by millivolts. A 2 dB agreement on one record is not a test, and the agreement row's 16-code mean cannot see a model that is 10 dB optimistic.
+     - serious
+     - Not mended here. The spectrum agreement needs the in-band noise averaged over several records or a replay of one record, and a short CI row on the floor's path once it is traced. It stays on the pending list.
+     - The pending row spectrum-agreement.
