@@ -132,6 +132,8 @@ The SNDR rows come from the model, because a transistor record long enough for a
 
 ![Model spectra](img/volcas_spectrum_model.png)
 
+The model curves of this section's plots (model spectra, SNDR against level, card spread) and the level-sweep figures under the SNDR plot were made by `make plots` before the model bench was made to sample its input where the circuit does and before the model drew its noise from its own generators, so they are the earlier model's. The other figures in the text and tables name their own runs. `make plots` redraws the plots once the transistor records of `make spectrum-runs` are in build/.
+
 Transistor records are made outside CI by `make spectrum-runs`, 256 valid codes of a -1 dBFS tone at tt and ss_cold, with the model over the same record beside them. One record of 256 codes holds only 15 noise bins in the band, so its figure depends on where the tone meets the frames. The ideal loop gives 70.1 to 84.1 dB over 24 wake-up instants of the same record. The spectrum report (Spectrum of the loop) has the records, their numerics and the controlled runs of an in-band floor. At tt the floor went away with tight numerics (trtol 1, reltol 1e-4, 77.2 dB over 128 codes against 72.4 dB for the model). At ss_cold a 128-code record at the same numerics gave 67.3 dB with a flat in-band floor, against 73.9 dB for the model over the same record (`make spectrum-accurate`, model figures from `make spectrum-model`). With 1 mOhm in place of the benches' 10 Ohm vdda feed the same record gave 77.0 dB, and with the 10 Ohm feed it gave 67.4 dB with gear integration, so at the slow corner the floor comes in through vdda and is the circuit's, not the simulator's. The vddd feed drives no device in these whole-circuit runs, because the controller's outputs take their high level from the vddd parameter. The SNDR of the specification therefore assumes a stiff vdda (see Integration). With the benches' 10 Ohm feed and no decoupling, the transistor spectrum at ss_cold is 67 dB, just above the 66 dB of the specification.
 
 ![Transistor records](img/volcas_spectrum_records.png)
