@@ -129,3 +129,11 @@ Most of the rest is fixed by the rows: the 19 whole-circuit runs at their record
 - The integrator frames deck of the model's parameters runs eight frames at reltol 1e-4 in each of the 11 model runs, the three agreement runs and the three model runs of the CDAC fault, about 55 s each, or 940 s a job. Fewer frames would leave the fits with fewer spare rows, so the fits' residual notes would check less.
 - The agreement bench measures the same block decks as the model bench at each nominal corner (60 to 85 s of CPU a corner, about 200 s a job), because benches share no results.
 - The flow took 270 s of CPU at one and at two threads alike, with the same reports and routed netlist, and about half of it is the stock flow's pin access, which runs once before global routing and again before detailed routing.
+
+### Model records on the Verilator build
+
+The model and agreement benches, and the scripts that run model records outside CI, now run the Verilator build of the model bench (`make model` builds it beside the Icarus one). It gives the Icarus build's codes for every seed (`make test-model-portable` in `make test`) and runs a 4096-point record in 0.13 s of CPU against 6.97 s in Icarus (tt parameters, one run each on this machine). A model bench run makes six such records at a nominal corner and two under a mismatch sample, and the sign-off job makes about 52 of them with the CDAC fault, so the cut is about 350 s. The Verilator build costs about 18 s once. The model bench at tt (`signoff sim signoff/volcas.toml model --corner tt --samples 0 -j 1`) took 84 s of user CPU, of which the integrator frames deck took 60 s of wall time, the DAC weights deck 19 s, the comparator decks 8 s, the .noise decks 8 s and the six records 1.5 s.
+
+### Where the rest goes
+
+A 2.5 us cut of the agreement bench's whole-circuit deck at tt with `.option acct` took 6136 time points (1151 of them rejected) and 22,679 Newton iterations. Of its 192 s of analysis, 141 s went into loading the matrix, that is evaluating the devices, 19 s into factoring and 5 s into solving. A profile of a 1.2 us cut (`perf record`) put 87.5 % of the samples in ngspice itself, 5.7 % in the maths library and 0.03 % in Icarus's libvvp with the d_cosim bridge, so the controller's cosimulation costs nothing worth cutting. A buffer bench run at tt took 34 s of CPU for 5035 time points, about twice the number that its 1 ns largest step alone would set, so its cost too comes from the truncation error of its edges. Cutting either further means a looser tolerance or a longer step, which changes the numerics that the rows were signed off with, so it was not done.
