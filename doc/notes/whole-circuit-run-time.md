@@ -137,3 +137,7 @@ The model and agreement benches, and the scripts that run model records outside 
 ### Where the rest goes
 
 A 2.5 us cut of the agreement bench's whole-circuit deck at tt with `.option acct` took 6136 time points (1151 of them rejected) and 22,679 Newton iterations. Of its 192 s of analysis, 141 s went into loading the matrix, that is evaluating the devices, 19 s into factoring and 5 s into solving. A profile of a 1.2 us cut (`perf record`) put 87.5 % of the samples in ngspice itself, 5.7 % in the maths library and 0.03 % in Icarus's libvvp with the d_cosim bridge, so the controller's cosimulation costs nothing worth cutting. A buffer bench run at tt took 34 s of CPU for 5035 time points, about twice the number that its 1 ns largest step alone would set, so its cost too comes from the truncation error of its edges. Cutting either further means a looser tolerance or a longer step, which changes the numerics that the rows were signed off with, so it was not done.
+
+### Result
+
+The clean-clone CI job of commit c350f1a (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`, the shared lock beside the clone, 8-core machine otherwise idle) took 37 min 2 s of wall time and 14,048 s of user CPU, exit 0, SIGNOFF PASS for both configurations (macro spec check 1724 s, faults 172 s). Just before it, on the same machine, commit 5fa5fa2 took 43 min 33 s and 16,776 s with only short probe runs beside it, and earlier 59 min 58 s and 15,823 s beside other work, so the same job's CPU moves by several percent with the machine's state. The cuts bring the job to 0.84 of the quieter baseline, not the 0.75 aimed at, and it stays over 30 minutes. Both stand on the pending list (ci-time).
