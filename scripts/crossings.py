@@ -6,15 +6,19 @@ import os
 import sys
 
 CONFIG = "benches/crossings.toml"
-CORNERS = ["ss_cold_high", "ss_hot_low", "ff_hot_low", "ff_cold_high", "ss_cold_rc_low", "ff_hot_rc_high"]
+CORNERS = ["ss_cold_high", "ss_hot_low", "ss_hot_high", "ff_hot_low", "ff_cold_high", "tt_hot_low", "tt_hot_high",
+           "ss_cold_rc_low", "ff_hot_rc_high"]
 BLOCK_BENCHES = ["bias", "cdac", "comparator", "buffer", "settle", "stack"]
 HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
 CORNER_WORDS = {
     "ss_cold_high": "ss, 1.89 V, -40 C, high R and C",
     "ss_hot_low": "ss, 1.71 V, 85 C, high R and C",
+    "ss_hot_high": "ss, 1.89 V, 85 C, high R and C",
     "ff_hot_low": "ff, 1.71 V, 85 C, low R and C",
     "ff_cold_high": "ff, 1.89 V, -40 C, low R and C",
+    "tt_hot_low": "tt, 1.71 V, 85 C, typical R and C",
+    "tt_hot_high": "tt, 1.89 V, 85 C, typical R and C",
     "ss_cold_rc_low": "ss, 1.71 V, -40 C, low R and C",
     "ff_hot_rc_high": "ff, 1.89 V, 85 C, high R and C",
     "ss_cold": "ss, 1.71 V, -40 C, high R and C",
