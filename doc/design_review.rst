@@ -269,3 +269,7 @@ The signed-off converter was read again after a clean-clone CI run, with its mod
      - serious
      - dc_mean and wakeup are read from the agreement run, so the wake bench runs only at plus and minus 1.35 V; whole-circuit decks stop just after their last code; each noise source alone runs only at the nominal corners; model records run on the Verilator build. The clean-clone CI job of c350f1a took 14,048 s of user CPU and 37 min 2 s against 16,776 s and 43 min 33 s for 5fa5fa2 on the same machine, 0.84 of it, short of the 0.75 aimed at. The rest is set by the rows' record lengths and the whole-circuit numerics, which were kept. It stays on the pending list.
      - The design note on whole-circuit run time and the pending row ci-time.
+   * - Buffer settling missed 100 uV at 85 C crossings (141.1 uV worst), met at ff_hot.
+     - serious
+     - Six source units (30 uA) per follower: 77.4 uV worst, 10.5 uW more at tt.
+     - buffer_settle; the settle bench in make crossings.

@@ -6,7 +6,7 @@ set follower_l 0.5
 set follower_nf 10
 set source_w 2
 set source_l 1
-set source_units 5
+set source_units 6
 set bias_switch_w 8
 set write_near_w 48
 set write_far_w 8

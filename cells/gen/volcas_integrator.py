@@ -8,7 +8,7 @@ N, P, PL, PH = "nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"
 FOLLOWER_W, FOLLOWER_L, FOLLOWER_NF = 90, 0.5, 10
 WRITE_NEAR_W, WRITE_FAR_W = 48, 8
 BIAS_SWITCH_W = 8
-SOURCE_UNITS = 5
+SOURCE_UNITS = 6
 VTCM_CAP_W = 44
 CAP_UNIT_W = 15.65
 
@@ -70,17 +70,17 @@ s.nor("rstv", ["rst_b", "pd"], "rstv")
 
 # Keep the current-source gates on vbp at all times. Switching them to vdda kicked vbp by hundreds of mV at h19,
 # and the bias diode could not restore it before h21.
-s.group("followers", "Five vbp units feed each follower through a switch in the drain path.")
+s.group("followers", "Six vbp units feed each follower through a switch in the drain path.")
 for follower in ("a1", "b1", "a2", "b2"):
     out, gate, source = f"out_{follower}", f"g_{follower}", f"cs_{follower}"
     s.mos(None, P, source, "vbp", "vdda", "vdda", 2, 1,
-          "five vbp units, 25 uA; the fifth buys back the write speed that the small far switch costs",
+          "six vbp units, 30 uA; fewer leave the write over 100 uV at 40 ns at 85 C, where gm falls and the switches weaken",
           mult=SOURCE_UNITS)
     s.mos(None, PL, out, "bias_off", source, source, BIAS_SWITCH_W, 0.35,
           "bias switch, lvt with its well on the current-source side so it conducts with the output near 0.6 V",
           nf=2)
     s.mos(None, PL, "vss", gate, out, out, FOLLOWER_W, FOLLOWER_L,
-          "lvt follower, bulk on source, close to weak inversion at 25 uA; at L = 0.5 its gds moves the gain "
+          "lvt follower, bulk on source, close to weak inversion at 30 uA; at L = 0.5 its gds moves the gain "
           "a third less over corners than at 0.45, and a larger gate slowed the write and pulled more charge from vtcm",
           nf=FOLLOWER_NF)
     s.mos(None, N, gate, "park", "vtcm", "vss", 0.42, 0.15, "parks the follower gate on vtcm")

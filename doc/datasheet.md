@@ -103,18 +103,18 @@ The power bench runs the whole circuit at tt for the analog pins and the routed 
 
 | Supply or block | Power at tt (µW) |
 |---|---|
-| vdda, all analog blocks | 82.0 |
-| of which the followers (volcas_integrator) | 63.3 |
+| vdda, all analog blocks | 92.5 |
+| of which the followers (volcas_integrator) | 73.8 |
 | of which the bias mirror (volcas_bias) | 12.8 |
-| of which the comparator | 2.7 |
+| of which the comparator | 2.6 |
 | of which the CDAC drivers (both sides) | 1.8 |
 | of which the bootstrapped switches (both sides) | 1.5 |
 | ibias pin (10 µA at vdda) | 18.0 |
 | vref (DAC reference charge) | 11.8 |
 | vddd, routed controller with its clock tree | 82.8 |
-| Total | 194.5 |
+| Total | 205.0 |
 
-These figures are from `signoff sim signoff/volcas.toml power --corner tt` (schematic analog cells with the extracted integrator, routed controller from `make flow`). The followers take most of vdda, 63.3 µW against the 30 µW that the plan's budget gave them. The controller's power is almost all clock power (design note on clock gating of the controller).
+These figures are from `signoff sim signoff/volcas.toml power --corner tt` (schematic analog cells with the extracted integrator, routed controller from `make flow`). The followers take most of vdda, 73.8 µW against the 30 µW that the plan's budget gave them. The controller's power is almost all clock power (design note on clock gating of the controller).
 
 ### Area
 

@@ -13,4 +13,4 @@ A smaller far switch cuts both effects in proportion (buffer bench, schematic, f
 
 The far switch also sits in the write path, and at 12 um the settle bench gave 106.3 uV at ff_hot against 100 uV. A slower turn-off of the far switch (pull-ups of the far write NANDs at L = 2 um instead of 0.5 um) would return more of the charge to the follower, but it delayed the far switch past the near one (break before make -2.06 ns at tt) and the gain collapsed to 0.76, so the delay chain would have to change with it.
 
-The cell now has an 8 um far switch and a fifth current-source unit per follower (25 uA). The higher gm pays for the slower far switch, and the settle runs gave 66.7, 40.0 and 83.9 uV at tt, ss_cold and ff_hot (schematic). The four gains now lie within 0.006 to 0.009 of each other at each corner.
+The far switch went to 8 um, with a fifth current-source unit per follower (25 uA). The higher gm paid for the slower far switch, and the settle runs gave 66.7, 40.0 and 83.9 uV at tt, ss_cold and ff_hot (schematic), with the four gains within 0.006 to 0.009 of each other at each corner. The cell now has six units (30 uA), which the hot crossings needed (see the note on write settling).

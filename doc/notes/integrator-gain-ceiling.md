@@ -44,3 +44,5 @@ The estimated wire loads (40 fF on each follower output, 100 fF on each near pla
 
 On the drawn integrator, whose extraction replaces those loads, the clean-clone CI run of commit 71755b9 gave 0.969 at tt, ss_cold and ff_hot with nominal devices and 0.953 to 0.975 over the 60 mismatch samples (buffer bench, extracted integrator, reltol 1e-4), and 0.969 to 0.972 for the drawn core alone (buffer_core bench).
 
+
+A sixth source unit per follower came later, for settling at 85 C. The gains it gives are in the note on write settling.

@@ -22,7 +22,7 @@ Two changes fixed most of it:
 
 After both, the far plates carry 40 to 45 fF besides their own MIM, the follower gates 45 to 48 fF, and the largest coupling between different capacitors is 6 fF. With the same sizes, the buffer gains at tt rose to 0.957 to 0.968.
 
-With the present sizes (follower L = 0.5 um, far write switch 8 um, five source units), no mismatch and the integrator extracted, we get:
+With follower L = 0.5 um, an 8 um far write switch and five source units, no mismatch and the integrator extracted, we got:
 
 | run | corner | buffer gains | loop gains | vbp kick (mV) | break before make (ns) |
 | --- | --- | --- | --- | --- | --- |

@@ -8,4 +8,4 @@ Note that this well floats near 0.5 to 1.0 V while the bias is off, so the write
 
 With the follower of that time (90/0.45) the outputs sat at 0.78 V at tt, 1.03 V at ss_cold and 0.55 V at ff_hot (buffer bench, schematic), which is where the write switches have the least drive.
 
-The sizes above are those of the first working circuit. The near switch is now 48 um and the far switch 8 um (see the notes on write injection and on the buffer gain ceiling), and the follower is 90/0.5 at 25 uA.
+The sizes above are those of the first working circuit. The near switch is now 48 um and the far switch 8 um (see the notes on write injection and on the buffer gain ceiling), and the follower is 90/0.5 at 30 uA.
