@@ -6,14 +6,13 @@ Each block's shortest bench and the wake bench at vdiff 0.3 V ran once at every 
 
 ## Summary
 
-43 runs, 0 without a result, 6 rows missed.
+64 runs, 0 without a result, 5 rows missed.
 
 - missed: bias-ss_hot_low: top-plate common mode from the bias cell, the range that the follower headroom sum assumes, 0.45536 V at ss_hot_low (missed on the schematic)
-- missed: settle-ss_hot_low: buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted), 128.1 uV at ss_hot_low (missed on the schematic)
+- missed: bias-ss_hot_high: top-plate common mode from the bias cell, the range that the follower headroom sum assumes, 0.45597 V at ss_hot_high (missed on the schematic)
 - missed: bias-ff_cold_high: top-plate common mode from the bias cell, the range that the follower headroom sum assumes, 0.34447 V at ff_cold_high (missed on the schematic)
 - missed: bias-ss_cold_rc_low: top-plate common mode from the bias cell, the range that the follower headroom sum assumes, 0.32148 V at ss_cold_rc_low (missed on the schematic)
 - missed: bias-ff_hot_rc_high: top-plate common mode from the bias cell, the range that the follower headroom sum assumes, 0.48791 V at ff_hot_rc_high (missed on the schematic)
-- missed: settle-ff_hot_rc_high: buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted), 141.1 uV at ff_hot_rc_high (missed on the schematic)
 
 ## bias-ss_cold_high
 
@@ -48,7 +47,7 @@ ss, 1.89 V, -40 C, high R and C. Command: `signoff sim benches/crossings.toml bu
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.97246 | V/V | ss_cold_high | met on the schematic |
+| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.97423 | V/V | ss_cold_high | met on the schematic |
 
 ## settle-ss_cold_high
 
@@ -56,7 +55,7 @@ ss, 1.89 V, -40 C, high R and C. Command: `signoff sim benches/crossings.toml se
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 40 | uV | ss_cold_high | met on the schematic |
+| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 14 | uV | ss_cold_high | met on the schematic |
 
 ## stack-ss_cold_high
 
@@ -64,7 +63,7 @@ ss, 1.89 V, -40 C, high R and C. Command: `signoff sim benches/crossings.toml st
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.55082 | mV | ss_cold_high | met on the schematic |
+| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.56709 | mV | ss_cold_high | met on the schematic |
 
 ## wake-ss_cold_high
 
@@ -72,8 +71,6 @@ ss, 1.89 V, -40 C, high R and C. Command: `signoff sim benches/crossings.toml wa
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | 0.025 | LSB | ss_cold_high vdiff=0.3 | met on the schematic |
-| pd falling to the first valid code, 4 conversion periods (transistors) | at most 2000 | 1818.3 | ns | ss_cold_high vdiff=0.3 | met on the schematic |
 | 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | 0.025 | LSB | ss_cold_high vdiff=0.3 | met on the schematic |
 
 ## bias-ss_hot_low
@@ -109,7 +106,7 @@ ss, 1.71 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml buf
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.93366 | V/V | ss_hot_low | met on the schematic |
+| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.94694 | V/V | ss_hot_low | met on the schematic |
 
 ## settle-ss_hot_low
 
@@ -117,7 +114,7 @@ ss, 1.71 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml set
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 128.1 | uV | ss_hot_low | missed on the schematic |
+| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 65 | uV | ss_hot_low | met on the schematic |
 
 ## stack-ss_hot_low
 
@@ -125,7 +122,7 @@ ss, 1.71 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml sta
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.41566 | mV | ss_hot_low | met on the schematic |
+| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.43375 | mV | ss_hot_low | met on the schematic |
 
 ## wake-ss_hot_low
 
@@ -133,9 +130,66 @@ ss, 1.71 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml wak
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | 0.025 | LSB | ss_hot_low vdiff=0.3 | met on the schematic |
-| pd falling to the first valid code, 4 conversion periods (transistors) | at most 2000 | 1817.9 | ns | ss_hot_low vdiff=0.3 | met on the schematic |
-| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | 0.025 | LSB | ss_hot_low vdiff=0.3 | met on the schematic |
+| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | -0.0375 | LSB | ss_hot_low vdiff=0.3 | met on the schematic |
+
+## bias-ss_hot_high
+
+ss, 1.89 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml bias --corner ss_hot_high --samples 0 -j 1 --out build/crossings/bias-ss_hot_high`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| top-plate common mode from the bias cell, the range that the follower headroom sum assumes | at least 0.35, at most 0.45 | 0.45597 | V | ss_hot_high | missed on the schematic |
+
+## cdac-ss_hot_high
+
+ss, 1.89 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml cdac --corner ss_hot_high --samples 0 -j 1 --out build/crossings/cdac-ss_hot_high`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| top-plate attenuation; above 0.53 a full-scale input takes a top plate under 0 V with vtcm at 0.40 V | at least 0.45, at most 0.53 | 0.50153 | V/V | ss_hot_high | met on the schematic |
+| top-plate settling of the array after a decision, a quarter of the 2.9 mV top-plate LSB | at most 0.7 | 0.014436 | mV | ss_hot_high | met on the schematic |
+| input tracking error through 1 kOhm at the sampling instant, a quarter LSB | at most 2.9 | 0.49045 | mV | ss_hot_high | met on the schematic |
+
+## comparator-ss_hot_high
+
+ss, 1.89 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml comparator --corner ss_hot_high --samples 0 -j 1 --out build/crossings/comparator-ss_hot_high`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| comparator decides right with one input at the top-plate extreme | at least 1 | 1 |  | ss_hot_high | met on the schematic |
+| comparator decision delay, half of the 20.8 ns evaluation half cycle | at most 10 | 0.9787 | ns | ss_hot_high | met on the schematic |
+
+## buffer-ss_hot_high
+
+ss, 1.89 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml buffer --corner ss_hot_high --samples 0 -j 1 --out build/crossings/buffer-ss_hot_high`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.95024 | V/V | ss_hot_high | met on the schematic |
+
+## settle-ss_hot_high
+
+ss, 1.89 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml settle --corner ss_hot_high --samples 0 -j 1 --out build/crossings/settle-ss_hot_high`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 65.2 | uV | ss_hot_high | met on the schematic |
+
+## stack-ss_hot_high
+
+ss, 1.89 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml stack --corner ss_hot_high --samples 0 -j 1 --out build/crossings/stack-ss_hot_high`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.40204 | mV | ss_hot_high | met on the schematic |
+
+## wake-ss_hot_high
+
+ss, 1.89 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml wake --corner ss_hot_high --samples 0 -j 1 --at vdiff=0.3 --out build/crossings/wake-ss_hot_high`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | 0.025 | LSB | ss_hot_high vdiff=0.3 | met on the schematic |
 
 ## bias-ff_hot_low
 
@@ -170,7 +224,7 @@ ff, 1.71 V, 85 C, low R and C. Command: `signoff sim benches/crossings.toml buff
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.95198 | V/V | ff_hot_low | met on the schematic |
+| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.9657 | V/V | ff_hot_low | met on the schematic |
 
 ## settle-ff_hot_low
 
@@ -178,7 +232,7 @@ ff, 1.71 V, 85 C, low R and C. Command: `signoff sim benches/crossings.toml sett
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 87 | uV | ff_hot_low | met on the schematic |
+| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 43.8 | uV | ff_hot_low | met on the schematic |
 
 ## stack-ff_hot_low
 
@@ -186,7 +240,7 @@ ff, 1.71 V, 85 C, low R and C. Command: `signoff sim benches/crossings.toml stac
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.22469 | mV | ff_hot_low | met on the schematic |
+| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.23634 | mV | ff_hot_low | met on the schematic |
 
 ## wake-ff_hot_low
 
@@ -194,9 +248,7 @@ ff, 1.71 V, 85 C, low R and C. Command: `signoff sim benches/crossings.toml wake
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | 0.0875 | LSB | ff_hot_low vdiff=0.3 | met on the schematic |
-| pd falling to the first valid code, 4 conversion periods (transistors) | at most 2000 | 1818 | ns | ff_hot_low vdiff=0.3 | met on the schematic |
-| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | 0.0875 | LSB | ff_hot_low vdiff=0.3 | met on the schematic |
+| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | -0.0375 | LSB | ff_hot_low vdiff=0.3 | met on the schematic |
 
 ## bias-ff_cold_high
 
@@ -231,7 +283,7 @@ ff, 1.89 V, -40 C, low R and C. Command: `signoff sim benches/crossings.toml buf
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.9713 | V/V | ff_cold_high | met on the schematic |
+| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.97137 | V/V | ff_cold_high | met on the schematic |
 
 ## settle-ff_cold_high
 
@@ -239,7 +291,7 @@ ff, 1.89 V, -40 C, low R and C. Command: `signoff sim benches/crossings.toml set
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 21.7 | uV | ff_cold_high | met on the schematic |
+| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 7.1 | uV | ff_cold_high | met on the schematic |
 
 ## stack-ff_cold_high
 
@@ -247,7 +299,7 @@ ff, 1.89 V, -40 C, low R and C. Command: `signoff sim benches/crossings.toml sta
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.29294 | mV | ff_cold_high | met on the schematic |
+| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.30529 | mV | ff_cold_high | met on the schematic |
 
 ## wake-ff_cold_high
 
@@ -255,9 +307,125 @@ ff, 1.89 V, -40 C, low R and C. Command: `signoff sim benches/crossings.toml wak
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | 0.0875 | LSB | ff_cold_high vdiff=0.3 | met on the schematic |
-| pd falling to the first valid code, 4 conversion periods (transistors) | at most 2000 | 1818 | ns | ff_cold_high vdiff=0.3 | met on the schematic |
-| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | 0.0875 | LSB | ff_cold_high vdiff=0.3 | met on the schematic |
+| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | 0.025 | LSB | ff_cold_high vdiff=0.3 | met on the schematic |
+
+## bias-tt_hot_low
+
+tt, 1.71 V, 85 C, typical R and C. Command: `signoff sim benches/crossings.toml bias --corner tt_hot_low --samples 0 -j 1 --out build/crossings/bias-tt_hot_low`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| top-plate common mode from the bias cell, the range that the follower headroom sum assumes | at least 0.35, at most 0.45 | 0.41364 | V | tt_hot_low | met on the schematic |
+
+## cdac-tt_hot_low
+
+tt, 1.71 V, 85 C, typical R and C. Command: `signoff sim benches/crossings.toml cdac --corner tt_hot_low --samples 0 -j 1 --out build/crossings/cdac-tt_hot_low`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| top-plate attenuation; above 0.53 a full-scale input takes a top plate under 0 V with vtcm at 0.40 V | at least 0.45, at most 0.53 | 0.49999 | V/V | tt_hot_low | met on the schematic |
+| top-plate settling of the array after a decision, a quarter of the 2.9 mV top-plate LSB | at most 0.7 | 0.017166 | mV | tt_hot_low | met on the schematic |
+| input tracking error through 1 kOhm at the sampling instant, a quarter LSB | at most 2.9 | 0.24471 | mV | tt_hot_low | met on the schematic |
+
+## comparator-tt_hot_low
+
+tt, 1.71 V, 85 C, typical R and C. Command: `signoff sim benches/crossings.toml comparator --corner tt_hot_low --samples 0 -j 1 --out build/crossings/comparator-tt_hot_low`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| comparator decides right with one input at the top-plate extreme | at least 1 | 1 |  | tt_hot_low | met on the schematic |
+| comparator decision delay, half of the 20.8 ns evaluation half cycle | at most 10 | 0.9596 | ns | tt_hot_low | met on the schematic |
+
+## buffer-tt_hot_low
+
+tt, 1.71 V, 85 C, typical R and C. Command: `signoff sim benches/crossings.toml buffer --corner tt_hot_low --samples 0 -j 1 --out build/crossings/buffer-tt_hot_low`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.95167 | V/V | tt_hot_low | met on the schematic |
+
+## settle-tt_hot_low
+
+tt, 1.71 V, 85 C, typical R and C. Command: `signoff sim benches/crossings.toml settle --corner tt_hot_low --samples 0 -j 1 --out build/crossings/settle-tt_hot_low`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 53.4 | uV | tt_hot_low | met on the schematic |
+
+## stack-tt_hot_low
+
+tt, 1.71 V, 85 C, typical R and C. Command: `signoff sim benches/crossings.toml stack --corner tt_hot_low --samples 0 -j 1 --out build/crossings/stack-tt_hot_low`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.34497 | mV | tt_hot_low | met on the schematic |
+
+## wake-tt_hot_low
+
+tt, 1.71 V, 85 C, typical R and C. Command: `signoff sim benches/crossings.toml wake --corner tt_hot_low --samples 0 -j 1 --at vdiff=0.3 --out build/crossings/wake-tt_hot_low`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | -0.0375 | LSB | tt_hot_low vdiff=0.3 | met on the schematic |
+
+## bias-tt_hot_high
+
+tt, 1.89 V, 85 C, typical R and C. Command: `signoff sim benches/crossings.toml bias --corner tt_hot_high --samples 0 -j 1 --out build/crossings/bias-tt_hot_high`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| top-plate common mode from the bias cell, the range that the follower headroom sum assumes | at least 0.35, at most 0.45 | 0.41425 | V | tt_hot_high | met on the schematic |
+
+## cdac-tt_hot_high
+
+tt, 1.89 V, 85 C, typical R and C. Command: `signoff sim benches/crossings.toml cdac --corner tt_hot_high --samples 0 -j 1 --out build/crossings/cdac-tt_hot_high`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| top-plate attenuation; above 0.53 a full-scale input takes a top plate under 0 V with vtcm at 0.40 V | at least 0.45, at most 0.53 | 0.49999 | V/V | tt_hot_high | met on the schematic |
+| top-plate settling of the array after a decision, a quarter of the 2.9 mV top-plate LSB | at most 0.7 | 0.022961 | mV | tt_hot_high | met on the schematic |
+| input tracking error through 1 kOhm at the sampling instant, a quarter LSB | at most 2.9 | 0.16812 | mV | tt_hot_high | met on the schematic |
+
+## comparator-tt_hot_high
+
+tt, 1.89 V, 85 C, typical R and C. Command: `signoff sim benches/crossings.toml comparator --corner tt_hot_high --samples 0 -j 1 --out build/crossings/comparator-tt_hot_high`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| comparator decides right with one input at the top-plate extreme | at least 1 | 1 |  | tt_hot_high | met on the schematic |
+| comparator decision delay, half of the 20.8 ns evaluation half cycle | at most 10 | 0.7981 | ns | tt_hot_high | met on the schematic |
+
+## buffer-tt_hot_high
+
+tt, 1.89 V, 85 C, typical R and C. Command: `signoff sim benches/crossings.toml buffer --corner tt_hot_high --samples 0 -j 1 --out build/crossings/buffer-tt_hot_high`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.96895 | V/V | tt_hot_high | met on the schematic |
+
+## settle-tt_hot_high
+
+tt, 1.89 V, 85 C, typical R and C. Command: `signoff sim benches/crossings.toml settle --corner tt_hot_high --samples 0 -j 1 --out build/crossings/settle-tt_hot_high`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 51.8 | uV | tt_hot_high | met on the schematic |
+
+## stack-tt_hot_high
+
+tt, 1.89 V, 85 C, typical R and C. Command: `signoff sim benches/crossings.toml stack --corner tt_hot_high --samples 0 -j 1 --out build/crossings/stack-tt_hot_high`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.28383 | mV | tt_hot_high | met on the schematic |
+
+## wake-tt_hot_high
+
+tt, 1.89 V, 85 C, typical R and C. Command: `signoff sim benches/crossings.toml wake --corner tt_hot_high --samples 0 -j 1 --at vdiff=0.3 --out build/crossings/wake-tt_hot_high`
+
+| Row | Limit | Value | Unit | Where | Status |
+|---|---|---|---|---|---|
+| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | -0.0375 | LSB | tt_hot_high vdiff=0.3 | met on the schematic |
 
 ## bias-ss_cold_rc_low
 
@@ -292,7 +460,7 @@ ss, 1.71 V, -40 C, low R and C. Command: `signoff sim benches/crossings.toml buf
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.97249 | V/V | ss_cold_rc_low | met on the schematic |
+| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.97319 | V/V | ss_cold_rc_low | met on the schematic |
 
 ## settle-ss_cold_rc_low
 
@@ -300,7 +468,7 @@ ss, 1.71 V, -40 C, low R and C. Command: `signoff sim benches/crossings.toml set
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 18.4 | uV | ss_cold_rc_low | met on the schematic |
+| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 14.7 | uV | ss_cold_rc_low | met on the schematic |
 
 ## stack-ss_cold_rc_low
 
@@ -308,7 +476,7 @@ ss, 1.71 V, -40 C, low R and C. Command: `signoff sim benches/crossings.toml sta
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.57696 | mV | ss_cold_rc_low | met on the schematic |
+| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.59509 | mV | ss_cold_rc_low | met on the schematic |
 
 ## wake-ss_cold_rc_low
 
@@ -316,9 +484,7 @@ ss, 1.71 V, -40 C, low R and C. Command: `signoff sim benches/crossings.toml wak
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | -0.0375 | LSB | ss_cold_rc_low vdiff=0.3 | met on the schematic |
-| pd falling to the first valid code, 4 conversion periods (transistors) | at most 2000 | 1818 | ns | ss_cold_rc_low vdiff=0.3 | met on the schematic |
-| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | -0.0375 | LSB | ss_cold_rc_low vdiff=0.3 | met on the schematic |
+| 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | 0.025 | LSB | ss_cold_rc_low vdiff=0.3 | met on the schematic |
 
 ## bias-ff_hot_rc_high
 
@@ -353,7 +519,7 @@ ff, 1.89 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml buf
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.94561 | V/V | ff_hot_rc_high | met on the schematic |
+| integrator buffer gain (extracted) | at least 0.93, at most 0.99 | 0.96716 | V/V | ff_hot_rc_high | met on the schematic |
 
 ## settle-ff_hot_rc_high
 
@@ -361,7 +527,7 @@ ff, 1.89 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml set
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 141.1 | uV | ff_hot_rc_high | missed on the schematic |
+| buffer output error 40 ns after a one-LSB input step, into its stacked load (extracted) | at most 100 | 77.4 | uV | ff_hot_rc_high | met on the schematic |
 
 ## stack-ff_hot_rc_high
 
@@ -369,7 +535,7 @@ ff, 1.89 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml sta
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.25003 | mV | ff_hot_rc_high | met on the schematic |
+| mean stack error at the comparator input after each swap, 16 frames, zero residue (0.25 LSB) | at least -1.4, at most 1.4 | 0.25793 | mV | ff_hot_rc_high | met on the schematic |
 
 ## wake-ff_hot_rc_high
 
@@ -377,8 +543,6 @@ ff, 1.89 V, 85 C, high R and C. Command: `signoff sim benches/crossings.toml wak
 
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
-| mean of the first 16 valid codes after wake-up minus the DC input, nominal devices (transistors) | at least -0.5, at most 0.5 | 0.025 | LSB | ff_hot_rc_high vdiff=0.3 | met on the schematic |
-| pd falling to the first valid code, 4 conversion periods (transistors) | at most 2000 | 1818 | ns | ff_hot_rc_high vdiff=0.3 | met on the schematic |
 | 16-code mean error at plus and minus 0.9 of full scale (transistors) | at least -1, at most 1 | 0.025 | LSB | ff_hot_rc_high vdiff=0.3 | met on the schematic |
 
 ## wake_cm-ss_cold
@@ -388,4 +552,4 @@ ss, 1.71 V, -40 C, high R and C. Command: `signoff sim benches/crossings.toml wa
 | Row | Limit | Value | Unit | Where | Status |
 |---|---|---|---|---|---|
 | 16-code mean error with the input common mode at the ends of its window | at least -0.5, at most 0.5 | -0.0375 | LSB | ss_cold vcm=0.7 vdiff=0.3 | met on the schematic |
-| least drain-source voltage of a follower current source during the writes | at least 200 | 731.22 | mV | ss_cold vcm=0.7 vdiff=0.3 | met on the schematic |
+| least drain-source voltage of a follower current source during the writes | at least 200 | 700.54 | mV | ss_cold vcm=0.7 vdiff=0.3 | met on the schematic |
