@@ -141,3 +141,7 @@ A 2.5 us cut of the agreement bench's whole-circuit deck at tt with `.option acc
 ### Result
 
 The clean-clone CI job of commit c350f1a (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`, the shared lock beside the clone, 8-core machine otherwise idle) took 37 min 2 s of wall time and 14,048 s of user CPU, exit 0, SIGNOFF PASS for both configurations (macro spec check 1724 s, faults 172 s). Just before it, on the same machine, commit 5fa5fa2 took 43 min 33 s and 16,776 s with only short probe runs beside it, and earlier 59 min 58 s and 15,823 s beside other work, so the same job's CPU moves by several percent with the machine's state. The cuts bring the job to 0.84 of the quieter baseline, not the 0.75 aimed at, and it stays over 30 minutes. Both stand on the pending list (ci-time).
+
+### A faster machine
+
+The clean-clone CI job of commit 2ba5383, the first with six current-source units a follower, took 13 min 54 s of wall time and 5,152 s of user CPU on another 8-core machine (macro spec check 622 s, faults 60 s). The job of 70818cc, whose code is that of c350f1a, took 13 min 25 s and 5,024 s there, run the same way just after it. Against the 14,048 s of c350f1a above, that machine is about 2.8 times as fast, so the job's CPU and wall time are only compared on one machine.
