@@ -205,7 +205,7 @@ Faults found while building the model and the spectrum records
      - `make test-rtl`, row logic_bench; the datasheet's SNDR against input level.
    * - With its clock tree and routed wiring the controller draws 82.8 uW at tt, not 45.4 uW as the synthesised netlist gave, and the plan's gated clocks for the registers that load once a frame would save about 14 uW (OpenSTA's estimate).
      - minor
-     - Not gated: a gate brings a clock-gating check, a second tree branch and a kit cell in every simulation of the RTL, for 7 % of the macro's power, which is 194.5 uW against the 250 uW stretch row (design note on clock gating of the controller).
+     - Not gated: a gate brings a clock-gating check, a second tree branch and a kit cell in every simulation of the RTL, for 7 % of the macro's power, which is 205.0 uW against the 250 uW stretch row (design note on clock gating of the controller).
      - Rows active_power and active_power_stretch, power bench with the routed controller.
    * - A 128-code transistor record at ss_cold with trtol 1 and reltol 1e-4 gave 67.3 dB in band with a flat floor of -74 to -81 dBc, against 77.8 dB for the model over the same record; at tt the same numerics had removed the floor.
      - serious
