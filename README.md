@@ -57,7 +57,7 @@ The transistor figures are those of the records' runs. The model figures come fr
 
 One record of 256 codes holds only 15 noise bins in the band, and the ideal loop itself gives 70.1 to 84.1 dB over 24 wake-up instants of the same record, so one record places the loop's SNDR only roughly. The 2 dB agreement between the model's spectrum and the transistors' that the design review asked for is not shown. The ss_cold record keeps a flat in-band floor at tight numerics and with gear integration (67.3 and 67.4 dB), and the same record with 1 mOhm in place of the 10 Ohm vdda feed does not (77.0 dB, against 73.9 dB for the model on that record), so at the slow corner the floor is the circuit's and comes in through vdda. Only the vdda feed acts in these runs, because the controller's outputs take their high level from the vddd parameter and the vddd feed drives no device. With that feed and no decoupling the transistor spectrum at ss_cold stands at 67.3 dB against the specification's 66 dB, and the datasheet asks for vdda decoupling (design note on the in-band floor). [signoff/pending](signoff/pending) has the four recorded attempts.
 
-Only `SIGNOFF PASS` from the `signoff` command is a sign-off. The table comes from the clean-clone CI run of commit 2ba5383 (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clone with the shared lock beside it, 8-core machine, otherwise idle), which ended `SIGNOFF PASS` for both configurations with the lock check passed. The macro passed 21 of 21 spec items in 622 s and caught 3 of 3 planted faults in 60 s, and the drawn core passed DRC, LVS, extraction, the LEF check and 2 of 2 spec items and caught its planted layout fault. The job took 13 min 54 s of wall time and 5,152 s of user CPU, exit 0. Run the same way on the same machine just after it, the job of commit 70818cc, the design with five current-source units a follower, took 13 min 25 s and 5,024 s. The figures in the pending row ci-time come from a slower machine, where c350f1a, whose code is that of 70818cc, took 14,048 s, so CPU figures compare only when they come from one machine (design note on whole-circuit run time). Later commits change documents only. [signoff/pending](signoff/pending), which CI prints, holds the project's open items that signoff does not judge: the vtcm crossing case, the spectrum agreement and the CI time. The crossing runs of the ranges are outside CI; `make crossings` runs them and writes [doc/crossings.md](doc/crossings.md).
+Only `SIGNOFF PASS` from the `signoff` command is a sign-off. The table comes from the clean-clone CI run of commit 2ba5383 (`HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run` on a clone with the shared lock beside it, 8-core machine, otherwise idle), which ended `SIGNOFF PASS` for both configurations with the lock check passed. The macro passed 21 of 21 spec items in 622 s and caught 3 of 3 planted faults in 60 s, and the drawn core passed DRC, LVS, extraction, the LEF check and 2 of 2 spec items and caught its planted layout fault. The job took 13 min 54 s of wall time and 5,152 s of user CPU, exit 0. Run the same way on the same machine just after it, the job of commit 70818cc, the design with five current-source units a follower, took 13 min 25 s and 5,024 s. A later run of commit 8725d47, which changes documents only, gave the same figures in every row and took 16 min 11 s and 6,174 s on that machine, so its CPU figures move by about 20 % between runs of the same code. The figures in the pending row ci-time come from a slower machine, where c350f1a, whose code is that of 70818cc, took 14,048 s, so CPU figures compare only when they come from one machine (design note on whole-circuit run time). Later commits change documents only. [signoff/pending](signoff/pending), which CI prints, holds the project's open items that signoff does not judge: the vtcm crossing case, the spectrum agreement and the CI time. The crossing runs of the ranges are outside CI; `make crossings` runs them and writes [doc/crossings.md](doc/crossings.md).
 
 ## Using it
 

@@ -144,4 +144,4 @@ The clean-clone CI job of commit c350f1a (`HOME=$(mktemp -d) CI=true /usr/bin/ti
 
 ### A faster machine
 
-The clean-clone CI job of commit 2ba5383, the first with six current-source units a follower, took 13 min 54 s of wall time and 5,152 s of user CPU on another 8-core machine (macro spec check 622 s, faults 60 s). The job of 70818cc, whose code is that of c350f1a, took 13 min 25 s and 5,024 s there, run the same way just after it. Against the 14,048 s of c350f1a above, that machine is about 2.8 times as fast, so the job's CPU and wall time are only compared on one machine.
+The clean-clone CI job of commit 2ba5383, the first with six current-source units a follower, took 13 min 54 s of wall time and 5,152 s of user CPU on another 8-core machine (macro spec check 622 s, faults 60 s). The job of 70818cc, whose code is that of c350f1a, took 13 min 25 s and 5,024 s there, run the same way just after it. Against the 14,048 s of c350f1a above, that machine is about 2.8 times as fast, so the job's CPU and wall time are only compared on one machine. Even there they move: a later run of 8725d47, which changes documents only, took 16 min 11 s and 6,174 s, 20 % more CPU than 2ba5383 for the same code and the same figures.
