@@ -273,3 +273,7 @@ The signed-off converter was read again after a clean-clone CI run, with its mod
      - serious
      - Six source units (30 uA) per follower: 77.4 uV worst, 10.5 uW more at tt.
      - buffer_settle; the settle bench in make crossings.
+   * - The datasheet omitted the settling step's size and node, that the bias source must stop at vdda in power-down, and a power-up sequence.
+     - minor
+     - The datasheet states all three.
+     - Datasheet, Results and Integration.

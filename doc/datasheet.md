@@ -89,7 +89,7 @@ The wake-up plot is a transistor run of the whole circuit at tt with 0.3 V at th
 | Integrator area (reported) | 80261 um2 |  |  | layout bounding box |
 <!-- end of results table -->
 
-The table comes from one `signoff run` of each configuration in signoff/ by `.ci/run` on a clean clone (see the README for the commit and its run time). "Transistors" means the whole circuit with the extracted integrator, the other analog cells as schematics with estimated wire loads, and the controller's RTL through ngspice's d_cosim. "Extracted" means the integrator's Magic extraction (capacitance only). The model rows use parameters that the model bench measures at each corner from short runs of those same netlists. The routed controller rows come from the kit's OpenROAD flow. Each buffer figure is the one of its four gains (two buffers, two chop phases) that lies farthest from 0.96, the middle of the window.
+The table comes from one `signoff run` of each configuration in signoff/ by `.ci/run` on a clean clone (see the README for the commit and its run time). "Transistors" means the whole circuit with the extracted integrator, the other analog cells as schematics with estimated wire loads, and the controller's RTL through ngspice's d_cosim. "Extracted" means the integrator's Magic extraction (capacitance only). The model rows use parameters that the model bench measures at each corner from short runs of those same netlists. The routed controller rows come from the kit's OpenROAD flow. Each buffer figure is the one of its four gains (two buffers, two chop phases) that lies farthest from 0.96, the middle of the window. The settling row steps the top plates by one LSB referred to them (5.86 mV differential), with the follower inputs on the floating stacked plates.
 
 The code stream alternates from frame to frame. The fixed charge that each swap leaves on the stacked plates changes sign with the chop phase and lands at fs/2, as intended, but it takes code range. Over the six wake runs and the three agreement runs of that CI run the odd and even codes differed by 10.8 to 12.0 LSB (twice the half_rate_lsb that the wake bench prints). At ±0.9 of full scale the codes stayed between 5 and 250, so a -1 dBFS tone still fits the 0 to 255 range with 5 codes to spare at each end. An even number of codes cancels the alternation, so every decimation filter of even length removes it.
 
@@ -172,6 +172,8 @@ Reference. vref supplies the DAC's bottom-plate charge, 7.9 µA on average at 1.
 
 Supplies. The macro has no decoupling of its own. The benches feed vdda and vddd through 10 Ω each, and the current into vdda has spikes near 1 mA at the clock edges. In the whole-circuit runs only the vdda feed carries current, because the controller's outputs take their high level from the vddd parameter. At the slow corner and -40 °C that ripple puts a flat floor into the band (67.3 dB over a 128-code transistor record, against 77.0 dB with a stiff supply), so vdda must be decoupled on chip right at the pin. The amount that is enough has not been simulated yet. vddd carries only the controller and can share the chip's digital supply at the same level.
 
-Power-down. Raise pd between bursts. In power-down every plate and bias node is tied to a rail, the comparator clock is held in reset and ibias is pulled to vdda, so the bias source should tolerate its output at vdda. The current from vdda, ibias and vref is at most 0.23 µA at ff_hot (pd_current row), and the clock may keep running. A wake-up takes 1.83 µs at most to the first valid code.
+Power-down. Raise pd between bursts. In power-down every plate and bias node is tied to a rail, the comparator clock is held in reset and ibias is pulled to vdda, so the bias source must be one whose current stops when its output reaches vdda, such as a PMOS mirror on vdda. A source on a higher supply keeps driving its 10 µA into vdda in power-down. The current from vdda, ibias and vref is at most 0.23 µA at ff_hot (pd_current row), and the clock may keep running. A wake-up takes 1.83 µs at most to the first valid code.
+
+Power-up. Hold pd high or rst_n low until vdda and vddd are within 1.71 to 1.89 V and vref has settled at its pin. valid watches neither, so conversions started earlier come out wrong with valid high.
 
 Chip simulation. model/volcas_model.sv with rtl/volcas_ctrl.sv is the real-number model of the whole converter, with the macro's pins (analog pins as real ports in volts, ibias in amperes). It reads a parameter file written by the model bench at the corner (`signoff sim signoff/volcas.toml model --corner tt` leaves model_params.txt in its run folder). Plusargs: `+model_params=FILE`, `+model_noise=0` to turn every noise source off, and `+model_seed=N`. The model samples vinp and vinn on the falling clock edge that ends half 3, as the circuit does, so a testbench must change them between clock edges, never in the time step of an edge. It runs in Icarus (`iverilog -g2012`) and in Verilator 5.046 (`verilator --timing` with model/volcas_model.vlt), and both give the same codes for one seed. Its equations are in Real-number model of the loop, sections Loop equations and Where the model samples.
