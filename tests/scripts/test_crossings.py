@@ -16,7 +16,7 @@ def run(name, corner="ss_hot_low"):
 def test_plan_covers_every_corner_and_bench():
     runs = crossings.plan()
     names = {name for name, _, _ in runs}
-    assert len(runs) == len(crossings.CORNERS) * 7 + 1
+    assert len(runs) == len(crossings.corners()) * 7 + 1
     assert "wake-ff_hot_low" in names and "stack-ss_cold_rc_low" in names and "wake_cm-ss_cold" in names
     wake = [command for name, _, command in runs if name.startswith("wake-")]
     assert all("--at vdiff=0.3" in command for command in wake)
@@ -55,3 +55,22 @@ def test_wrong_header_fails(tmp_path):
     table.write_text("| Row | Limit |\n|---|---|\n")
     with pytest.raises(crossings.TableError, match="has the header Row | Limit"):
         crossings.read_table(str(table))
+
+
+def test_corner_words_come_from_the_configuration():
+    words = crossings.corners()
+    assert words["ss_hot_high"] == "ss, 1.89 V, 85 C, high R and C"
+    assert words["tt_hot_low"] == "tt, 1.71 V, 85 C, typical R and C"
+    assert words["ss_cold_rc_low"] == "ss, 1.71 V, -40 C, low R and C"
+
+
+def test_corner_without_temperature_fails(tmp_path):
+    config = tmp_path / "crossings.toml"
+    config.write_text('[[corner]]\nname = "tt_x"\nprocess = "tt"\nvdd = 1.8\n')
+    with pytest.raises(crossings.ConfigError, match="corner 1 has no temp"):
+        crossings.corners(str(config))
+
+
+def test_missing_configuration_fails(tmp_path):
+    with pytest.raises(crossings.ConfigError, match="cannot read"):
+        crossings.corners(str(tmp_path / "none.toml"))
